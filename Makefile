@@ -4,19 +4,32 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias clkgen hfp lfp rrl gainstring stage2
 NETLISTS := $(CELLS:%=build/spice/%.spice)
+LVS_NETLISTS := $(CELLS:%=build/spice/lvs/%.spice) build/spice/lvs/mpamp.spice
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 CONFIG := signoff/kolbri.toml
 
 .PHONY: all netlists wakeup signoff pending test check clean
 
 all: netlists build/sequencer.vvp
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(LVS_NETLISTS)
 
 # xschem leaves the top cell's .subckt lines commented; signoff restores them
 build/spice/%.spice: xschem/%.sch
 	@mkdir -p build/spice "$(HOME)/.xschem"
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/spice $<
+	$(XSCHEM) --tcl 'set undo_type memory' -o build/spice $<
 	@test -s $@
+
+# Netlists for LVS and for the levels above: the estimated wire loads (lvs_ignore) are left out
+# and the .subckt lines are restored.
+build/spice/lvs/%.spice: xschem/%.sch
+	@mkdir -p build/spice/lvs/raw "$(HOME)/.xschem"
+	$(XSCHEM) --tcl 'set undo_type memory; set lvs_ignore 1' -o build/spice/lvs/raw $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/spice/lvs/raw/$*.spice > $@
+	@grep -q '^\.subckt $* ' $@
+
+build/spice/lvs/mpamp.spice: build/spice/lvs/hfp.spice build/spice/lvs/lfp.spice build/spice/lvs/rrl.spice spice/mpamp.spice
+	cat $^ > $@
 
 build/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build

@@ -171,16 +171,16 @@ C {lab_pin.sym} 880 200 0 0 {name=l114 lab=enb}
 C {lab_pin.sym} 920 230 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 920 200 0 1 {name=l116 lab=VSS}
 T {wire} 1340 20 0 0 0.35 0.35 {}
-C {devices/capa.sym} 1400 200 0 0 {name=CW1 value=50f}
+C {devices/capa.sym} 1400 200 0 0 {name=CW1 value=50f lvs_ignore=open}
 C {lab_pin.sym} 1400 170 0 1 {name=l117 lab=gate_n}
 C {lab_pin.sym} 1400 230 0 1 {name=l118 lab=VSS}
-C {devices/capa.sym} 1520 200 0 0 {name=CW2 value=10f}
+C {devices/capa.sym} 1520 200 0 0 {name=CW2 value=10f lvs_ignore=open}
 C {lab_pin.sym} 1520 170 0 1 {name=l119 lab=gate_p}
 C {lab_pin.sym} 1520 230 0 1 {name=l120 lab=VSS}
-C {devices/capa.sym} 1640 200 0 0 {name=CW3 value=5f}
+C {devices/capa.sym} 1640 200 0 0 {name=CW3 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1640 170 0 1 {name=l121 lab=start}
 C {lab_pin.sym} 1640 230 0 1 {name=l122 lab=VSS}
-C {devices/capa.sym} 1760 200 0 0 {name=CW4 value=5f}
+C {devices/capa.sym} 1760 200 0 0 {name=CW4 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1760 170 0 1 {name=l123 lab=ok_raw}
 C {lab_pin.sym} 1760 230 0 1 {name=l124 lab=VSS}
 C {devices/iopin.sym} -500 -700 0 0 {name=p1 lab=VDD}

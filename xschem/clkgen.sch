@@ -141,31 +141,31 @@ C {lab_pin.sym} 1680 350 0 0 {name=l79 lab=en}
 C {lab_pin.sym} 1720 380 0 1 {name=l80 lab=ramp}
 C {lab_pin.sym} 1720 350 0 1 {name=l81 lab=VDD}
 T {timer held tripped} 1770 330 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2600 0 0 0 {name=CW1 value=5f}
+C {devices/capa.sym} 2600 0 0 0 {name=CW1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 2600 -30 0 1 {name=l82 lab=clk}
 C {lab_pin.sym} 2600 30 0 1 {name=l83 lab=VSS}
 T {wire} 2620 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2750 0 0 0 {name=CW2 value=20f}
+C {devices/capa.sym} 2750 0 0 0 {name=CW2 value=20f lvs_ignore=open}
 C {lab_pin.sym} 2750 -30 0 1 {name=l84 lab=ph1}
 C {lab_pin.sym} 2750 30 0 1 {name=l85 lab=VSS}
 T {wire} 2770 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2900 0 0 0 {name=CW3 value=20f}
+C {devices/capa.sym} 2900 0 0 0 {name=CW3 value=20f lvs_ignore=open}
 C {lab_pin.sym} 2900 -30 0 1 {name=l86 lab=ph1b}
 C {lab_pin.sym} 2900 30 0 1 {name=l87 lab=VSS}
 T {wire} 2920 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3050 0 0 0 {name=CW4 value=20f}
+C {devices/capa.sym} 3050 0 0 0 {name=CW4 value=20f lvs_ignore=open}
 C {lab_pin.sym} 3050 -30 0 1 {name=l88 lab=ph2}
 C {lab_pin.sym} 3050 30 0 1 {name=l89 lab=VSS}
 T {wire} 3070 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3200 0 0 0 {name=CW5 value=20f}
+C {devices/capa.sym} 3200 0 0 0 {name=CW5 value=20f lvs_ignore=open}
 C {lab_pin.sym} 3200 -30 0 1 {name=l90 lab=ph2b}
 C {lab_pin.sym} 3200 30 0 1 {name=l91 lab=VSS}
 T {wire} 3220 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3350 0 0 0 {name=CW6 value=5f}
+C {devices/capa.sym} 3350 0 0 0 {name=CW6 value=5f lvs_ignore=open}
 C {lab_pin.sym} 3350 -30 0 1 {name=l92 lab=ramp}
 C {lab_pin.sym} 3350 30 0 1 {name=l93 lab=VSS}
 T {wire} 3370 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3500 0 0 0 {name=CW7 value=5f}
+C {devices/capa.sym} 3500 0 0 0 {name=CW7 value=5f lvs_ignore=open}
 C {lab_pin.sym} 3500 -30 0 1 {name=l94 lab=clk_ok}
 C {lab_pin.sym} 3500 30 0 1 {name=l95 lab=VSS}
 T {wire} 3520 -10 0 0 0.2 0.2 {}

@@ -388,19 +388,19 @@ C {lab_pin.sym} 1360 850 0 1 {name=l224 lab=selb[31:0]}
 C {sky130_stdcells/inv_1.sym} 1600 850 0 0 {name=XS[31:0] VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1560 850 0 0 {name=l225 lab=selb[31:0]}
 C {lab_pin.sym} 1640 850 0 1 {name=l226 lab=sel[31:0]}
-C {devices/capa.sym} 2000 850 0 0 {name=CW1 value=20f}
+C {devices/capa.sym} 2000 850 0 0 {name=CW1 value=20f lvs_ignore=open}
 C {lab_pin.sym} 2000 820 0 1 {name=l227 lab=outa}
 C {lab_pin.sym} 2000 880 0 1 {name=l228 lab=VSS}
 T {wire} 2020 840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2150 850 0 0 {name=CW2 value=20f}
+C {devices/capa.sym} 2150 850 0 0 {name=CW2 value=20f lvs_ignore=open}
 C {lab_pin.sym} 2150 820 0 1 {name=l229 lab=outb}
 C {lab_pin.sym} 2150 880 0 1 {name=l230 lab=VSS}
 T {wire} 2170 840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2300 850 0 0 {name=CW3 value=20f}
+C {devices/capa.sym} 2300 850 0 0 {name=CW3 value=20f lvs_ignore=open}
 C {lab_pin.sym} 2300 820 0 1 {name=l231 lab=tapa}
 C {lab_pin.sym} 2300 880 0 1 {name=l232 lab=VSS}
 T {wire} 2320 840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2450 850 0 0 {name=CW4 value=20f}
+C {devices/capa.sym} 2450 850 0 0 {name=CW4 value=20f lvs_ignore=open}
 C {lab_pin.sym} 2450 820 0 1 {name=l233 lab=tapb}
 C {lab_pin.sym} 2450 880 0 1 {name=l234 lab=VSS}
 T {wire} 2470 840 0 0 0.2 0.2 {}

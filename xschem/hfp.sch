@@ -195,22 +195,22 @@ C {lab_pin.sym} 1880 400 0 0 {name=l124 lab=enb}
 C {lab_pin.sym} 1920 430 0 1 {name=l125 lab=VSS}
 C {lab_pin.sym} 1920 400 0 1 {name=l126 lab=VSS}
 T {wire} 2340 220 0 0 0.35 0.35 {}
-C {devices/capa.sym} 2400 400 0 0 {name=CW1 value=10f}
+C {devices/capa.sym} 2400 400 0 0 {name=CW1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 2400 370 0 1 {name=l127 lab=x1}
 C {lab_pin.sym} 2400 430 0 1 {name=l128 lab=VSS}
-C {devices/capa.sym} 2520 400 0 0 {name=CW2 value=20f}
+C {devices/capa.sym} 2520 400 0 0 {name=CW2 value=20f lvs_ignore=open}
 C {lab_pin.sym} 2520 370 0 1 {name=l129 lab=y1}
 C {lab_pin.sym} 2520 430 0 1 {name=l130 lab=VSS}
-C {devices/capa.sym} 2640 400 0 0 {name=CW3 value=10f}
+C {devices/capa.sym} 2640 400 0 0 {name=CW3 value=10f lvs_ignore=open}
 C {lab_pin.sym} 2640 370 0 1 {name=l131 lab=tail1}
 C {lab_pin.sym} 2640 430 0 1 {name=l132 lab=VSS}
-C {devices/capa.sym} 2760 400 0 0 {name=CW4 value=10f}
+C {devices/capa.sym} 2760 400 0 0 {name=CW4 value=10f lvs_ignore=open}
 C {lab_pin.sym} 2760 370 0 1 {name=l133 lab=gate_p}
 C {lab_pin.sym} 2760 430 0 1 {name=l134 lab=VSS}
-C {devices/capa.sym} 2880 400 0 0 {name=CW5 value=10f}
+C {devices/capa.sym} 2880 400 0 0 {name=CW5 value=10f lvs_ignore=open}
 C {lab_pin.sym} 2880 370 0 1 {name=l135 lab=gate_n}
 C {lab_pin.sym} 2880 430 0 1 {name=l136 lab=VSS}
-C {devices/capa.sym} 3000 400 0 0 {name=CW6 value=30f}
+C {devices/capa.sym} 3000 400 0 0 {name=CW6 value=30f lvs_ignore=open}
 C {lab_pin.sym} 3000 370 0 1 {name=l137 lab=out}
 C {lab_pin.sym} 3000 430 0 1 {name=l138 lab=VSS}
 C {devices/iopin.sym} -400 -700 0 0 {name=p1 lab=VDD}

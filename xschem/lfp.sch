@@ -115,10 +115,10 @@ C {lab_pin.sym} 180 1430 0 1 {name=l65 lab=inn}
 C {lab_pin.sym} 140 1400 0 0 {name=l66 lab=ph2b}
 C {lab_pin.sym} 180 1370 0 1 {name=l67 lab=g4p}
 C {lab_pin.sym} 180 1400 0 1 {name=l68 lab=VDD}
-C {devices/capa.sym} 0 1680 0 0 {name=CW1 value=15f}
+C {devices/capa.sym} 0 1680 0 0 {name=CW1 value=15f lvs_ignore=open}
 C {lab_pin.sym} 0 1650 0 1 {name=l69 lab=g4p}
 C {lab_pin.sym} 0 1710 0 1 {name=l70 lab=VSS}
-C {devices/capa.sym} 160 1680 0 0 {name=CW2 value=15f}
+C {devices/capa.sym} 160 1680 0 0 {name=CW2 value=15f lvs_ignore=open}
 C {lab_pin.sym} 160 1650 0 1 {name=l71 lab=g4n}
 C {lab_pin.sym} 160 1710 0 1 {name=l72 lab=VSS}
 T {wire} 40 1620 0 0 0.25 0.25 {}
@@ -152,10 +152,10 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 640 840 0 0 {name=RLB L=21 model=res_high_
 C {lab_pin.sym} 640 810 0 1 {name=l92 lab=rb}
 C {lab_pin.sym} 640 870 0 1 {name=l93 lab=VSS}
 C {lab_pin.sym} 620 840 0 0 {name=l94 lab=VSS}
-C {devices/capa.sym} 800 420 0 0 {name=CW3 value=20f}
+C {devices/capa.sym} 800 420 0 0 {name=CW3 value=20f lvs_ignore=open}
 C {lab_pin.sym} 800 390 0 1 {name=l95 lab=o4p}
 C {lab_pin.sym} 800 450 0 1 {name=l96 lab=VSS}
-C {devices/capa.sym} 960 420 0 0 {name=CW4 value=20f}
+C {devices/capa.sym} 960 420 0 0 {name=CW4 value=20f lvs_ignore=open}
 C {lab_pin.sym} 960 390 0 1 {name=l97 lab=o4n}
 C {lab_pin.sym} 960 450 0 1 {name=l98 lab=VSS}
 T {wire} 840 360 0 0 0.25 0.25 {}
@@ -299,16 +299,16 @@ C {lab_pin.sym} 1780 840 0 1 {name=l198 lab=VDD}
 C {sky130_stdcells/inv_1.sym} 1920 840 0 0 {name=xinv VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1880 840 0 0 {name=l199 lab=lfp_rst}
 C {lab_pin.sym} 1960 840 0 1 {name=l200 lab=rstb}
-C {devices/capa.sym} 1600 1120 0 0 {name=CW5 value=15f}
+C {devices/capa.sym} 1600 1120 0 0 {name=CW5 value=15f lvs_ignore=open}
 C {lab_pin.sym} 1600 1090 0 1 {name=l201 lab=vgp}
 C {lab_pin.sym} 1600 1150 0 1 {name=l202 lab=VSS}
-C {devices/capa.sym} 1760 1120 0 0 {name=CW6 value=15f}
+C {devices/capa.sym} 1760 1120 0 0 {name=CW6 value=15f lvs_ignore=open}
 C {lab_pin.sym} 1760 1090 0 1 {name=l203 lab=vgn}
 C {lab_pin.sym} 1760 1150 0 1 {name=l204 lab=VSS}
-C {devices/capa.sym} 1920 1120 0 0 {name=CW7 value=20f}
+C {devices/capa.sym} 1920 1120 0 0 {name=CW7 value=20f lvs_ignore=open}
 C {lab_pin.sym} 1920 1090 0 1 {name=l205 lab=intp}
 C {lab_pin.sym} 1920 1150 0 1 {name=l206 lab=VSS}
-C {devices/capa.sym} 2080 1120 0 0 {name=CW8 value=20f}
+C {devices/capa.sym} 2080 1120 0 0 {name=CW8 value=20f lvs_ignore=open}
 C {lab_pin.sym} 2080 1090 0 1 {name=l207 lab=intn}
 C {lab_pin.sym} 2080 1150 0 1 {name=l208 lab=VSS}
 T {wire} 1640 1060 0 0 0.25 0.25 {}

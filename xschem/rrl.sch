@@ -92,16 +92,16 @@ C {lab_pin.sym} 980 390 0 1 {name=l49 lab=an}
 C {lab_pin.sym} 940 420 0 0 {name=l50 lab=vm}
 C {lab_pin.sym} 980 450 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 980 420 0 1 {name=l52 lab=VSS}
-C {devices/capa.sym} 480 420 0 0 {name=CW1 value=10f}
+C {devices/capa.sym} 480 420 0 0 {name=CW1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 480 390 0 1 {name=l53 lab=ap}
 C {lab_pin.sym} 480 450 0 1 {name=l54 lab=VSS}
-C {devices/capa.sym} 640 420 0 0 {name=CW2 value=10f}
+C {devices/capa.sym} 640 420 0 0 {name=CW2 value=10f lvs_ignore=open}
 C {lab_pin.sym} 640 390 0 1 {name=l55 lab=an}
 C {lab_pin.sym} 640 450 0 1 {name=l56 lab=VSS}
-C {devices/capa.sym} 1120 140 0 0 {name=CW3 value=10f}
+C {devices/capa.sym} 1120 140 0 0 {name=CW3 value=10f lvs_ignore=open}
 C {lab_pin.sym} 1120 110 0 1 {name=l57 lab=bp}
 C {lab_pin.sym} 1120 170 0 1 {name=l58 lab=VSS}
-C {devices/capa.sym} 1280 140 0 0 {name=CW4 value=10f}
+C {devices/capa.sym} 1280 140 0 0 {name=CW4 value=10f lvs_ignore=open}
 C {lab_pin.sym} 1280 110 0 1 {name=l59 lab=bn}
 C {lab_pin.sym} 1280 170 0 1 {name=l60 lab=VSS}
 T {wire} 520 360 0 0 0.25 0.25 {}
@@ -213,16 +213,16 @@ C {lab_pin.sym} 2560 170 0 1 {name=l138 lab=vp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 140 0 0 {name=C5B W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2720 110 0 1 {name=l139 lab=c7p}
 C {lab_pin.sym} 2720 170 0 1 {name=l140 lab=vn}
-C {devices/capa.sym} 2560 280 0 0 {name=CW5 value=10f}
+C {devices/capa.sym} 2560 280 0 0 {name=CW5 value=10f lvs_ignore=open}
 C {lab_pin.sym} 2560 250 0 1 {name=l141 lab=vp}
 C {lab_pin.sym} 2560 310 0 1 {name=l142 lab=VSS}
-C {devices/capa.sym} 2720 280 0 0 {name=CW6 value=10f}
+C {devices/capa.sym} 2720 280 0 0 {name=CW6 value=10f lvs_ignore=open}
 C {lab_pin.sym} 2720 250 0 1 {name=l143 lab=vn}
 C {lab_pin.sym} 2720 310 0 1 {name=l144 lab=VSS}
-C {devices/capa.sym} 2880 280 0 0 {name=CW7 value=10f}
+C {devices/capa.sym} 2880 280 0 0 {name=CW7 value=10f lvs_ignore=open}
 C {lab_pin.sym} 2880 250 0 1 {name=l145 lab=c7p}
 C {lab_pin.sym} 2880 310 0 1 {name=l146 lab=VSS}
-C {devices/capa.sym} 3040 280 0 0 {name=CW8 value=10f}
+C {devices/capa.sym} 3040 280 0 0 {name=CW8 value=10f lvs_ignore=open}
 C {lab_pin.sym} 3040 250 0 1 {name=l147 lab=c7n}
 C {lab_pin.sym} 3040 310 0 1 {name=l148 lab=VSS}
 T {wire} 2600 220 0 0 0.25 0.25 {}

@@ -318,51 +318,51 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 -50 0 0 {name=CV W=20 L=20 MF=1 model=cap
 C {lab_pin.sym} 3500 -80 0 1 {name=l207 lab=vocm}
 C {lab_pin.sym} 3500 -20 0 1 {name=l208 lab=VSS}
 T {divider noise filter} 3530 -70 0 0 0.25 0.25 {}
-C {devices/capa.sym} 200 1000 0 0 {name=CW1 value=5f}
+C {devices/capa.sym} 200 1000 0 0 {name=CW1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 200 970 0 1 {name=l209 lab=s1}
 C {lab_pin.sym} 200 1030 0 1 {name=l210 lab=VSS}
 T {wire} 220 990 0 0 0.2 0.2 {}
-C {devices/capa.sym} 320 1000 0 0 {name=CW2 value=5f}
+C {devices/capa.sym} 320 1000 0 0 {name=CW2 value=5f lvs_ignore=open}
 C {lab_pin.sym} 320 970 0 1 {name=l211 lab=s2}
 C {lab_pin.sym} 320 1030 0 1 {name=l212 lab=VSS}
 T {wire} 340 990 0 0 0.2 0.2 {}
-C {devices/capa.sym} 440 1000 0 0 {name=CW3 value=5f}
+C {devices/capa.sym} 440 1000 0 0 {name=CW3 value=5f lvs_ignore=open}
 C {lab_pin.sym} 440 970 0 1 {name=l213 lab=f1}
 C {lab_pin.sym} 440 1030 0 1 {name=l214 lab=VSS}
 T {wire} 460 990 0 0 0.2 0.2 {}
-C {devices/capa.sym} 560 1000 0 0 {name=CW4 value=5f}
+C {devices/capa.sym} 560 1000 0 0 {name=CW4 value=5f lvs_ignore=open}
 C {lab_pin.sym} 560 970 0 1 {name=l215 lab=f2}
 C {lab_pin.sym} 560 1030 0 1 {name=l216 lab=VSS}
 T {wire} 580 990 0 0 0.2 0.2 {}
-C {devices/capa.sym} 680 1000 0 0 {name=CW5 value=5f}
+C {devices/capa.sym} 680 1000 0 0 {name=CW5 value=5f lvs_ignore=open}
 C {lab_pin.sym} 680 970 0 1 {name=l217 lab=x1}
 C {lab_pin.sym} 680 1030 0 1 {name=l218 lab=VSS}
 T {wire} 700 990 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 1000 0 0 {name=CW6 value=5f}
+C {devices/capa.sym} 800 1000 0 0 {name=CW6 value=5f lvs_ignore=open}
 C {lab_pin.sym} 800 970 0 1 {name=l219 lab=x2}
 C {lab_pin.sym} 800 1030 0 1 {name=l220 lab=VSS}
 T {wire} 820 990 0 0 0.2 0.2 {}
-C {devices/capa.sym} 920 1000 0 0 {name=CW7 value=20f}
+C {devices/capa.sym} 920 1000 0 0 {name=CW7 value=20f lvs_ignore=open}
 C {lab_pin.sym} 920 970 0 1 {name=l221 lab=outp}
 C {lab_pin.sym} 920 1030 0 1 {name=l222 lab=VSS}
 T {wire} 940 990 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 1000 0 0 {name=CW8 value=20f}
+C {devices/capa.sym} 1040 1000 0 0 {name=CW8 value=20f lvs_ignore=open}
 C {lab_pin.sym} 1040 970 0 1 {name=l223 lab=outn}
 C {lab_pin.sym} 1040 1030 0 1 {name=l224 lab=VSS}
 T {wire} 1060 990 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1160 1000 0 0 {name=CW9 value=5f}
+C {devices/capa.sym} 1160 1000 0 0 {name=CW9 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1160 970 0 1 {name=l225 lab=cmc}
 C {lab_pin.sym} 1160 1030 0 1 {name=l226 lab=VSS}
 T {wire} 1180 990 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1280 1000 0 0 {name=CW10 value=5f}
+C {devices/capa.sym} 1280 1000 0 0 {name=CW10 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1280 970 0 1 {name=l227 lab=vcms}
 C {lab_pin.sym} 1280 1030 0 1 {name=l228 lab=VSS}
 T {wire} 1300 990 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 1000 0 0 {name=CW11 value=5f}
+C {devices/capa.sym} 1400 1000 0 0 {name=CW11 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1400 970 0 1 {name=l229 lab=vocm}
 C {lab_pin.sym} 1400 1030 0 1 {name=l230 lab=VSS}
 T {wire} 1420 990 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1520 1000 0 0 {name=CW12 value=5f}
+C {devices/capa.sym} 1520 1000 0 0 {name=CW12 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1520 970 0 1 {name=l231 lab=tail}
 C {lab_pin.sym} 1520 1030 0 1 {name=l232 lab=VSS}
 T {wire} 1540 990 0 0 0.2 0.2 {}
