@@ -302,7 +302,7 @@ proc resistors {instance length chains bulk} {
     set fixed [cellname list property $cell FIXED_BBOX]
     set half_width [expr {[lindex $fixed 2] / 200.0}]
     set half_height [expr {[lindex $fixed 3] / 200.0}]
-    set x [expr {round(($block(row_x) + 0.6 + $half_width) * 200.0) / 200.0}]
+    set x [expr {round(($block(row_x) + 1.4 + $half_width) * 200.0) / 200.0}]
     set y [expr {$block(row_top) - $half_height}]
     set left_ring [expr {$x - $half_width}]
     place_cell $cell $instance $x $y
@@ -313,9 +313,14 @@ proc resistors {instance length chains bulk} {
     set head_pitch 0.83
     set head_y [expr {$length / 2.0 + 1.0}]
     set segment 0
-    rect metal1 [expr {$left_ring - 0.115}] [expr {$bottom - 0.6}] [expr {$left_ring + 0.115}] [expr {$bottom + 0.3}]
-    stack $left_ring [expr {$bottom - 0.6}] 1 3
-    add_pin $bulk $left_ring [expr {$bottom - 0.6}]
+
+    # Bulk pin left of the ring, clear of the first head
+    set pin_x [expr {$left_ring - 0.8}]
+    set pin_y [expr {$bottom - 0.6}]
+    rect metal1 [expr {$left_ring - 0.115}] $pin_y [expr {$left_ring + 0.115}] [expr {$bottom + 0.3}]
+    wire metal1 0.3 $pin_x $pin_y $left_ring $pin_y
+    stack $pin_x $pin_y 1 3
+    add_pin $bulk $pin_x $pin_y
     foreach chain $chains {
         lassign $chain net_a net_b segments
         if {$segments % 2 && $net_a ne $net_b} { error "$instance: odd segment count" }
@@ -461,4 +466,40 @@ proc bus_draw {bus x1 x2 ports} {
             incr index
         }
     }
+}
+
+# Kit inverter (sky130_fd_sc_hd__inv_1) with a tap cell on its left for the well and substrate
+proc inverter {instance input output supply ground} {
+    global block
+    set tap_x [expr {round(($block(row_x) + 1.4) * 200.0) / 200.0}]
+    set cell_y [expr {$block(row_top) - 3.2}]
+    set cell_x [expr {$tap_x + 0.46}]
+    place_cell sky130_fd_sc_hd__tapvpwrvgnd_1 ${instance}_tap $tap_x $cell_y
+    place_cell sky130_fd_sc_hd__inv_1 $instance $cell_x $cell_y
+
+    # A leaves to the left over the tap, Y to the right, both on metal1
+    set input_y [expr {$cell_y + 1.195}]
+    set input_x [expr {$tap_x - 0.6}]
+    via mcon [expr {$cell_x + 0.485}] $input_y
+    wire metal1 0.23 $input_x $input_y [expr {$cell_x + 0.485}] $input_y
+    stack $input_x $input_y 1 3
+    add_pin $input $input_x $input_y
+
+    set ground_x [expr {$tap_x + 0.23}]
+    stack $ground_x $cell_y 1 3
+    add_pin $ground $ground_x $cell_y
+
+    set supply_x [expr {$tap_x + 1.03}]
+    stack $supply_x [expr {$cell_y + 2.72}] 1 3
+    add_pin $supply $supply_x [expr {$cell_y + 2.72}]
+
+    set output_y [expr {$cell_y + 1.2}]
+    set output_x [expr {$cell_x + 1.9}]
+    via mcon [expr {$cell_x + 0.935}] $output_y
+    wire metal1 0.23 [expr {$cell_x + 0.935}] $output_y $output_x $output_y
+    stack $output_x $output_y 1 3
+    add_pin $output $output_x $output_y
+
+    row_low [expr {$cell_y - 0.9}]
+    set block(row_x) [expr {$output_x + 1.2}]
 }
