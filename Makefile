@@ -8,7 +8,7 @@ LVS_NETLISTS := $(CELLS:%=build/spice/lvs/%.spice) build/spice/lvs/mpamp.spice
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 CONFIG := signoff/kolbri.toml
 
-.PHONY: all netlists wakeup signoff pending test check clean
+.PHONY: all netlists layout wakeup signoff pending test check clean
 
 all: netlists build/sequencer.vvp
 
@@ -30,6 +30,18 @@ build/spice/lvs/%.spice: xschem/%.sch
 
 build/spice/lvs/mpamp.spice: build/spice/lvs/hfp.spice build/spice/lvs/lfp.spice build/spice/lvs/rrl.spice spice/mpamp.spice
 	cat $^ > $@
+
+# Drawn multipath amplifier; Magic also leaves each block's .mag and the device cells beside the GDS
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
+
+layout: build/layout/mpamp.gds
+
+build/layout/mpamp.gds: $(LAYOUT_SCRIPTS)
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && LAYOUT_OUT=. LAYOUT_CELLS=mpamp magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(CURDIR)/layout/mpamp.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@
 
 build/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build

@@ -4,6 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source $here/draw.tcl
 source $here/hfp.tcl
 source $here/lfp.tcl
+source $here/rrl.tcl
 addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 
 # Output folder and the cells to write come from the environment (Magic keeps its own argv)
@@ -34,14 +35,38 @@ set common {VDD VDD VSS VSS en en enb enb}
 set hfp_ports [dict merge $common {inp inp inn inn out out x1 x1 ibias ib_hfp}]
 set lfp_ports [dict merge $common {inp inp inn inn x1 x1 o4p o4p o4n o4n intp intp intn intn
     ibias ib_lfp ph1 ph1 ph1b ph1b ph2 ph2 ph2b ph2b lfp_rst lfp_rst}]
+set rrl_ports [dict merge $common {intp intp intn intn o4p o4p o4n o4n ibias ib_rrl
+    ph1 ph1 ph1b ph1b ph2 ph2 ph2b ph2b rrl_rst rrl_rst}]
 
 # A block on its own, with its bus and port labels, for its own checks
-foreach {name ports} [list hfp $hfp_ports lfp $lfp_ports] {
+foreach {name block_ports} [list hfp $hfp_ports lfp $lfp_ports rrl $rrl_ports] {
     if {$name ni $cells} { continue }
-    set block_bus [block_bus $bus $ports]
-    draw_$name $block_bus [dict keys $ports]
-    bus_draw $block_bus 0 300 [dict keys $ports]
+    set block_bus [block_bus $bus $block_ports]
+    draw_$name $block_bus [dict keys $block_ports]
+    bus_draw $block_bus 0 300 [dict keys $block_ports]
     save $name
     gds write $name.gds
+}
+# The amplifier: blocks side by side under the bus, ports labelled on the bus
+if {"mpamp" in $cells} {
+    set x 0
+    set placed {}
+    foreach {name block_ports} [list hfp $hfp_ports lfp $lfp_ports rrl $rrl_ports] {
+        draw_$name [block_bus $bus $block_ports] [dict keys $block_ports]
+        save $name
+        select top cell
+        set right [expr {[lindex [box values] 2] / 200.0}]
+        lappend placed $name $x
+        set x [expr {$x + $right + 4.0}]
+    }
+    load mpamp -silent
+    foreach {name offset} $placed {
+        box values [u $offset] 0 [u $offset] 0
+        select cell [getcell $name child 0 0 parent [u $offset] 0]
+        identify x$name
+    }
+    bus_draw $bus 0 $x $ports
+    save mpamp
+    gds write mpamp.gds
 }
 quit -noprompt
