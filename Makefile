@@ -51,8 +51,9 @@ build/sequencer.vvp: rtl/sequencer.sv
 wakeup: all
 	signoff sim $(CONFIG) wakeup --corner tt
 
-signoff: all
+signoff: all layout
 	signoff run $(CONFIG)
+	signoff run signoff/mpamp.toml
 
 pending:
 	@echo "Open items (signoff/pending):"

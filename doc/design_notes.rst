@@ -169,6 +169,36 @@ Strong-inversion beta multiplier
    A strong-inversion core was tried for a flatter current over corners. Its spread was worse, so the core stays
    in weak inversion (5.00 uA at tt, 3.47 uA at ss_cold, 6.95 uA at ff_hot).
 
+Layout (mpamp)
+--------------
+
+The entries below come from the layout checks of ``signoff run`` on a configuration that lists one block (hfp,
+lfp or rrl) with its LVS netlist, run while that block was drawn, and from ``signoff run signoff/mpamp.toml``.
+
+Notches at the strap vias
+   Source and drain straps 0.3 um wide between a 0.32 um via1 pad and a 0.4 um via2 pad left notches under
+   0.14 um, which both rule decks report as metal2 spacing (24 in hfp). The straps are now as wide as the via2
+   pads.
+
+Diffusion moved by one-sided gate contacts
+   With gate contacts on top only, Magic's generator moves the diffusion 0.155 um (NMOS) or 0.18 um (PMOS)
+   down, so gate stubs placed from W alone stopped 0.065 um short of the pads (66 metal1 spacing errors in
+   hfp). The script now reads the strips and pads back from each generated cell.
+
+Dummy tie against the next pad
+   The metal1 that ties a dummy's gate to its strip reached within 0.01 um of the pad of the finger on the other
+   side of that strip. It now starts at the strip's centre line, 0.145 um from that pad.
+
+Single MIM units left open
+   A 1 x 1 array from the generator has no plate stubs at its edge, so C2A and C2B were first extracted
+   unconnected. The script's stubs now reach 1.2 um into the array.
+
+Extracted operating point at ss_cold (open)
+   The mpamp_loop bench on the extracted amplifier converges at ss_cold only through ngspice's transient
+   fallback after gmin and source stepping fail, which signoff reports in a note. The schematic converges by
+   gmin stepping at the same corner. The phase margin is met either way (55.9 deg extracted, 60.2 deg
+   schematic).
+
 Simulation
 ----------
 

@@ -64,6 +64,39 @@ printed by the supply bench but judged only at tt.
 The plot shows the typical-corner wake-up from the same run (schematic), drawn by `doc/plots/wakeup.py` from the
 bench's `wakeup.txt`. READY rises 119 us after EN, 24 chopper cycles after the integrators are released.
 
+## Layout
+
+One multipath amplifier is drawn by the Magic Tcl scripts in `layout/`, and `make layout` writes
+`build/layout/mpamp.gds` (the GDS is never committed). Each block (`hfp`, `lfp`, `rrl`) is a subcell of `mpamp`,
+built from the kit's device generators in rows: the Gm1 and Gm4 pairs as single ABBA rows of finger pairs with a
+tied dummy finger at each end, the Gm4 loads as ABBA units between dummies, the res_high_po resistors as series
+segments (the Gm4 and Gm8 degeneration pairs between dummy segments), and the MIM capacitors as unit arrays.
+C3A and C3B are 12 units of 28.87 um each (10,000 um^2, as in the schematic). Wires are drawn explicitly, layer
+by layer: metal2 straps across the fingers, metal1 gate bars, a metal3 drop from every pin to a metal4 track in
+the band under its row, metal3 trunks at the left of each block, and the metal4 bus along the top that carries
+the ports. The two kit inverters are `sky130_fd_sc_hd__inv_1` with a `sky130_fd_sc_hd__tapvpwrvgnd_1` beside each.
+
+`signoff run signoff/mpamp.toml` on this layout gives SIGNOFF PASS:
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic's full rules | 0 errors |
+| LVS against `build/spice/lvs/mpamp.spice` | match (dummies dropped as shorted devices) |
+| Phase margin of the extracted amplifier (`mpamp_loop.pm_deg`), at least 45 deg | 54.1 deg at tt, 55.9 at ss_cold, 51.8 at ff_hot |
+| Planted layout fault (`tests/faults/dummy_gate_on_input.patch`) | caught by LVS |
+| Area, bounding box | 257,610 um^2 |
+
+The phase margins are from the extracted netlist (capacitance only). At ss_cold its operating point converges
+only through ngspice's transient fallback, which the run reports in a note (`doc/design_notes.rst`). The macro's
+own configuration, `signoff/kolbri.toml`, still simulates the three leaf schematics, so the offset and ripple
+rows are not yet judged on the extracted core (`signoff/pending`).
+
+![Layout of one multipath amplifier](doc/plots/mpamp_layout.png)
+
+The picture is drawn by `doc/plots/layout.py` from the GDS that `make layout` builds: `hfp` on the left with C1
+below its rows, `lfp` in the middle with C3A and C3B at the bottom, `rrl` on the right, and the bus across the
+top.
+
 ## Quick start
 
 On a fresh machine with the tools below:
@@ -83,6 +116,8 @@ make check         # build, signoff run (16 to 30 minutes on 8 cores), open item
 | ngspice 45 with XSPICE d_cosim | Every bench. The sequencer runs in Icarus through d_cosim. |
 | xschem | Netlists the leaf cells (`make netlists`). |
 | Icarus Verilog 13 | Builds `build/sequencer.vvp`. |
+| Magic 8.3 | Draws the multipath amplifier from `layout/` (`make layout`) with the kit's device generators. |
+| KLayout (Python module in `$PYTHON_EXE`) | Draws the README picture of the layout (`doc/plots/layout.py`). |
 | sky130A at `$PDK_ROOT` | Device models and the kit's standard-cell netlists. |
 | Python 3 with NumPy and pytest | The benches' measurements (`measure/`) and their tests. |
 
@@ -93,8 +128,9 @@ make check         # build, signoff run (16 to 30 minutes on 8 cores), open item
 | `xschem/` | Leaf cells: `bias`, `clkgen`, `hfp`, `lfp`, `rrl`, `gainstring`, `stage2` |
 | `spice/` | The levels above: `mpamp.spice` (one multipath amplifier) and `kolbri.spice` (the macro) |
 | `rtl/sequencer.sv` | Wake-up sequencer |
+| `layout/` | Magic Tcl scripts of the drawn multipath amplifier: `mpamp.tcl` (top and bus), `hfp.tcl`, `lfp.tcl`, `rrl.tcl`, and the drawing helpers in `draw.tcl` |
 | `benches/` | ngspice decks: `wakeup`, `noise`, `mismatch`, `supply`, `stability`, `startup`, `linearity` |
 | `measure/` | Figures computed from what the decks write |
-| `signoff/` | `kolbri.toml` (benches and cells), `kolbri.limits.toml` (the locked limits), `pending` (open items) |
+| `signoff/` | `kolbri.toml` (benches and cells), `kolbri.limits.toml` (the locked limits), `mpamp.toml` and `mpamp.limits.toml` (the drawn amplifier), `pending` (open items) |
 | `doc/` | `design_review.rst` (review findings and their coverage), `design_notes.rst` (failures met and fixed) |
-| `tests/` | Tests of the measurements, with their inputs in `tests/cases/` |
+| `tests/` | Tests of the measurements, with their inputs in `tests/cases/`; planted faults in `tests/faults/` |
