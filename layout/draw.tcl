@@ -1,11 +1,9 @@
 # Drawing helpers for the multipath amplifier layout
 
-# Wiring plan
-# Devices sit in rows. Each device brings every net it touches to one pin column of its own: source and
-# drain fingers are strapped on metal2 across the diffusion, gates on a metal1 bar above (or below) the
-# guard ring. Every pin drops on metal3 to its own track (metal4) in the band under its row. A net that
-# spans several rows, or leaves the block, also runs on a metal3 trunk in the block's left margin, and the
-# trunks of block ports run down to the bus under the amplifier.
+# Every device brings each of its nets to a pin column of its own (metal2 straps across the fingers, metal1
+# gate bars beyond the guard ring), and every pin drops on metal3 to a metal4 track in the band under its
+# row. Nets on several rows and block ports also run on metal3 trunks at the block's left edge, and the port
+# trunks rise to the bus above the blocks.
 
 set ::pitch 0.8
 set ::strap_width 0.4
@@ -60,14 +58,13 @@ proc stack {x y from to} {
 }
 
 # Net bookkeeping
-# pins: one entry per pin of the current row, {net x y}
-# nets: every net of the block, with the rows and tracks that carry it
+# row_pins: {net x y} of every pin in the current row
+# tracks,NET: {y xmin xmax} of every track that carries NET
 
 proc block_begin {name margin_columns} {
     global block
     array unset block
     set block(name) $name
-    set block(rows) {}
     set block(margin) [expr {$margin_columns * $::pitch + 1.0}]
     load $name -silent
     snap internal
@@ -180,7 +177,6 @@ proc mos {instance model w l nf options} {
     set y [expr {$block(row_top) - $half_height}]
     set left_ring [expr {$x - $half_width}]
     place_cell $cell $instance $x $y
-    puts "device $instance at $x $y"
     set columns {}
     for {set k 0} {$k < $pin_count} {incr k} {
         lappend columns [expr {$left_ring + ($k + 1 - $bulk_pin) * $::pitch}]
@@ -398,7 +394,6 @@ proc row_end {} {
     }
     set first_track [expr {$block(row_low) - 0.6}]
     set index 0
-    set row [llength $block(rows)]
     foreach net $nets {
         set track_y [expr {$first_track - $index * $::pitch}]
         set xs {}
@@ -412,11 +407,10 @@ proc row_end {} {
         lappend block(tracks,$net) [list $track_y [::tcl::mathfunc::min {*}$xs] [::tcl::mathfunc::max {*}$xs]]
         incr index
     }
-    lappend block(rows) $nets
     return [expr {$first_track - $index * $::pitch - 1.4}]
 }
 
-# Trunks in the left margin for nets on several rows and for block ports; ports run down to bus_y.
+# Trunks in the left margin for nets on several rows and for block ports, which rise to the bus
 proc block_end {ports bus} {
     global block
     set column 0
@@ -442,7 +436,6 @@ proc block_end {ports bus} {
             set bus_y [dict get $bus $net]
             lappend ys $bus_y
             via via3 $trunk_x $bus_y
-            set block(port,$net) [list $trunk_x $bus_y]
         }
         wire metal3 $::vertical_width $trunk_x [::tcl::mathfunc::min {*}$ys] \
             $trunk_x [::tcl::mathfunc::max {*}$ys]

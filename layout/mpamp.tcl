@@ -1,4 +1,4 @@
-# Multipath amplifier layout: hfp, lfp and rrl under one bus, written to build/layout
+# Multipath amplifier layout: hfp, lfp and rrl side by side below one bus
 
 set here [file dirname [file normalize [info script]]]
 source $here/draw.tcl
@@ -7,7 +7,8 @@ source $here/lfp.tcl
 source $here/rrl.tcl
 addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 
-# Output folder and the cells to write come from the environment (Magic keeps its own argv)
+# Output folder and the cells to write (mpamp, or single blocks) come from the environment, because
+# Magic keeps its own argv
 set out $env(LAYOUT_OUT)
 set cells $env(LAYOUT_CELLS)
 file mkdir $out
@@ -43,11 +44,13 @@ foreach {name block_ports} [list hfp $hfp_ports lfp $lfp_ports rrl $rrl_ports] {
     if {$name ni $cells} { continue }
     set block_bus [block_bus $bus $block_ports]
     draw_$name $block_bus [dict keys $block_ports]
-    bus_draw $block_bus 0 300 [dict keys $block_ports]
+    select top cell
+    bus_draw $block_bus 0 [expr {[lindex [box values] 2] / 200.0}] [dict keys $block_ports]
     save $name
     gds write $name.gds
 }
-# The amplifier: blocks side by side under the bus, ports labelled on the bus
+
+# The amplifier: blocks side by side, ports labelled on the bus
 if {"mpamp" in $cells} {
     set x 0
     set placed {}
