@@ -7,8 +7,10 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/spice/lvs/%.spice) build/spice/lvs/mpamp.spice
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 CONFIG := signoff/kolbri.toml
+JOBS ?= 3
+SWEEPS := build/sweeps
 
-.PHONY: all netlists wakeup signoff pending test check clean
+.PHONY: all netlists wakeup wakeup_mismatch crossings signoff pending test check clean
 
 all: netlists build/sequencer.vvp
 
@@ -38,6 +40,19 @@ build/sequencer.vvp: rtl/sequencer.sv
 # typical-corner wake-up reading
 wakeup: all
 	signoff sim $(CONFIG) wakeup --corner tt
+
+# Longer sweeps, outside CI. Their results are recorded in doc/design_notes.rst and doc/crossings.rst.
+# Bytecode is kept out of the source tree, so these targets write only under build/.
+# A missed row is printed with the rest, and the target then fails with signoff's status.
+wakeup_mismatch: all
+	PYTHONDONTWRITEBYTECODE=1 signoff sim sweeps/wakeup_mismatch.toml wakeup -j $(JOBS) \
+		--out $(SWEEPS)/wakeup_mismatch; status=$$?; \
+	cat $(SWEEPS)/wakeup_mismatch/spec/table.md; exit $$status
+
+crossings: all
+	PYTHONDONTWRITEBYTECODE=1 signoff sim sweeps/crossings.toml startup stability noise wakeup clock_stop -j $(JOBS) \
+		--out $(SWEEPS)/crossings; status=$$?; \
+	cat $(SWEEPS)/crossings/spec/table.md $(SWEEPS)/crossings/spec/values.csv; exit $$status
 
 signoff: all
 	signoff run $(CONFIG)

@@ -2,6 +2,8 @@
 .include $ROOT/spice/mpamp.spice
 .include $ROOT/spice/kolbri.spice
 
+.param code=14 duty=0.5
+
 vdd vdd 0 {vdd}
 
 * bridge: 10 kOhm arms from 1.2 V, one arm raised for +20 mV at INP
@@ -12,14 +14,19 @@ rbt2 exc inn 10k
 rbb2 inn 0 10k
 
 * 250 kHz clock and EN with few-ns edges through kit buffers
-vclk clk_src 0 pulse(0 {vdd} 1u 3n 3n 1.997u 4u)
+* The high time is counted at mid-swing, so the pulse width is short by one edge.
+vclk clk_src 0 pulse(0 {vdd} 1u 3n 3n {duty*4e-6-3e-9} 4u)
 xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 ven en_src 0 pwl(0 0 2u 0 2.003u {vdd})
 xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
-* code 14 = 01110
-vhi code_hi 0 {vdd}
-xdut vdd 0 inp inn outp outn clk en 0 code_hi code_hi code_hi 0 ready kolbri
+* gain code bits
+vcode4 code4 0 {vdd*floor(code/16)}
+vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vcode0 code0 0 {vdd*(code-2*floor(code/2))}
+xdut vdd 0 inp inn outp outn clk en code4 code3 code2 code1 code0 ready kolbri
 
 * 5 pF differential load
 cload outp outn 5p

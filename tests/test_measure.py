@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import linearity, mismatch, noise, signals, stability, startup, wakeup
+from measure import clock_stop, linearity, mismatch, noise, signals, stability, startup, wakeup
 from measure.table import MeasureError, read_raw, read_table, report
 
 CASES = Path(__file__).parent / "cases"
@@ -300,3 +300,87 @@ def test_linearity_with_too_few_steps_fails():
     table = {key: value[:len(value) // 2] for key, value in stepped_table().items()}
     with pytest.raises(MeasureError):
         linearity.figures(table)
+
+
+# clock stopped after READY
+
+def clock_wave(time, pauses, period=4e-6, start=1e-6):
+    """Square clock from start, held low over each (from, to) pause, restarting with a rising edge at to."""
+    wave = np.zeros(len(time))
+    origin = np.full(len(time), start)
+    for begin, end in pauses:
+        origin[time >= end] = end
+    running = (time >= start) & ((time - origin) % period < period / 2)
+    for begin, end in pauses:
+        running &= ~((time >= begin) & (time < end))
+    wave[running] = 1.8
+    return wave
+
+
+def clock_stop_table(stop=127e-6, restart=143e-6, fall_delay=5e-6, again_delay=120e-6, shift=2e-3,
+                     pauses=None):
+    """Wake-up at 2 us with READY at 121 us, clock held low from stop to restart.
+
+    The integrator is reset while the clock is stopped, which moves the output 50 mV, and it is released
+    16 us after the restart, from which the output returns with a 10 us time constant to its old value plus shift.
+    """
+    time, output = settling_case(15e-6)
+    released = restart + 16e-6
+    away = (time >= stop + fall_delay) & (time < released)
+    output[away] += 0.05
+    back = time >= released
+    output[back] += shift + (0.05 - shift) * np.exp(-(time[back] - released) / 10e-6)
+    half = output / 2
+    ready = ((time >= 121e-6) & (time < stop + fall_delay)) | (time >= restart + again_delay)
+    # the clock's last falling edge is at stop
+    return {
+        "time": time,
+        "v(outp)": 0.9 + half,
+        "v(outn)": 0.9 - half,
+        "v(en)": np.where(time >= 2e-6, 1.8, 0.0),
+        "v(ready)": np.where(ready, 1.8, 0.0),
+        "v(clk)": clock_wave(time, pauses or [(stop, restart)]),
+    }
+
+
+def test_clock_stop_figures():
+    result = clock_stop.figures(clock_stop_table())
+    assert result["ready_us"] == pytest.approx(119, abs=0.05)
+    assert result["ready_fall_us"] == pytest.approx(5, abs=0.05)
+    assert result["ready_again_us"] == pytest.approx(120, abs=0.05)
+    settle = 16 + expected_settling(10e-6, amplitude=0.05 - 2e-3) * 1e6
+    assert result["settle_again_us"] == pytest.approx(settle, rel=0.02)
+    assert result["ready_again_margin_us"] == pytest.approx(120 - settle, rel=0.02)
+    assert result["reading_shift_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_clock_stop_reading_shift_keeps_its_sign():
+    assert clock_stop.figures(clock_stop_table(shift=-3e-3))["reading_shift_mv"] == pytest.approx(-3.0, abs=0.05)
+
+
+@pytest.mark.parametrize("pauses", [[(51e-6, 57e-6), (127e-6, 143e-6)], [(127e-6, 143e-6), (191e-6, 199e-6)]])
+def test_clock_stop_takes_the_longest_pause(pauses):
+    time = np.arange(0, 280e-6, 5e-9)
+    stop, restart = clock_stop.clock_stop(time, clock_wave(time, pauses), 0.9)
+    assert stop == pytest.approx(127e-6, abs=10e-9)
+    assert restart == pytest.approx(143e-6, abs=10e-9)
+
+
+@pytest.mark.parametrize("fall_delay, message", [(None, "no fall"), (20e-6, "READY stays high")])
+def test_clock_stop_with_ready_held_high_fails(fall_delay, message):
+    table = clock_stop_table(fall_delay=fall_delay or 5e-6)
+    if fall_delay is None:
+        table["v(ready)"] = np.where(table["time"] >= 121e-6, 1.8, 0.0)
+    with pytest.raises(MeasureError, match=message):
+        clock_stop.figures(table)
+
+
+def test_clock_stop_without_restart_fails():
+    table = read_table(CASES / "clock_stop_no_restart.txt", clock_stop.COLUMNS)
+    with pytest.raises(MeasureError, match="does not run again"):
+        clock_stop.figures(table)
+
+
+def test_clock_stop_without_clock_column_fails():
+    with pytest.raises(MeasureError, match="no column"):
+        read_table(CASES / "table_good.txt", clock_stop.COLUMNS)
