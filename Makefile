@@ -50,7 +50,7 @@ wakeup_mismatch: all
 	cat $(SWEEPS)/wakeup_mismatch/spec/table.md; exit $$status
 
 crossings: all
-	PYTHONDONTWRITEBYTECODE=1 signoff sim sweeps/crossings.toml startup stability noise wakeup clock_stop -j $(JOBS) \
+	PYTHONDONTWRITEBYTECODE=1 signoff sim sweeps/crossings.toml clock_stop wakeup stability noise startup -j $(JOBS) \
 		--out $(SWEEPS)/crossings; status=$$?; \
 	cat $(SWEEPS)/crossings/spec/table.md $(SWEEPS)/crossings/spec/values.csv; exit $$status
 

@@ -169,6 +169,53 @@ Strong-inversion beta multiplier
    A strong-inversion core was tried for a flatter current over corners. Its spread was worse, so the core stays
    in weak inversion (5.00 uA at tt, 3.47 uA at ss_cold, 6.95 uA at ff_hot).
 
+Wake-up sequence
+----------------
+
+READY before settling on a mismatch sample (open)
+   The sequencer raises READY a fixed count after the integrators are released (HOLD_CYCLES 4, SETTLE_CYCLES
+   24), so READY is at 119.0 us from EN on every sample and corner. We check that count with
+   ``make wakeup_mismatch``, which runs the wakeup deck on the ten fixed-seed mismatch samples at ss_cold
+   (ss, -40 C, 1.62 V, passives high) through ``sweeps/wakeup_mismatch.toml``, at the nominal code 14 and at
+   code 31. The figures below are from one such run on the schematic. At code 31 the +20 mV bridge drives the
+   output to about 1.2 V, past the 0.9 V full scale, which the second stage still follows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Code
+        - Worst settling from EN
+        - Worst READY margin
+        - Samples with READY early
+      * - 14
+        - 140.3 us (sample 4)
+        - -21.3 us (sample 4)
+        - 1 of 10
+      * - 31
+        - 148.9 us (sample 4)
+        - -29.9 us (sample 4)
+        - 1 of 10
+
+   On every other sample settling ends by 83.8 us at code 14 and by 101.7 us at code 31 (sample 10), so READY
+   follows it by 35.2 us and 17.3 us or more. Sample 4 is the exception at both codes, and SETTLE_CYCLES does
+   not hold there.
+
+   The cause is the ripple-reduction loop. Sample 4 at code 14 was rerun from the run's own deck, once with
+   ``rrl_rst`` held high and once as built to 400 us, both with the nodes between the blocks saved. These two
+   reruns were edited copies of the run's deck, read with signoff's own .spiceinit, and are not kept in the
+   project. With the ripple loop
+   held in reset the output is within 0.9 mV of its final value 72 us after EN. As built, the C5 integrator of
+   A1B has to move from -115 mV to +390 mV to cancel the Gm4 offset current of that sample, and it gets there
+   with a time constant of about 50 us, where the plan budgets about 20 us at ss_cold. The first-stage output
+   follows it by 1.5 mV (4.5 mV at the output) as it goes. The wakeup deck stops at 180 us, before this tail
+   has died out, so its final value is taken early. Run to 400 us, the same sample settles 183.7 us after EN,
+   over the specification's 150 us, and READY comes 64.7 us early.
+
+   More settle cycles cannot mend this within 150 us, so SETTLE_CYCLES stays at 24 and the ripple loop's time
+   constant at ss_cold must come down in its rework. The case stands in ``signoff/pending`` until
+   ``make wakeup_mismatch`` shows READY after settling on every sample at both codes. Once it does, the 180 us
+   record must be checked against a longer run of the worst sample.
+
 Simulation
 ----------
 
