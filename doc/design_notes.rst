@@ -173,12 +173,12 @@ Wake-up sequence
 ----------------
 
 READY before settling on a mismatch sample (open)
-   The sequencer raises READY a fixed count after the integrators are released (HOLD_CYCLES 4, SETTLE_CYCLES
-   24), so READY is at 119.0 us from EN on every sample and corner. We check that count with
-   ``make wakeup_mismatch``, which runs the wakeup deck on the ten fixed-seed mismatch samples at ss_cold
-   (ss, -40 C, 1.62 V, passives high) through ``sweeps/wakeup_mismatch.toml``, at the nominal code 14 and at
-   code 31. The figures below are from one such run on the schematic. At code 31 the +20 mV bridge drives the
-   output to about 1.2 V, past the 0.9 V full scale, which the second stage still follows.
+   The sequencer raises READY a fixed count after the integrators are released (HOLD_CYCLES 4, SETTLE_CYCLES 24),
+   so READY is at 119.0 us from EN on every sample and corner. We check that count with ``make wakeup_mismatch``,
+   which runs the wakeup deck on the ten fixed-seed mismatch samples at ss_cold (ss, -40 C, 1.62 V, passives
+   high) through ``sweeps/wakeup_mismatch.toml``, at the nominal code 14 and at code 31. The figures below are
+   from one such run on the schematic, which took 48 minutes with ``JOBS=2``. At code 31 the +20 mV bridge drives
+   the output to about 1.2 V, past the 0.9 V full scale, which the second stage still follows.
 
    .. list-table::
       :header-rows: 1
