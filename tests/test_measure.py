@@ -181,6 +181,58 @@ def test_noise_without_gm4_terms_fails():
         noise.band_noise(vectors, "xlow")
 
 
+GROUP_DEVICES = {
+    "gm4_loads": ["onoise.m.xlow.xa1a.xlfp.xmka.msky130_fd_pr__nfet_01v8_lvt", "onoise_r.xlow.xa1b.xlfp.xrlb.x0.rbody"],
+    "gm8": ["onoise.m.xlow.xa1a.xrrl.xm8b.msky130_fd_pr__nfet_01v8", "onoise_r.xlow.xa1b.xrrl.xr8a.x0.rhead"],
+    "string": ["onoise_r.xlow.xr1.xrm[3].x0.rbody", "onoise_r.xlow.xr1.xra12[0].x0.rbody"],
+    "switches": ["onoise.m.xlow.xa1a.xlfp.xmc1n2.msky130_fd_pr__nfet_01v8", "onoise.m.xlow.xr1.xmpb[7].msky130_fd_pr__pfet_01v8"],
+    "second_stage": ["onoise.m.xlow.xa2.xm1.msky130_fd_pr__pfet_01v8_lvt"],
+    "rest": ["onoise.m.xlow.xa1b.xhfp.xmn1a.msky130_fd_pr__nfet_01v8", "onoise.m.xlow.xa1a.xrrl.xm7a.msky130_fd_pr__nfet_01v8"],
+}
+GROUP_NOISE = {"gm4_pairs": 20e-9, "gm4_loads": 30e-9, "gm8": 12e-9, "string": 17e-9, "switches": 7e-9,
+               "second_stage": 16e-9, "rest": 5e-9}
+
+
+def group_vectors(gain=36.0, flicker=200e-9):
+    """Device totals with known input-referred white noise in each group, and 1/f on the Gm4 pairs."""
+    frequency = np.logspace(np.log10(0.5), np.log10(50), 41)
+    vectors = {"frequency": frequency}
+    power = np.zeros_like(frequency)
+    pairs = [f"onoise.m.xlow.{amplifier}.xlfp.{device}.msky130_fd_pr__pfet_01v8_lvt"
+             for amplifier in ("xa1a", "xa1b") for device in ("xm4a", "xm4b")]
+    for name in pairs:
+        white = gain * GROUP_NOISE["gm4_pairs"] / 2
+        chopped = gain * flicker / 2 / np.sqrt(frequency)
+        vectors[name + ".1overf"] = chopped
+        vectors[name] = np.sqrt(white ** 2 + chopped ** 2)
+        power += vectors[name] ** 2
+    for group, names in GROUP_DEVICES.items():
+        for name in names:
+            vectors[name] = np.full_like(frequency, gain * GROUP_NOISE[group] / math.sqrt(len(names)))
+            power += vectors[name] ** 2
+    # the other bench instance, silent at this output
+    vectors["onoise.m.xhigh.xa1a.xlfp.xmka.msky130_fd_pr__nfet_01v8_lvt"] = np.zeros_like(frequency)
+    vectors["onoise_spectrum"] = np.sqrt(power)
+    vectors["inoise_spectrum"] = vectors["onoise_spectrum"] / gain
+    return vectors
+
+
+def test_noise_groups_without_the_chopped_flicker():
+    groups = noise.group_noise(group_vectors(), "xlow")
+    assert set(groups) == set(GROUP_NOISE)
+    for name, value in GROUP_NOISE.items():
+        assert groups[name] == pytest.approx(value, rel=0.01), name
+    total = math.sqrt(sum(value ** 2 for value in GROUP_NOISE.values()))
+    assert noise.band_noise(group_vectors(), "xlow")[0] == pytest.approx(total, rel=0.01)
+
+
+def test_noise_groups_with_a_device_missing_fail():
+    vectors = group_vectors()
+    del vectors[GROUP_DEVICES["gm8"][0]]
+    with pytest.raises(MeasureError, match="add up"):
+        noise.group_noise(vectors, "xlow")
+
+
 def two_pole(frequency, gain=1000.0, first=100.0, second=1e6):
     return gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
 

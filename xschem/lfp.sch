@@ -39,12 +39,12 @@ C {lab_pin.sym} 300 0 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 340 -30 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 340 0 0 1 {name=l12 lab=VDD}
 T {Gm4 tail, 30 uA} 360 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=MT5 L=1 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=MT5 L=1 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 30 0 1 {name=l13 lab=s5}
 C {lab_pin.sym} 1260 0 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 1300 -30 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 1300 0 0 1 {name=l16 lab=VDD}
-T {Gm5 tail, 6 uA} 1320 -60 0 0 0.25 0.25 {}
+T {Gm5 tail, 12 uA} 1320 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 0 0 0 {name=MT6A L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 30 0 1 {name=l17 lab=s6a}
 C {lab_pin.sym} 1900 0 0 0 {name=l18 lab=ibias}
@@ -191,8 +191,8 @@ C {lab_pin.sym} 2700 700 0 0 {name=l119 lab=enb}
 C {lab_pin.sym} 2740 730 0 1 {name=l120 lab=VSS}
 C {lab_pin.sym} 2740 700 0 1 {name=l121 lab=VSS}
 T {power-down clamp} 2760 640 0 0 0.25 0.25 {}
-T {vrefi 0.5 V} 3560 220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3520 420 0 0 {name=RR2 L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {vrefi 0.42 V at tt, low enough to keep the Gm5 pair saturated at ff_hot} 3560 220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3520 420 0 0 {name=RR2 L=210 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3520 390 0 1 {name=l122 lab=vrefi}
 C {lab_pin.sym} 3520 450 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 3500 420 0 0 {name=l124 lab=VSS}
@@ -246,24 +246,24 @@ C {lab_pin.sym} 1140 1290 0 1 {name=l159 lab=o4n}
 C {lab_pin.sym} 1100 1260 0 0 {name=l160 lab=ph2b}
 C {lab_pin.sym} 1140 1230 0 1 {name=l161 lab=vgp}
 C {lab_pin.sym} 1140 1260 0 1 {name=l162 lab=VDD}
-T {Gm5 pair, 3 uA per side, large area for offset} 1320 220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 280 0 0 {name=M5A L=4 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {Gm5 pair, 6 uA per side, W/L 60 for gm at the virtual ground and tail headroom} 1320 220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 280 0 0 {name=M5A L=4 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 310 0 1 {name=l163 lab=intn}
 C {lab_pin.sym} 1260 280 0 0 {name=l164 lab=vgp}
 C {lab_pin.sym} 1300 250 0 1 {name=l165 lab=s5}
 C {lab_pin.sym} 1300 280 0 1 {name=l166 lab=s5}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 280 0 0 {name=M5B L=4 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 280 0 0 {name=M5B L=4 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 310 0 1 {name=l167 lab=intp}
 C {lab_pin.sym} 1420 280 0 0 {name=l168 lab=vgn}
 C {lab_pin.sym} 1460 250 0 1 {name=l169 lab=s5}
 C {lab_pin.sym} 1460 280 0 1 {name=l170 lab=s5}
 T {Gm5 loads, long L for low gm and 1/f} 1320 640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 700 0 0 {name=ML5A L=16 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 700 0 0 {name=ML5A L=16 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 670 0 1 {name=l171 lab=intn}
 C {lab_pin.sym} 1260 700 0 0 {name=l172 lab=vcm5}
 C {lab_pin.sym} 1300 730 0 1 {name=l173 lab=VSS}
 C {lab_pin.sym} 1300 700 0 1 {name=l174 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 700 0 0 {name=ML5B L=16 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 700 0 0 {name=ML5B L=16 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 670 0 1 {name=l175 lab=intp}
 C {lab_pin.sym} 1420 700 0 0 {name=l176 lab=vcm5}
 C {lab_pin.sym} 1460 730 0 1 {name=l177 lab=VSS}

@@ -52,23 +52,23 @@ C {lab_pin.sym} 300 420 0 0 {name=l22 lab=enb}
 C {lab_pin.sym} 340 450 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 340 420 0 1 {name=l24 lab=VSS}
 T {power-down clamp} 360 360 0 0 0.25 0.25 {}
-T {Cc, 1 pF each side} 520 80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 140 0 0 {name=CCA W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {Cc, 4 pF each side} 520 80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 140 0 0 {name=CCA W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 480 110 0 1 {name=l25 lab=intp}
 C {lab_pin.sym} 480 170 0 1 {name=l26 lab=ap}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 140 0 0 {name=CCB W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 140 0 0 {name=CCB W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 640 110 0 1 {name=l27 lab=intn}
 C {lab_pin.sym} 640 170 0 1 {name=l28 lab=an}
-T {current sources, 1 uA, set by the CMFB} 840 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MQA L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {current sources, 1 uA, set by the CMFB, degenerated for matching} 840 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MQA L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l29 lab=bp}
 C {lab_pin.sym} 780 0 0 0 {name=l30 lab=pld}
-C {lab_pin.sym} 820 -30 0 1 {name=l31 lab=VDD}
+C {lab_pin.sym} 820 -30 0 1 {name=l31 lab=qa}
 C {lab_pin.sym} 820 0 0 1 {name=l32 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=MQB L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=MQB L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 30 0 1 {name=l33 lab=bn}
 C {lab_pin.sym} 940 0 0 0 {name=l34 lab=pld}
-C {lab_pin.sym} 980 -30 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 980 -30 0 1 {name=l35 lab=qb}
 C {lab_pin.sym} 980 0 0 1 {name=l36 lab=VDD}
 T {common-gate input devices} 840 220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 280 0 0 {name=MGA L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -81,16 +81,16 @@ C {lab_pin.sym} 980 250 0 1 {name=l41 lab=bn}
 C {lab_pin.sym} 940 280 0 0 {name=l42 lab=vcg}
 C {lab_pin.sym} 980 310 0 1 {name=l43 lab=an}
 C {lab_pin.sym} 980 280 0 1 {name=l44 lab=VSS}
-T {input sinks, 1 uA} 840 360 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 420 0 0 {name=MKA L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input sinks, 1 uA, degenerated for matching} 840 360 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 420 0 0 {name=MKA L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 390 0 1 {name=l45 lab=ap}
-C {lab_pin.sym} 780 420 0 0 {name=l46 lab=vm}
-C {lab_pin.sym} 820 450 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 780 420 0 0 {name=l46 lab=vk}
+C {lab_pin.sym} 820 450 0 1 {name=l47 lab=ka}
 C {lab_pin.sym} 820 420 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 960 420 0 0 {name=MKB L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 420 0 0 {name=MKB L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 390 0 1 {name=l49 lab=an}
-C {lab_pin.sym} 940 420 0 0 {name=l50 lab=vm}
-C {lab_pin.sym} 980 450 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 940 420 0 0 {name=l50 lab=vk}
+C {lab_pin.sym} 980 450 0 1 {name=l51 lab=kb}
 C {lab_pin.sym} 980 420 0 1 {name=l52 lab=VSS}
 C {devices/capa.sym} 480 420 0 0 {name=CW1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 480 390 0 1 {name=l53 lab=ap}
@@ -147,10 +147,10 @@ C {lab_pin.sym} 1580 560 0 0 {name=l90 lab=ph2b}
 C {lab_pin.sym} 1620 530 0 1 {name=l91 lab=vp}
 C {lab_pin.sym} 1620 560 0 1 {name=l92 lab=VDD}
 T {buffer output CMFB, reference vcg} 1800 500 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 560 0 0 {name=MPD L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 560 0 0 {name=MPD L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1940 590 0 1 {name=l93 lab=pld}
 C {lab_pin.sym} 1900 560 0 0 {name=l94 lab=pld}
-C {lab_pin.sym} 1940 530 0 1 {name=l95 lab=VDD}
+C {lab_pin.sym} 1940 530 0 1 {name=l95 lab=qd}
 C {lab_pin.sym} 1940 560 0 1 {name=l96 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 560 0 0 {name=MPD3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 590 0 1 {name=l97 lab=pld}
@@ -207,10 +207,10 @@ C {lab_pin.sym} 2260 450 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 2260 420 0 1 {name=l136 lab=VSS}
 T {tail, 2 uA} 2280 360 0 0 0.25 0.25 {}
 T {C5, 1 pF each side} 2600 80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 140 0 0 {name=C5A W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 140 0 0 {name=C5A W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2560 110 0 1 {name=l137 lab=c7n}
 C {lab_pin.sym} 2560 170 0 1 {name=l138 lab=vp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 140 0 0 {name=C5B W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 140 0 0 {name=C5B W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2720 110 0 1 {name=l139 lab=c7p}
 C {lab_pin.sym} 2720 170 0 1 {name=l140 lab=vn}
 C {devices/capa.sym} 2560 280 0 0 {name=CW5 value=10f lvs_ignore=open}
@@ -285,12 +285,12 @@ T {tail, 2 uA} 3400 920 0 0 0.25 0.25 {}
 T {Gm8, 280 kOhm per side and large area to keep 1/f out of o4} 3880 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3840 140 0 0 {name=M8A L=8 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3860 110 0 1 {name=l191 lab=o4p}
-C {lab_pin.sym} 3820 140 0 0 {name=l192 lab=c7p}
+C {lab_pin.sym} 3820 140 0 0 {name=l192 lab=hp}
 C {lab_pin.sym} 3860 170 0 1 {name=l193 lab=s8a}
 C {lab_pin.sym} 3860 140 0 1 {name=l194 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 140 0 0 {name=M8B L=8 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 110 0 1 {name=l195 lab=o4n}
-C {lab_pin.sym} 3980 140 0 0 {name=l196 lab=c7n}
+C {lab_pin.sym} 3980 140 0 0 {name=l196 lab=hn}
 C {lab_pin.sym} 4020 170 0 1 {name=l197 lab=s8b}
 C {lab_pin.sym} 4020 140 0 1 {name=l198 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3840 280 0 0 {name=R8A L=300 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -301,9 +301,139 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 4000 280 0 0 {name=R8B L=300 model=res_hig
 C {lab_pin.sym} 4000 250 0 1 {name=l202 lab=s8b}
 C {lab_pin.sym} 4000 310 0 1 {name=l203 lab=t8}
 C {lab_pin.sym} 3980 280 0 0 {name=l204 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3840 420 0 0 {name=MT8 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3840 420 0 0 {name=MT8 L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3860 390 0 1 {name=l205 lab=t8}
 C {lab_pin.sym} 3820 420 0 0 {name=l206 lab=vm}
 C {lab_pin.sym} 3860 450 0 1 {name=l207 lab=VSS}
 C {lab_pin.sym} 3860 420 0 1 {name=l208 lab=VSS}
-T {tail, 1 uA} 3880 360 0 0 0.25 0.25 {}
+T {tail, 1.5 uA} 3880 360 0 0 0.25 0.25 {}
+T {load degeneration, 0.1 V} 840 1100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1180 0 0 {name=RQA L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 1150 0 1 {name=q1 lab=VDD}
+C {lab_pin.sym} 800 1210 0 1 {name=q2 lab=qa}
+C {lab_pin.sym} 780 1180 0 0 {name=q3 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 1180 0 0 {name=RQB L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 960 1150 0 1 {name=q4 lab=VDD}
+C {lab_pin.sym} 960 1210 0 1 {name=q5 lab=qb}
+C {lab_pin.sym} 940 1180 0 0 {name=q6 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1120 1180 0 0 {name=RQD L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1120 1150 0 1 {name=q7 lab=VDD}
+C {lab_pin.sym} 1120 1210 0 1 {name=q8 lab=qd}
+C {lab_pin.sym} 1100 1180 0 0 {name=q9 lab=VSS}
+T {sink degeneration, 0.2 V} 840 1300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1380 0 0 {name=RKA L=215 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 1350 0 1 {name=q10 lab=ka}
+C {lab_pin.sym} 800 1410 0 1 {name=q11 lab=VSS}
+C {lab_pin.sym} 780 1380 0 0 {name=q12 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 1380 0 0 {name=RKB L=215 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 960 1350 0 1 {name=q13 lab=kb}
+C {lab_pin.sym} 960 1410 0 1 {name=q14 lab=VSS}
+C {lab_pin.sym} 940 1380 0 0 {name=q15 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1120 1380 0 0 {name=RKD L=215 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1120 1350 0 1 {name=q16 lab=kd}
+C {lab_pin.sym} 1120 1410 0 1 {name=q17 lab=VSS}
+C {lab_pin.sym} 1100 1380 0 0 {name=q18 lab=VSS}
+T {sink reference, 1 uA} 840 1500 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1600 0 0 {name=MTK L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1570 0 1 {name=q19 lab=VDD}
+C {lab_pin.sym} 780 1600 0 0 {name=q20 lab=ibias}
+C {lab_pin.sym} 820 1630 0 1 {name=q21 lab=vk}
+C {lab_pin.sym} 820 1600 0 1 {name=q22 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1600 0 0 {name=MKD L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1570 0 1 {name=q23 lab=vk}
+C {lab_pin.sym} 940 1600 0 0 {name=q24 lab=vk}
+C {lab_pin.sym} 980 1630 0 1 {name=q25 lab=kd}
+C {lab_pin.sym} 980 1600 0 1 {name=q26 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1600 0 0 {name=MPD5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 1570 0 1 {name=q27 lab=vk}
+C {lab_pin.sym} 1100 1600 0 0 {name=q28 lab=enb}
+C {lab_pin.sym} 1140 1630 0 1 {name=q29 lab=VSS}
+C {lab_pin.sym} 1140 1600 0 1 {name=q30 lab=VSS}
+T {sample and hold, track in ph1, pass to the hold capacitors in ph2} 4200 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 0 0 0 {name=MSTAN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 -30 0 1 {name=q31 lab=c7p}
+C {lab_pin.sym} 4180 0 0 0 {name=q32 lab=ph1}
+C {lab_pin.sym} 4220 30 0 1 {name=q33 lab=sp}
+C {lab_pin.sym} 4220 0 0 1 {name=q34 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4360 0 0 0 {name=MSTAP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4380 -30 0 1 {name=q35 lab=c7p}
+C {lab_pin.sym} 4340 0 0 0 {name=q36 lab=ph1b}
+C {lab_pin.sym} 4380 30 0 1 {name=q37 lab=sp}
+C {lab_pin.sym} 4380 0 0 1 {name=q38 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 140 0 0 {name=MSTBN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 110 0 1 {name=q39 lab=c7n}
+C {lab_pin.sym} 4180 140 0 0 {name=q40 lab=ph1}
+C {lab_pin.sym} 4220 170 0 1 {name=q41 lab=sn}
+C {lab_pin.sym} 4220 140 0 1 {name=q42 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4360 140 0 0 {name=MSTBP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4380 110 0 1 {name=q43 lab=c7n}
+C {lab_pin.sym} 4340 140 0 0 {name=q44 lab=ph1b}
+C {lab_pin.sym} 4380 170 0 1 {name=q45 lab=sn}
+C {lab_pin.sym} 4380 140 0 1 {name=q46 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 280 0 0 {name=MSHAN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 250 0 1 {name=q47 lab=sp}
+C {lab_pin.sym} 4180 280 0 0 {name=q48 lab=ph2}
+C {lab_pin.sym} 4220 310 0 1 {name=q49 lab=hp}
+C {lab_pin.sym} 4220 280 0 1 {name=q50 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4360 280 0 0 {name=MSHAP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4380 250 0 1 {name=q51 lab=sp}
+C {lab_pin.sym} 4340 280 0 0 {name=q52 lab=ph2b}
+C {lab_pin.sym} 4380 310 0 1 {name=q53 lab=hp}
+C {lab_pin.sym} 4380 280 0 1 {name=q54 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 420 0 0 {name=MSHBN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 390 0 1 {name=q55 lab=sn}
+C {lab_pin.sym} 4180 420 0 0 {name=q56 lab=ph2}
+C {lab_pin.sym} 4220 450 0 1 {name=q57 lab=hn}
+C {lab_pin.sym} 4220 420 0 1 {name=q58 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4360 420 0 0 {name=MSHBP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4380 390 0 1 {name=q59 lab=sn}
+C {lab_pin.sym} 4340 420 0 0 {name=q60 lab=ph2b}
+C {lab_pin.sym} 4380 450 0 1 {name=q61 lab=hn}
+C {lab_pin.sym} 4380 420 0 1 {name=q62 lab=VDD}
+T {sample 2 pF and hold 1 pF capacitors} 4600 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 0 0 0 {name=CSA W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4600 -30 0 1 {name=q63 lab=sp}
+C {lab_pin.sym} 4600 30 0 1 {name=q64 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4760 0 0 0 {name=CSB W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4760 -30 0 1 {name=q65 lab=sn}
+C {lab_pin.sym} 4760 30 0 1 {name=q66 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 140 0 0 {name=CHA W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4600 110 0 1 {name=q67 lab=hp}
+C {lab_pin.sym} 4600 170 0 1 {name=q68 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4760 140 0 0 {name=CHB W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4760 110 0 1 {name=q69 lab=hn}
+C {lab_pin.sym} 4760 170 0 1 {name=q70 lab=VSS}
+T {wire} 4600 220 0 0 0.25 0.25 {}
+C {devices/capa.sym} 4600 280 0 0 {name=CW9 value=10f lvs_ignore=open}
+C {lab_pin.sym} 4600 250 0 1 {name=q71 lab=sp}
+C {lab_pin.sym} 4600 310 0 1 {name=q72 lab=VSS}
+C {devices/capa.sym} 4760 280 0 0 {name=CW10 value=10f lvs_ignore=open}
+C {lab_pin.sym} 4760 250 0 1 {name=q73 lab=sn}
+C {lab_pin.sym} 4760 310 0 1 {name=q74 lab=VSS}
+C {devices/capa.sym} 4600 420 0 0 {name=CW11 value=10f lvs_ignore=open}
+C {lab_pin.sym} 4600 390 0 1 {name=q75 lab=hp}
+C {lab_pin.sym} 4600 450 0 1 {name=q76 lab=VSS}
+C {devices/capa.sym} 4760 420 0 0 {name=CW12 value=10f lvs_ignore=open}
+C {lab_pin.sym} 4760 390 0 1 {name=q77 lab=hn}
+C {lab_pin.sym} 4760 450 0 1 {name=q78 lab=VSS}
+T {The held nodes follow C5 while it is reset, so the held-chopper benches have a DC path to the Gm8 gates.} 4200 500 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 560 0 0 {name=MSRAN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 530 0 1 {name=q79 lab=c7p}
+C {lab_pin.sym} 4180 560 0 0 {name=q80 lab=rrl_rst}
+C {lab_pin.sym} 4220 590 0 1 {name=q81 lab=hp}
+C {lab_pin.sym} 4220 560 0 1 {name=q82 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4360 560 0 0 {name=MSRAP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4380 530 0 1 {name=q83 lab=c7p}
+C {lab_pin.sym} 4340 560 0 0 {name=q84 lab=rstb}
+C {lab_pin.sym} 4380 590 0 1 {name=q85 lab=hp}
+C {lab_pin.sym} 4380 560 0 1 {name=q86 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 700 0 0 {name=MSRBN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 670 0 1 {name=q87 lab=c7n}
+C {lab_pin.sym} 4180 700 0 0 {name=q88 lab=rrl_rst}
+C {lab_pin.sym} 4220 730 0 1 {name=q89 lab=hn}
+C {lab_pin.sym} 4220 700 0 1 {name=q90 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4360 700 0 0 {name=MSRBP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4380 670 0 1 {name=q91 lab=c7n}
+C {lab_pin.sym} 4340 700 0 0 {name=q92 lab=rstb}
+C {lab_pin.sym} 4380 730 0 1 {name=q93 lab=hn}
+C {lab_pin.sym} 4380 700 0 1 {name=q94 lab=VDD}
