@@ -107,17 +107,394 @@ Ideal bias in block benches
    Block benches fed by an ideal 5 uA source at every corner hid the ff_hot headroom failure above, because the
    real bias delivers 6.95 uA there. Corner checks are run with the bias cell.
 
-Residual offset of the first stage (open)
-   The mismatch bench reads up to 742 uV of input offset, almost all from the first stage. In tt sample 7 the
-   virtual grounds of Gm5 sit 2.3 mV apart, and o4 carries that difference chopped (+1.6 mV in phase 1, -3.6 mV
-   in phase 2), which returns through CH2 as a DC current that the Gm4 signal current must cancel. The
-   amplifier behaves as if the differential resistance at o4 were only about 60 kOhm. A Gm5 with twice the tail
-   current, a wider pair and cascoded loads raised its DC gain from about 158 to 270 but did not lower the
-   offset over three seeds, so it was not kept. The cause of the low resistance at o4 is the next item to find.
+Ripple-loop triangle at the Gm8 gates
+   The mismatch bench read up to 742 uV and 140 uVpp with the first ripple loop. In the review of the first
+   circuit, seed 7 at tt was rerun with the loops held in reset one at a time and read 425 uV and 8 uVpp with
+   only the HFP, 2.3 uV and 70 uVpp with the LFP and the ripple loop held, and 680 uV and 111 uVpp as built, so
+   the ripple loop put the offset back. The current
+   buffer's branches differed by about 217 nA (W = 2, L = 2 PMOS loads against the sinks). CH3 chopped that
+   into C5, whose output carried a triangle of 390 to 535 mVpp at 250 kHz, and Gm8 injected it into the Gm4
+   outputs ahead of CH2 as about 1.6 uApp. A triangle that is not centred on the CH2 edges rectifies into DC,
+   which the LFP takes for an input offset. A larger C5 or a smaller Gm8 alone would only have traded speed for
+   triangle. Gm8 now sees the C5 output through a two-stage sample-and-hold: 2 pF sample capacitors track the
+   C5 output in ph1 and pass the value to 1 pF hold capacitors on the Gm8 gates in ph2. Gm8 sees the C5 output
+   at the same instant of every period, and the loop still integrates the error away because the held value is
+   inside it. The buffer branches were degenerated (0.1 V under the PMOS loads, 0.2 V under the sinks, which
+   have a degenerated diode of their own) and made larger, which cut the triangle to 77 to 111 mVpp with a
+   smaller C5. The hold nodes follow C5 through transmission gates while ``rrl_rst`` is high, so the
+   held-chopper benches keep a DC path to the Gm8 gates. Figures from scratch copies of the mismatch deck, seed 7
+   of each design, amplifier A1A, in the 20 us after READY. The two designs draw their mismatch in a different
+   order, so the samples are not the same part.
 
-Gm5 tail headroom at ss_cold (open)
-   The Gm5 tail device keeps only 0.13 V at ss, -40 C, 1.62 V, under the 150 mV that every tail must keep, and
-   its current falls from 6 to 4.4 uA there.
+   .. list-table::
+      :header-rows: 1
+
+      * - Node (differential, peak to peak)
+        - tt before
+        - tt after
+        - ss_cold before
+        - ss_cold after
+        - ff_hot before
+        - ff_hot after
+      * - C5 output (c7p - c7n)
+        - 449 mV
+        - 91 mV
+        - 390 mV
+        - 77 mV
+        - 535 mV
+        - 111 mV
+      * - Gm8 gates
+        - 449 mV
+        - 0.16 mV
+        - 390 mV
+        - 0.20 mV
+        - 535 mV
+        - 0.18 mV
+      * - Gm4 outputs (o4p - o4n)
+        - 82 mV
+        - 1.7 mV
+        - 164 mV
+        - 5.1 mV
+        - 55 mV
+        - 1.9 mV
+      * - Gm5 virtual grounds (vgp - vgn)
+        - 25 mV
+        - 0.9 mV
+        - 27 mV
+        - 0.4 mV
+        - 27 mV
+        - 1.2 mV
+
+   The figures after are from attempt 2 of ``doc/attempts/offset_ripple.rst``, which has the ripple loop and
+   Gm5 of the final design and the first integrator reference.
+
+Slow ripple loop
+   With the hold in place and the first Gm5, ss_cold seed 7 read 36 uVpp because the held value was still
+   moving at READY. The loop settled about four times slower than C3 C5 / (Cc Gm8) predicts (time constant
+   about 17 us at tt and 38 us at ss_cold). The integrator output is the triangle of the chopped Gm4 current
+   plus the square step of the Gm5 virtual grounds, which CH2 swaps at every edge. CH3 demodulates each step
+   with the phase that follows it, against the ramp of that phase. At ss_cold the ramps were about 15 mV and
+   the steps about 8 mV, so the sensed charge was about half the triangle's. A Gm5 with 2.4 times the transconductance
+   (88 against 37 uS at ss_cold) shrinks the steps, and Cc went from 1 to 4 pF and C5 from 1 to 1.5 pF. With the first Gm5 and the new ripple
+   loop ss_cold seed 7 still read 36 uVpp, and with the new Gm5 11 uVpp. The larger held Gm8 drive now settles
+   within 1% 33 to 41 us after release, with an overshoot of 5 to 27% (ripple-loop budget, below).
+
+Gm5 gain at ff_hot
+   The first wider Gm5 (W = 120, L = 2) gave a DC gain of only 52 at ff_hot, because its drains sat 0.24 V from
+   its source and its output conductance rose. The HFP's Gm1 loads then showed through the LFP, and the noise
+   bench read 63.9 nV/rtHz at ff_hot. The pair is now W = 240, L = 4, and the integrator's common-mode
+   reference ``vrefi`` is 0.44 V at tt instead of 0.52 V (0.56 V instead of 0.66 V at ff_hot), which leaves the
+   pair 0.34 V at ff_hot. The DC gain there is 108 against 71 in the first cut, and the noise bench reads
+   55.1 nV/rtHz at ff_hot.
+
+Gm5 tail headroom and virtual ground
+   The Gm5 tail kept only 0.13 V at ss_cold, and the virtual grounds swung 12 to 25 mVpp with the ripple loop
+   running. At W/L = 60 the pair needs less gate drive, and the tail keeps 0.19 V at ss_cold with 9 uA (13 uA
+   at tt). With the ripple loop running the virtual grounds now move 0.3 to 0.7 mVpp after READY (tt seed 4,
+   ss_cold seed 7). With the ripple loop held, so that the whole Gm4 offset current is chopped into them, they
+   move 8.2 mVpp at tt and 7.1 mVpp at ss_cold in seed 4, where A1A cancels about 0.4 uA. That is about
+   20 kOhm for the chopped current, and it lasts only until the ripple loop has settled.
+
+Offset and ripple of the final design
+-------------------------------------
+
+Worst of seeds 1 to 10 on the schematic, from ``signoff sim signoff/kolbri.toml mismatch --corner
+tt,ss_cold,ff_hot``. The sample is named in parentheses. The rows ask for the extracted core, which is not drawn
+yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - First cut (worst corner)
+   * - ``mismatch.offset_uv``
+     - at most 300 uV
+     - 139.0 (seed 4)
+     - 135.6 (seed 4)
+     - 156.9 (seed 4)
+     - 742 (ff_hot, seed 7)
+   * - ``mismatch.ripple_uvpp``
+     - at most 30 uVpp
+     - 10.8 (seed 7)
+     - 13.3 (seed 3)
+     - 9.7 (seed 5)
+     - 140 (ss_cold, seed 7)
+
+The other rows, run on the same schematic with ``signoff sim`` at the three corners, stay met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``noise.vn_lowgain_nv`` (.noise estimate)
+     - at most 60 nV/rtHz
+     - 50.2
+     - 47.0
+     - 55.1
+   * - ``stability.pm_a1_deg``
+     - at least 45 deg
+     - 55.6
+     - 58.4
+     - 52.8
+   * - ``wakeup.settle_us``
+     - at most 150 us
+     - 25.8
+     - 29.6
+     - 24.2
+   * - ``wakeup.ready_margin_us``
+     - at least 0 us
+     - 93.2
+     - 89.4
+     - 94.8
+   * - ``wakeup.vout_v``
+     - 0.88 to 0.92 V
+     - 0.9088
+     - 0.9088
+     - 0.9033
+   * - ``supply.iactive_ua`` (judged at tt)
+     - at most 800 uA
+     - 454.2
+     -
+     - 664.0
+   * - ``supply.ipd_ua`` (judged at ff_hot)
+     - at most 2 uA
+     - 0.164
+     -
+     - 0.390
+
+Ripple-loop budget
+------------------
+
+The loop is budgeted per amplifier with gm4 and Gm8 from the operating point of each corner (nominal devices,
+choppers held, C5 in reset). Gm8 here is the transconductance of one degenerated side, 1/(R8 + 1/gm8), and a
+differential drive v at the hold capacitors moves the difference of the two Gm8 currents by Gm8 v.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 16 16 16
+
+   * - Quantity
+     - Budget
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gm4, one side of the pair
+     -
+     - 167 uS
+     - 152 uS
+     - 184 uS
+   * - Gm8, one side (R8 in series with 1/gm8)
+     -
+     - 2.83 uS
+     - 2.63 uS
+     - 3.08 uS
+   * - Triangle current from Gm8
+     - at most gm4 times 10 uVpp
+     - 0.47 nApp, seed 4 (budget 1.67 nApp)
+     - 0.40 nApp, seed 7 (budget 1.52 nApp)
+     - 0.22 nApp, seed 7 (budget 1.84 nApp)
+   * - DC error of the loop, input-referred
+     - at most 20 uV
+     - 0.2 uV, seed 4
+     - none found, seed 4
+     - 0.8 uV, seed 4
+   * - Offset current to cancel, 1.3 times (mean plus 3 sigma)
+     - below the Gm8 range
+     - 0.87 uA
+     - 0.79 uA
+     - 0.96 uA
+   * - Gm8 tail current
+     -
+     - 1.78 uA
+     - 1.32 uA
+     - 2.33 uA
+   * - Gm8 drain headroom (o4 less the Gm8 source)
+     -
+     - 0.17 V
+     - 0.19 V
+     - 0.18 V
+   * - Settling of the held drive, release to 1%
+     - about 20 us time constant at ss_cold
+     - 63% in 10.8 us, 1% in 39 us, seed 7
+     - 63% in 13.4 us, 1% in 41 us, seed 7
+     - 63% in 9.9 us, 1% in 36 us, seed 7
+
+The triangle current is Gm8 times the peak to peak of the held drive in the 20 us after READY, away from the
+150 ns that follow each clock edge, where the gates carry spikes of about 0.5 mV for some 20 ns. The settling
+row follows the larger of the two held drives from the release of ``rrl_rst`` (25 us after EN at both corners)
+as a one-period mean, so the 63% time includes about 2 us of averaging lag. The overshoot is 5 to 27%. The
+smaller drive (22 to 27 mV in seed 7) starts with a kick from the release of the C5 reset and reaches 1% of its
+final value in 45 to 54 us. Both come from scratch copies of the mismatch deck (seeds 4 and 7), and the DC error row
+is the change of the first-stage offset between the decomposition's runs with the loop held and as built.
+
+The offset current to cancel comes from the held-chopper operating point of seeds 1 to 10 at tt (20
+amplifiers, C5 in reset): the input offsets that the LFP leaves there have a mean of 0.60 mV and a sigma of
+1.13 mV, and they are the Gm4 offset current, Gm8's own mismatch and Gm5's offset divided by gm4. The largest of
+the 20 is 2.46 mV (0.41 uA at tt). Scaled by gm4, 1.3 times the mean plus three sigma is 0.79 to 0.96 uA, inside
+the tail current at every corner. The differential drive for it is about 0.3 V, or 0.15 V on each hold
+capacitor. The C5 output sits at 1.30 V at ss_cold and has about 0.2 V to the Gm7 load's saturation, so the
+swing fits with the triangle on top of it. The rising side of Gm8 loses its drain headroom first, because its source
+follows the gate. By estimate M8 leaves saturation after about 0.12 V of rise per side, which is 0.63 uA at
+ss_cold and 0.74 uA at ff_hot, short of the 0.79 and 0.96 uA above. Past that point M8 enters triode and the
+loop gain falls. None of the 20 amplifiers needs more than 0.41 uA, but a part near three sigma at ss_cold
+would settle more slowly. At ff_hot the Gm8 tail keeps 0.11 V against a saturation voltage of 0.06 V.
+
+Without the hold, the triangle current reaching Gm8 would be dI_b (T/2) (C3/Cc) / tau for a branch mismatch
+dI_b. With the final Cc of 4 pF (C3/Cc = 5), a time constant near 8 us and the 66 nA of branch mismatch seen in
+tt seed 7, that is about 80 nApp, fifty times the budget, even though degeneration and larger devices took the
+branch mismatch down from 217 nA. The hold removes the dependence: what reaches Gm8 is the step of the held
+value at each transfer, the charge-injection difference of the two transfer gates, and the last of the
+settling. The branch mismatch still sets the triangle on C5 (dI_b (T/2) / C5, 91 mVpp in that sample), which
+must fit the Gm7 output swing, and any difference between the durations of ph1 and ph2 turns part of it into a
+DC error of the loop.
+
+Worst-sample decomposition
+--------------------------
+
+The worst offset sample of each corner of the final design was rerun three ways from a scratch copy of
+signoff's mismatch deck for that corner and seed, with the final leaf netlists and signoff's ``.spiceinit``:
+with ``lfp_rst`` and ``rrl_rst`` of ``kolbri_core`` tied high (HFP alone), with ``rrl_rst`` tied high (LFP
+without the ripple loop), and as built. The first-stage column is the first stage's differential output over the
+same window, divided by G1 = 12. The rest of the offset is the second stage's, which reaches the output
+through the total gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and sample
+     - Configuration
+     - Offset (uV)
+     - Ripple (uVpp)
+     - First stage (uV)
+   * - tt, seed 4
+     - HFP alone
+     - 351.0
+     - 5.8
+     - 468.4
+   * -
+     - LFP, ripple loop held
+     - 138.7
+     - 200.9
+     - -19.6
+   * -
+     - as built
+     - 139.0
+     - 4.7
+     - -19.8
+   * - ss_cold, seed 4
+     - HFP alone
+     - 367.3
+     - 7.5
+     - 482.2
+   * -
+     - LFP, ripple loop held
+     - 176.0
+     - 117.4
+     - -59.2
+   * -
+     - as built
+     - 135.6
+     - 5.4
+     - -18.9
+   * - ff_hot, seed 4
+     - HFP alone
+     - 291.6
+     - 8.1
+     - 417.0
+   * -
+     - LFP, ripple loop held
+     - 157.7
+     - 305.3
+     - -32.8
+   * -
+     - as built
+     - 156.9
+     - 3.9
+     - -32.0
+
+The LFP removes the HFP's offset and the ripple loop removes the ripple of Gm4's offset current. At tt and
+ff_hot the ripple loop moves the first-stage offset by 0.2 and 0.8 uV, which is its DC error. At ss_cold it
+moves it from -59 to -19 uV, towards zero, because without the loop part of the uncancelled ripple is
+rectified into DC. The first stage keeps 19 to 32 uV with the loop held as well, so that part belongs to the
+LFP (Gm5's offset divided by gm4 Rout, charge injection of CH1 and CH2) and sits inside the first stage's
+40 uV budget line. The
+as-built figures are the same as signoff's own samples of that seed. The worst ripple samples are seed 7 at tt (10.8 uVpp), seed 3 at ss_cold
+(13.3 uVpp) and seed 5 at ff_hot (9.7 uVpp).
+
+
+Noise by device group
+---------------------
+
+The noise bench prints the held-chopper .noise estimate split by device group (``vn_lowgain_*_nv``, input
+referred, lowest-gain code, band mean over 0.5 to 50 Hz, Gm4 pairs without their 1/f). The groups add in power
+to ``vn_lowgain_nv``. The figures are from ``signoff sim signoff/kolbri.toml noise --corner tt,ss_cold,ff_hot``
+on the final schematic, and the budget column is the architecture's noise budget (95 C, lowest gain).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Budget (nV/rtHz)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Gm4 pairs, thermal (both amplifiers)
+     - 24
+     - 18.9
+     - 16.8
+     - 20.4
+   * - R1 string
+     - 21
+     - 17.4
+     - 16.1
+     - 18.2
+   * - Switches (CH1, CH2, tap gates)
+     - 13
+     - 7.1
+     - 9.4
+     - 6.9
+   * - Second stage
+     - 22
+     - 16.4
+     - 16.0
+     - 17.1
+   * - Gm4 loads (cascodes and resistors)
+     - 10 together with the three rows below
+     - 34.4
+     - 31.3
+     - 38.3
+   * - Gm8 (pair, degeneration, tail)
+     -
+     - 14.7
+     - 15.1
+     - 15.0
+   * - Rest (HFP, Gm5, Gm6, ripple loop, bias)
+     -
+     - 11.4
+     - 10.5
+     - 16.0
+   * - Total
+     - 42
+     - 50.2
+     - 47.0
+     - 55.1
+
+The pairs, the string, the switches and the second stage sit inside their budget lines. The difference is the
+Gm4 load cascodes (finding B3), which alone exceed the budget's total, and Gm8 at about 15 nV/rtHz. Both are 1/f
+noise of devices ahead of CH2: M8 gives 7.3 nV/rtHz per device, almost all 1/f, and its degeneration
+resistors 1.2 nV/rtHz. In operation CH2 chops these terms to 250 kHz, so the estimate counts them although
+the amplifier does not see them at the input, but the row judges the estimate. At ff_hot the rest was 25 nV/rtHz in the
+first cut and 37 nV/rtHz with the first wider Gm5 (scratch copies of the noise deck), mainly the HFP's Gm1
+loads seen through a Gm5 of low gain. The lower integrator reference brought it to 16 nV/rtHz (Gm5 gain at
+ff_hot, above).
 
 Second stage (stage2)
 ---------------------

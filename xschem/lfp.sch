@@ -191,7 +191,7 @@ C {lab_pin.sym} 2700 700 0 0 {name=l119 lab=enb}
 C {lab_pin.sym} 2740 730 0 1 {name=l120 lab=VSS}
 C {lab_pin.sym} 2740 700 0 1 {name=l121 lab=VSS}
 T {power-down clamp} 2760 640 0 0 0.25 0.25 {}
-T {vrefi 0.42 V at tt, low enough to keep the Gm5 pair saturated at ff_hot} 3560 220 0 0 0.25 0.25 {}
+T {vrefi about 0.44 V at tt, low enough to keep the Gm5 pair saturated at ff_hot} 3560 220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3520 420 0 0 {name=RR2 L=210 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3520 390 0 1 {name=l122 lab=vrefi}
 C {lab_pin.sym} 3520 450 0 1 {name=l123 lab=VSS}

@@ -206,7 +206,7 @@ C {lab_pin.sym} 2220 420 0 0 {name=l134 lab=vm}
 C {lab_pin.sym} 2260 450 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 2260 420 0 1 {name=l136 lab=VSS}
 T {tail, 2 uA} 2280 360 0 0 0.25 0.25 {}
-T {C5, 1 pF each side} 2600 80 0 0 0.25 0.25 {}
+T {C5, 1.5 pF each side} 2600 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 140 0 0 {name=C5A W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2560 110 0 1 {name=l137 lab=c7n}
 C {lab_pin.sym} 2560 170 0 1 {name=l138 lab=vp}
