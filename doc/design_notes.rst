@@ -169,15 +169,15 @@ Ripple-loop triangle at the Gm8 gates
    Gm5 of the final design and the first integrator reference.
 
 Slow ripple loop
-   With the hold in place and the first Gm5, ss_cold seed 7 read 36 uVpp because the held value was still
-   moving at READY. The loop settled about four times slower than C3 C5 / (Cc Gm8) predicts (time constant
-   about 17 us at tt and 38 us at ss_cold). The integrator output is the triangle of the chopped Gm4 current
-   plus the square step of the Gm5 virtual grounds, which CH2 swaps at every edge. CH3 demodulates each step
-   with the phase that follows it, against the ramp of that phase. At ss_cold the ramps were about 15 mV and
-   the steps about 8 mV, so the sensed charge was about half the triangle's. A Gm5 with 2.4 times the transconductance
-   (88 against 37 uS at ss_cold) shrinks the steps, and Cc went from 1 to 4 pF and C5 from 1 to 1.5 pF. With the first Gm5 and the new ripple
-   loop ss_cold seed 7 still read 36 uVpp, and with the new Gm5 11 uVpp. The larger held Gm8 drive now settles
-   within 1% 33 to 41 us after release, with an overshoot of 5 to 27% (ripple-loop budget, below).
+   With the hold in place and the first Gm5, ss_cold seed 7 read 36 uVpp because the held value was still moving
+   at READY. The loop settled about four times slower than C3 C5 / (Cc Gm8) predicts (time constant about 17 us
+   at tt and 38 us at ss_cold). The integrator output is the triangle of the chopped Gm4 current plus the square
+   step of the Gm5 virtual grounds, which CH2 swaps at every edge. CH3 demodulates each step with the phase that
+   follows it, against the ramp of that phase. At ss_cold the ramps were about 15 mV and the steps about 8 mV, so
+   the sensed charge was about half the triangle's. A Gm5 with 2.4 times the transconductance (88 against 37 uS
+   at ss_cold) shrinks the steps, and Cc went from 1 to 4 pF and C5 from 1 to 1.5 pF. With the first Gm5 and the
+   new ripple loop ss_cold seed 7 still read 36 uVpp, and with the new Gm5 11 uVpp. The larger held Gm8 drive now
+   settles within 1% 33 to 41 us after release, with an overshoot of 5 to 27% (ripple-loop budget, below).
 
 Gm5 gain at ff_hot
    The first wider Gm5 (W = 120, L = 2) gave a DC gain of only 52 at ff_hot, because its drains sat 0.24 V from
@@ -304,7 +304,7 @@ differential drive v at the hold capacitors moves the difference of the two Gm8 
    * - DC error of the loop, input-referred
      - at most 20 uV
      - 0.2 uV, seed 4
-     - none found, seed 4
+     - none, the loop lowers it by 40 uV, seed 4
      - 0.8 uV, seed 4
    * - Offset current to cancel, 1.3 times (mean plus 3 sigma)
      - below the Gm8 range
@@ -329,29 +329,30 @@ differential drive v at the hold capacitors moves the difference of the two Gm8 
 
 The triangle current is Gm8 times the peak to peak of the held drive in the 20 us after READY, away from the
 150 ns that follow each clock edge, where the gates carry spikes of about 0.5 mV for some 20 ns. The settling
-row follows the larger of the two held drives from the release of ``rrl_rst`` (25 us after EN at both corners)
+row follows the larger of the two held drives from the release of ``rrl_rst`` (25 us after EN at every corner)
 as a one-period mean, so the 63% time includes about 2 us of averaging lag. The overshoot is 5 to 27%. The
 smaller drive (22 to 27 mV in seed 7) starts with a kick from the release of the C5 reset and reaches 1% of its
-final value in 45 to 54 us. Both come from scratch copies of the mismatch deck (seeds 4 and 7), and the DC error row
-is the change of the first-stage offset between the decomposition's runs with the loop held and as built.
+final value in 45 to 54 us. Both come from scratch copies of the mismatch deck (seeds 4 and 7). The DC error
+row is the change of the first-stage offset between the decomposition's runs with the loop held and as built.
 
 The offset current to cancel comes from the held-chopper operating point of seeds 1 to 10 at tt (20
-amplifiers, C5 in reset): the input offsets that the LFP leaves there have a mean of 0.60 mV and a sigma of
-1.13 mV, and they are the Gm4 offset current, Gm8's own mismatch and Gm5's offset divided by gm4. The largest of
-the 20 is 2.46 mV (0.41 uA at tt). Scaled by gm4, 1.3 times the mean plus three sigma is 0.79 to 0.96 uA, inside
-the tail current at every corner. The differential drive for it is about 0.3 V, or 0.15 V on each hold
-capacitor. The C5 output sits at 1.30 V at ss_cold and has about 0.2 V to the Gm7 load's saturation, so the
-swing fits with the triangle on top of it. The rising side of Gm8 loses its drain headroom first, because its source
-follows the gate. By estimate M8 leaves saturation after about 0.12 V of rise per side, which is 0.63 uA at
-ss_cold and 0.74 uA at ff_hot, short of the 0.79 and 0.96 uA above. Past that point M8 enters triode and the
-loop gain falls. None of the 20 amplifiers needs more than 0.41 uA, but a part near three sigma at ss_cold
-would settle more slowly. At ff_hot the Gm8 tail keeps 0.11 V against a saturation voltage of 0.06 V.
+amplifiers, C5 in reset, scratch operating-point deck). The input offsets that the LFP leaves there have a
+mean of 0.60 mV and a sigma of 1.13 mV. They are the Gm4 offset current, Gm8's own mismatch and Gm5's offset,
+divided by gm4. The largest of the 20 is 2.46 mV (0.41 uA at tt). Scaled by gm4, 1.3 times the mean plus three
+sigma is 0.79 to 0.96 uA, inside the tail current at every corner. The differential drive for it is about 0.3
+V, or 0.15 V on each hold capacitor. The C5 output sits at 1.30 V at ss_cold and has about 0.2 V to the Gm7
+load's saturation, so the swing fits with the triangle on top of it. The rising side of Gm8 loses its drain
+headroom first, because its source follows the gate. By estimate M8 leaves saturation after about 0.12 V of
+rise per side, which is 0.63 uA at ss_cold and 0.74 uA at ff_hot, short of the 0.79 and 0.96 uA above. Past
+that point M8 enters triode and the loop gain falls. None of the 20 amplifiers needs more than 0.41 uA, but a
+part near three sigma at ss_cold would settle more slowly. At ff_hot the Gm8 tail keeps 0.11 V against a
+saturation voltage of 0.06 V.
 
 Without the hold, the triangle current reaching Gm8 would be dI_b (T/2) (C3/Cc) / tau for a branch mismatch
-dI_b. With the final Cc of 4 pF (C3/Cc = 5), a time constant near 8 us and the 66 nA of branch mismatch seen in
-tt seed 7, that is about 80 nApp, fifty times the budget, even though degeneration and larger devices took the
-branch mismatch down from 217 nA. The hold removes the dependence: what reaches Gm8 is the step of the held
-value at each transfer, the charge-injection difference of the two transfer gates, and the last of the
+dI_b. With the final Cc of 4 pF (C3/Cc = 5), a time constant near 10 us and the 66 nA of branch mismatch seen
+in tt seed 7, that is about 66 nApp, forty times the budget, even though degeneration and larger devices took
+the branch mismatch down from 217 nA. The hold removes that dependence. What reaches Gm8 is the step of the
+held value at each transfer, the charge-injection difference of the two transfer gates, and the last of the
 settling. The branch mismatch still sets the triangle on C5 (dI_b (T/2) / C5, 91 mVpp in that sample), which
 must fit the Gm7 output swing, and any difference between the durations of ph1 and ph2 turns part of it into a
 DC error of the loop.
@@ -424,11 +425,9 @@ The LFP removes the HFP's offset and the ripple loop removes the ripple of Gm4's
 ff_hot the ripple loop moves the first-stage offset by 0.2 and 0.8 uV, which is its DC error. At ss_cold it
 moves it from -59 to -19 uV, towards zero, because without the loop part of the uncancelled ripple is
 rectified into DC. The first stage keeps 19 to 32 uV with the loop held as well, so that part belongs to the
-LFP (Gm5's offset divided by gm4 Rout, charge injection of CH1 and CH2) and sits inside the first stage's
-40 uV budget line. The
-as-built figures are the same as signoff's own samples of that seed. The worst ripple samples are seed 7 at tt (10.8 uVpp), seed 3 at ss_cold
-(13.3 uVpp) and seed 5 at ff_hot (9.7 uVpp).
-
+LFP (Gm5's offset divided by gm4 Rout, charge injection of CH1 and CH2) and sits inside the first stage's 40
+uV budget line. The as-built figures are the same as signoff's own samples of that seed. The worst ripple
+samples are seed 7 at tt (10.8 uVpp), seed 3 at ss_cold (13.3 uVpp) and seed 5 at ff_hot (9.7 uVpp).
 
 Noise by device group
 ---------------------
@@ -488,13 +487,13 @@ on the final schematic, and the budget column is the architecture's noise budget
      - 55.1
 
 The pairs, the string, the switches and the second stage sit inside their budget lines. The difference is the
-Gm4 load cascodes (finding B3), which alone exceed the budget's total, and Gm8 at about 15 nV/rtHz. Both are 1/f
-noise of devices ahead of CH2: M8 gives 7.3 nV/rtHz per device, almost all 1/f, and its degeneration
-resistors 1.2 nV/rtHz. In operation CH2 chops these terms to 250 kHz, so the estimate counts them although
-the amplifier does not see them at the input, but the row judges the estimate. At ff_hot the rest was 25 nV/rtHz in the
-first cut and 37 nV/rtHz with the first wider Gm5 (scratch copies of the noise deck), mainly the HFP's Gm1
-loads seen through a Gm5 of low gain. The lower integrator reference brought it to 16 nV/rtHz (Gm5 gain at
-ff_hot, above).
+Gm4 load cascodes (finding B3), three to four times the budget line they share, and Gm8 at about 15 nV/rtHz.
+Both are 1/f noise of devices ahead of CH2. M8 gives 7.3 nV/rtHz per device, almost all 1/f, and its
+degeneration resistors 1.2 nV/rtHz. In operation CH2 chops these terms to 250 kHz, so the estimate counts them
+although the amplifier does not see them at the input, but the row judges the estimate. At ff_hot the rest was
+25 nV/rtHz in the first cut and 37 nV/rtHz with the first wider Gm5 (scratch copies of the noise deck), mainly
+the HFP's Gm1 loads seen through a Gm5 of low gain. The lower integrator reference brought it to 16 nV/rtHz
+(Gm5 gain at ff_hot, above).
 
 Second stage (stage2)
 ---------------------
