@@ -180,12 +180,12 @@ Slow ripple loop
    settles within 1% 33 to 41 us after release, with an overshoot of 5 to 27% (ripple-loop budget, below).
 
 Gm5 gain at ff_hot
-   The first wider Gm5 (W = 120, L = 2) gave a DC gain of only 52 at ff_hot, because its drains sat 0.24 V from
-   its source and its output conductance rose. The HFP's Gm1 loads then showed through the LFP, and the noise
-   bench read 63.9 nV/rtHz at ff_hot. The pair is now W = 240, L = 4, and the integrator's common-mode
-   reference ``vrefi`` is 0.44 V at tt instead of 0.52 V (0.56 V instead of 0.66 V at ff_hot), which leaves the
-   pair 0.34 V at ff_hot. The DC gain there is 108 against 71 in the first cut, and the noise bench reads
-   55.1 nV/rtHz at ff_hot.
+   With the wider Gm5 the noise bench read 63.9 nV/rtHz at ff_hot for W = 120, L = 2 and 60.0 nV/rtHz for W =
+   240, L = 4, against 58.4 in the first cut. The HFP's Gm1 loads showed through the LFP, because Gm5 had a DC
+   gain of only 52 at ff_hot (W = 240, L = 4). Its drains sat 0.24 V from its source and its output conductance
+   rose. The integrator's common-mode reference ``vrefi`` rises with the bias current, and it is now 0.44 V at tt
+   instead of 0.52 V (0.56 V instead of 0.66 V at ff_hot), which leaves the pair 0.34 V at ff_hot. With W = 240,
+   L = 4 the DC gain there is 108 against 71 in the first cut, and the noise bench reads 55.1 nV/rtHz at ff_hot.
 
 Gm5 tail headroom and virtual ground
    The Gm5 tail kept only 0.13 V at ss_cold, and the virtual grounds swung 12 to 25 mVpp with the ripple loop
