@@ -9,7 +9,7 @@ proc draw_lfp {bus ports} {
     fet XMPB  pfet_01v8 10 1 2 ibias ibias VDD VDD
     fet XMPD1 pfet_01v8 1 0.15 1 ibias en VDD VDD
     fet XMT4  pfet_01v8 10 1 12 s4 ibias VDD VDD
-    fet XMT5  pfet_01v8 6 1 4 s5 ibias VDD VDD
+    fet XMT5  pfet_01v8 6 1 8 s5 ibias VDD VDD
     fet XMT6A pfet_01v8 8 1 1 s6a ibias VDD VDD
     fet XMT6B pfet_01v8 8 1 1 s6b ibias VDD VDD
     fet XMTC4 pfet_01v8 8 1 2 sc4 ibias VDD VDD
@@ -60,7 +60,8 @@ proc draw_lfp {bus ports} {
     resistors XRL 10.5 {{VSS VSS 1} {VSS ra 2} {VSS rb 2} {VSS VSS 1}} VSS
     resistors XRND4 21 {{VSS nd4 8}} VSS
     resistors XRR 24 {{vrefo s4 22} {VSS vrefo 28}} VSS
-    resistors XRR2 25 {{VSS vrefi 10} {s6b s6a 30}} VSS
+    resistors XRR2 21 {{VSS vrefi 10}} VSS
+    resistors XR6 25 {{s6b s6a 30}} VSS
     set y [row_end]
 
     # NMOS: chopper halves, Gm5 loads and bias, Gm6 mirror, resets, power-down switches
@@ -73,8 +74,8 @@ proc draw_lfp {bus ports} {
     fet XMC2N1 nfet_01v8 1 0.15 1 o4n ph1 vgn VSS
     fet XMC2N2 nfet_01v8 1 0.15 1 o4p ph2 vgn VSS
     fet XMC2N3 nfet_01v8 1 0.15 1 o4n ph2 vgp VSS
-    fet XML5A nfet_01v8 16 16 1 intn vcm5 VSS VSS
-    fet XML5B nfet_01v8 16 16 1 intp vcm5 VSS VSS
+    fet XML5A nfet_01v8 16 16 2 intn vcm5 VSS VSS
+    fet XML5B nfet_01v8 16 16 2 intp vcm5 VSS VSS
     fet XMND5 nfet_01v8 5.33 16 1 vcm5 vcm5 VSS VSS
     fet XM6D  nfet_01v8 2 4 1 d6 d6 VSS VSS
     fet XM6M  nfet_01v8 2 4 1 x1 d6 VSS VSS
@@ -85,14 +86,25 @@ proc draw_lfp {bus ports} {
     fet XMPD5 nfet_01v8 1 0.15 1 d6 enb VSS VSS
     set y [row_end]
 
-    # PMOS: output chopper halves, Gm5 pair, integrator common mode, Gm6 pair, resets
+    # Gm5 pair, common centroid: pairs of 20 um fingers in ABBA order, a tied dummy at each end
+    set strips {s5 s5}
+    set gates {tie}
+    foreach side {A B B A A B B A A B B A} {
+        lappend strips [expr {$side eq "A" ? "intn" : "intp"}] s5
+        lappend gates {*}[lrepeat 2 [expr {$side eq "A" ? "vgp" : "vgn"}]]
+    }
+    lappend strips s5
+    lappend gates tie
+    row_begin $y
+    mos XM5 pfet_01v8_lvt 20 4 26 [dict create strips $strips gates $gates bulk s5]
+    set y [row_end]
+
+    # PMOS: output chopper halves, integrator common mode, Gm6 pair, resets
     row_begin $y
     fet XMC2P0 pfet_01v8 1 0.15 1 o4p ph1b vgp VDD
     fet XMC2P1 pfet_01v8 1 0.15 1 o4n ph1b vgn VDD
     fet XMC2P2 pfet_01v8 1 0.15 1 o4p ph2b vgn VDD
     fet XMC2P3 pfet_01v8 1 0.15 1 o4n ph2b vgp VDD
-    fet XM5A pfet_01v8_lvt 10 4 4 intn vgp s5 s5
-    fet XM5B pfet_01v8_lvt 10 4 4 intp vgn s5 s5
     fet XMIA pfet_01v8_lvt 8 1 1 VSS intp sc5 sc5
     fet XMIB pfet_01v8_lvt 8 1 1 VSS intn sc5 sc5
     fet XMIR pfet_01v8_lvt 16 1 1 vcm5 vrefi sc5 sc5
