@@ -551,6 +551,25 @@ Layout (mpamp)
 The entries below come from the layout checks of ``signoff run`` on a configuration that lists one block (hfp,
 lfp or rrl) with its LVS netlist, run while that block was drawn, and from ``signoff run signoff/mpamp.toml``.
 
+The drawing as it stands gives SIGNOFF PASS in ``signoff run signoff/mpamp.toml`` (extracted layout,
+capacitance only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, KLayout deck and Magic's full rules
+     - 0 errors
+   * - LVS against ``build/spice/lvs/mpamp.spice``
+     - 173 devices and 16 ports match
+   * - ``stability_drawn_amplifier`` (``mpamp_loop.pm_deg``, at least 45 deg)
+     - 52.8 deg at tt, 56.6 at ss_cold, 50.4 at ff_hot
+   * - Planted fault ``dummy_gate_on_input``
+     - caught by LVS
+   * - Area, bounding box
+     - 306,255 um^2 (850 x 360 um)
+
 Notches at the strap vias
    Source and drain straps 0.3 um wide between a 0.32 um via1 pad and a 0.4 um via2 pad left notches under
    0.14 um, which both rule decks report as metal2 spacing (24 in hfp). The straps are now as wide as the via2
@@ -569,11 +588,64 @@ Single MIM units left open
    A 1 x 1 array from the generator has no plate stubs at its edge, so C2A and C2B were first extracted
    unconnected. The script's stubs now reach 1.2 um into the array.
 
+Ripple loop and integrator redrawn
+   The ripple loop gained a sample-and-hold between C5 and Gm8 and degenerated current-buffer branches, and
+   Gm5 became six times wider, so lfp and rrl were redrawn. The Gm5 pair is now one row of 20 um finger pairs
+   in ABBA order with a tied dummy at each end, like the Gm4 pair, and its loads are two fingers of 16 um.
+   Each Cc side is four units of 22.5 um and each sample capacitor four units of 16 um, both placed as ABBA
+   groups of two units. C5 (27 um) and the hold capacitors (22 um) are single units side by side. The buffer
+   load resistors (four 25 um segments each) and the sink resistors (ten 21.5 um segments each) form two
+   groups with the replica resistor between the A and B sides and a dummy segment at each end. RR2 went to
+   ten 21 um segments and left the cell of R6. The rrl margin grew to 44 trunk columns because the new nets
+   span several rows. Both blocks were DRC clean and matched on their own at the first attempt.
+
 Extracted operating point at ss_cold (open)
-   The mpamp_loop bench on the extracted amplifier converges at ss_cold only through ngspice's transient
-   fallback after gmin and source stepping fail, which signoff reports in a note. The schematic converges by
-   gmin stepping at the same corner. The phase margin is met either way (55.9 deg extracted, 60.2 deg
-   schematic).
+   The mpamp_loop bench on the extracted amplifier still converges at ss_cold only through ngspice's
+   transient fallback, after gmin and source stepping fail. The schematic converges by true gmin stepping at
+   the same corner. We looked first for a floating node. Every internal net of the extracted netlist has at
+   least two source, drain or resistor terminals, so none floats at DC.
+
+   The trouble is the integrator and its capacitors. We compared the fallback's operating point of the
+   signoff run's ss_cold deck with that of the same deck on the LVS netlist (hand reruns of copies, read with
+   signoff's .spiceinit). The large differences are all on C3 and in the loops that set its plates:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Node
+        - Extracted, fallback (V)
+        - Schematic, gmin stepping (V)
+      * - intn
+        - 1.255
+        - 0.338
+      * - intp
+        - 0.220
+        - 0.334
+      * - o4p
+        - 1.114
+        - 0.757
+      * - vgp
+        - 1.105
+        - 0.757
+      * - vgn
+        - 0.966
+        - 0.757
+      * - s6b
+        - 1.596
+        - 1.135
+
+   The Gm5 integrator sits at its rails and the B side of Gm6 is nearly off, so the LFP no longer trims the
+   follower, whose output sits 18.5 mV low (0.582 V against 0.600 V). vgp is 8 mV below o4p, so current
+   still flows through CH2 into C3, and that point is a moment of a transient, not a DC solution. With
+   ``lfp_rst`` held high in a further copy, the extracted deck still needs the fallback and the common mode
+   of C3 is left far off (intp and intn at 0.10 V against 0.336 V, vgp and vgn at 1.00 V against 0.757 V).
+   So the unsettled nodes are the two plates of C3, whose DC levels are set only by the high-impedance Gm4
+   and Gm5 common-mode loops, and the nearly off Gm6 side follows from the railed integrator. A copy with
+   the schematic's voltages as a nodeset on every amplifier node still failed dynamic gmin stepping. That
+   rerun was stopped before it ended, so we do not know yet whether true gmin stepping would then succeed.
+
+   The phase margin at ss_cold is therefore taken about that unsettled point (56.6 deg extracted, against
+   59.0 deg on the LVS netlist with the same deck). The bench is unchanged, so the case stays open.
 
 Wake-up sequence
 ----------------
