@@ -21,6 +21,9 @@ xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xdut vdd 0 inp inn outp outn clk en 0 0 0 0 0 ready kolbri
 cload outp outn 5p
 
+* KLU: a third less run time on the extracted core, same waveforms to 20 nV. Not for .noise, which it breaks.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -59,6 +59,9 @@ vmd_a2ci_n j_a2ci_n dn_a2ci 0
 vml_a2ci_n j_a2ci_n ln_a2ci 0
 iz_a2ci_n 0 j_a2ci_n dc 0 ac 0.5
 
+* KLU: a third less run time on the extracted core, same waveforms to 20 nV. Not for .noise, which it breaks.
+.options klu
+
 .control
 set num_threads=1
 set filetype=ascii

@@ -29,6 +29,9 @@ vam_ramp2 ld_ramp2 m_ramp2 0
 xl_ramp1 ld_ramp1 ld_ramp1 vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl_ramp2 ld_ramp2 ld_ramp2 vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* KLU: a third less run time on the extracted core, same waveforms to 20 nV. Not for .noise, which it breaks.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

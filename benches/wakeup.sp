@@ -31,6 +31,9 @@ xdut vdd 0 inp inn outp outn clk en code4 code3 code2 code1 code0 ready kolbri
 * 5 pF differential load
 cload outp outn 5p
 
+* KLU: a third less run time on the extracted core, same waveforms to 20 nV. Not for .noise, which it breaks.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
