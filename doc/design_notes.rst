@@ -564,11 +564,11 @@ capacitance only):
    * - LVS against ``build/spice/lvs/mpamp.spice``
      - 173 devices and 16 ports match
    * - ``stability_drawn_amplifier`` (``mpamp_loop.pm_deg``, at least 45 deg)
-     - 52.8 deg at tt, 56.6 at ss_cold, 50.4 at ff_hot
+     - 52.8 deg at tt, 56.9 at ss_cold, 50.4 at ff_hot
    * - Planted fault ``dummy_gate_on_input``
      - caught by LVS
    * - Area, bounding box
-     - 306,255 um^2 (850 x 360 um)
+     - 309,654 um^2 (850 x 364 um)
 
 Notches at the strap vias
    Source and drain straps 0.3 um wide between a 0.32 um via1 pad and a 0.4 um via2 pad left notches under
@@ -598,6 +598,55 @@ Ripple loop and integrator redrawn
    groups with the replica resistor between the A and B sides and a dummy segment at each end. RR2 went to
    ten 21 um segments and left the cell of R6. The rrl margin grew to 44 trunk columns because the new nets
    span several rows. Both blocks were DRC clean and matched on their own at the first attempt.
+
+Clock coupling into the signal path
+   Once the macro was simulated with the extracted amplifier, the mismatch bench at ss_cold
+   (``signoff sim signoff/kolbri.toml mismatch --corner ss_cold --samples 2``) read 65.3 and 68.8 uVpp of
+   ripple on samples 1 and 2, against 4.6 and 6.6 uVpp on the schematic and a limit of 30 uVpp. Each
+   amplifier output (outa, outb) carried a 7.8 mVpp step at every clock edge that decayed in about 1 us,
+   where the schematic shows about 1 mVpp, and about a tenth of it remained in outa - outb.
+
+   The cause was the wiring. Clock tracks shared the bands under the rows with analog tracks at 0.8 um pitch,
+   and the trunks were in alphabetical order, so o4p ran beside ph1 and intp beside lfp_rst over the whole
+   block height. The extracted netlist had up to 24.5 fF from a clock to a high-impedance node ahead of CH2
+   (o4p to ph1), and the p and n sides of a pair differed by up to 24 fF (o4p against o4n), so each clock
+   edge put a differential charge into CH2 and the integrator.
+
+   The clock nets (ph1, ph1b, ph2, ph2b) and the logic nets (en, enb, lfp_rst, rrl_rst, rstb) now keep to
+   their own wires. In every band their tracks lie below the analog tracks, between two VSS tracks as wide as
+   the row. Their trunks are the leftmost of each block, with the VSS trunk between them and the analog
+   trunks, and on the bus they lie nearest the blocks with VSS between them and the analog tracks. A device
+   gated by one of them has a VSS column from its gate bar down to the band between its gate column and its
+   other pins. The devices and their placement did not change.
+
+   In the extracted netlist (``signoff extract signoff/mpamp.toml mpamp``) every clock is now within 0.57 fF
+   of any analog net (ph2b to o4n is the largest), and for every clock the p and n sides of a pair differ by
+   at most 0.18 fF (vp and vn in rrl). The logic nets still reach 2.8 fF (enb to vdd_gated, inside XMPH) and
+   differ by up to 0.58 fF between vp and vn (rrl_rst) and 0.54 fF between vgp and vgn (lfp_rst), but they
+   do not move after READY. Between 121 and 139 us outa and outb now span 0.85 mVpp at most, and the same
+   mismatch run on the extracted amplifier reads:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sample (ss_cold)
+        - Ripple, extracted before
+        - Ripple, extracted now
+        - Ripple, schematic
+        - Offset, extracted now
+      * - 1
+        - 65.3 uVpp
+        - 3.6 uVpp
+        - 4.6 uVpp
+        - 6.0 uV
+      * - 2
+        - 68.8 uVpp
+        - 9.2 uVpp
+        - 6.6 uVpp
+        - 116.8 uV
+
+   ``signoff run signoff/mpamp.toml`` gives SIGNOFF PASS on the new wiring with the figures of the table
+   above. The bounding box grew by 4 um in height for the shield tracks.
 
 Extracted operating point at ss_cold (open)
    The mpamp_loop bench on the extracted amplifier still converges at ss_cold only through ngspice's
@@ -644,8 +693,9 @@ Extracted operating point at ss_cold (open)
    the schematic's voltages as a nodeset on every amplifier node still failed dynamic gmin stepping. That
    rerun was stopped before it ended, so we do not know yet whether true gmin stepping would then succeed.
 
-   The phase margin at ss_cold is therefore taken about that unsettled point (56.6 deg extracted, against
-   59.0 deg on the LVS netlist with the same deck). The bench is unchanged, so the case stays open.
+   The phase margin at ss_cold is therefore taken about that unsettled point (56.9 deg extracted with
+   the shielded clock wiring, 56.6 deg before it, against 59.0 deg on the LVS netlist with the same deck).
+   The bench is unchanged, so the case stays open.
 
 Wake-up sequence
 ----------------

@@ -4,11 +4,23 @@
 # gate bars beyond the guard ring), and every pin drops on metal3 to a metal4 track in the band under its
 # row. Nets on several rows and block ports also run on metal3 trunks at the block's left edge, and the port
 # trunks rise to the bus above the blocks.
+#
+# Clock and logic nets are kept apart from the analog nets. Their tracks lie below the analog tracks of a band
+# between two VSS tracks, their trunks lie left of the VSS trunk, and a device with such a gate has a VSS
+# column between its gate column and its other pins.
 
 set ::pitch 0.8
 set ::strap_width 0.4
 set ::track_width 0.4
 set ::vertical_width 0.3
+
+# Net classes
+set ::clock_nets {ph1 ph1b ph2 ph2b}
+set ::logic_nets {en enb lfp_rst rrl_rst rstb}
+
+proc switching {net} {
+    expr {$net in $::clock_nets || $net in $::logic_nets}
+}
 
 # Units are um. Magic's internal grid is 5 nm.
 proc u {value} {
@@ -170,7 +182,11 @@ proc mos {instance model w l nf options} {
     }
     set bulk_pin [expr {[lsearch $strap_nets $bulk] < 0}]
     if {$bulk_pin && [llength $gate_nets] == 2} { error "$instance: no room for a bulk pin" }
-    set pin_count [expr {$bulk_pin + [llength $gate_nets] + [llength $strap_nets]}]
+    set shield 0
+    foreach gate_net $gate_nets {
+        if {[switching $gate_net]} { set shield 1 }
+    }
+    set pin_count [expr {$bulk_pin + [llength $gate_nets] + $shield + [llength $strap_nets]}]
 
     # Slot: the device, or its pin columns if they are wider
     set x [expr {round(($block(row_x) + 0.6 + $half_width) * 200.0) / 200.0}]
@@ -218,6 +234,12 @@ proc mos {instance model w l nf options} {
         wire metal1 0.32 $xmin $bar_y $xmax $bar_y
         stack $pin_x $bar_y 1 3
         add_pin $gate_net $pin_x $bar_y
+        incr column
+    }
+
+    # Shield from the gate bar down to the band
+    if {$shield} {
+        add_pin VSS [lindex $columns $column] [expr {$y + $half_height + 0.65}]
         incr column
     }
 
@@ -383,26 +405,43 @@ proc mim {instance w l columns rows top_net bottom_net} {
     set block(row_x) [expr {$xmax + 2.0}]
 }
 
-# Band under the current row: one metal4 track per net, metal3 drops from the pins.
-# Returns the top of the next row.
+# Band under the current row: one metal4 track per net, metal3 drops from the pins. Clock and logic
+# tracks come last, between two VSS tracks as wide as the row. Returns the top of the next row.
 proc row_end {} {
     global block
-    set nets {}
+    set analog {}
+    set switching {}
+    set row_xs {}
     foreach pin $block(row_pins) {
-        set net [lindex $pin 0]
-        if {[lsearch $nets $net] < 0} { lappend nets $net }
+        lassign $pin net pin_x
+        lappend row_xs $pin_x
+        if {$net eq "VSS" || $net in $analog || $net in $switching} { continue }
+        if {[switching $net]} { lappend switching $net } else { lappend analog $net }
     }
+    set row_min [::tcl::mathfunc::min {*}$row_xs]
+    set row_max [::tcl::mathfunc::max {*}$row_xs]
+    set order $analog
+    if {[llength $switching] || [lsearch -index 0 $block(row_pins) VSS] >= 0} { lappend order VSS }
+    if {[llength $switching]} { lappend order {*}$switching VSS }
+
     set first_track [expr {$block(row_low) - 0.6}]
     set index 0
-    foreach net $nets {
+    set dropped {}
+    foreach net $order {
         set track_y [expr {$first_track - $index * $::pitch}]
         set xs {}
-        foreach pin $block(row_pins) {
-            lassign $pin pin_net pin_x pin_y
-            if {$pin_net ne $net} { continue }
-            wire metal3 $::vertical_width $pin_x $pin_y $pin_x $track_y
-            via via3 $pin_x $track_y
-            lappend xs $pin_x
+        if {$net ni $dropped} {
+            foreach pin $block(row_pins) {
+                lassign $pin pin_net pin_x pin_y
+                if {$pin_net ne $net} { continue }
+                wire metal3 $::vertical_width $pin_x $pin_y $pin_x $track_y
+                via via3 $pin_x $track_y
+                lappend xs $pin_x
+            }
+            lappend dropped $net
+        }
+        if {$net eq "VSS" && [llength $switching]} {
+            lappend xs $row_min $row_max
         }
         lappend block(tracks,$net) [list $track_y [::tcl::mathfunc::min {*}$xs] [::tcl::mathfunc::max {*}$xs]]
         incr index
@@ -413,10 +452,18 @@ proc row_end {} {
 # Trunks in the left margin for nets on several rows and for block ports, which rise to the bus
 proc block_end {ports bus} {
     global block
-    set column 0
-    foreach key [lsort [array names block tracks,*]] {
+    # Trunk order from the left: logic, clocks, VSS, VDD, analog nets
+    set ranked {}
+    foreach key [array names block tracks,*] {
         set net [string range $key 7 end]
-        set tracks $block($key)
+        set rank [expr {$net in $::logic_nets ? 0 : ($net in $::clock_nets ? 1 :
+            ($net eq "VSS" ? 2 : ($net eq "VDD" ? 3 : 4)))}]
+        lappend ranked [list $rank $net]
+    }
+    set column 0
+    foreach entry [lsort -integer -index 0 [lsort -index 1 $ranked]] {
+        set net [lindex $entry 1]
+        set tracks $block(tracks,$net)
         set is_port [expr {[lsearch $ports $net] >= 0}]
         if {[llength $tracks] < 2 && !$is_port} {
             lassign [lindex $tracks 0] track_y xmin xmax

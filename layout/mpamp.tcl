@@ -14,12 +14,14 @@ set cells $env(LAYOUT_CELLS)
 file mkdir $out
 cd $out
 
-# Bus above the blocks, one track per net shared by blocks or leaving the amplifier
+# Bus above the blocks, one track per net shared by blocks or leaving the amplifier. Logic and clock
+# tracks are nearest the blocks, so their trunks cross no analog track, and VSS lies between them and
+# the analog tracks.
 set ports {VDD VSS inp inn out ib_hfp ib_lfp ib_rrl en enb ph1 ph1b ph2 ph2b lfp_rst rrl_rst}
 set bus {}
 set track_y 1.2
-foreach net {VDD VSS inp inn out x1 o4p o4n intp intn ib_hfp ib_lfp ib_rrl en enb ph1 ph1b ph2 ph2b
-        lfp_rst rrl_rst} {
+foreach net {en enb lfp_rst rrl_rst ph1 ph1b ph2 ph2b VSS VDD inp inn out x1 o4p o4n intp intn
+        ib_hfp ib_lfp ib_rrl} {
     dict set bus $net $track_y
     set track_y [expr {$track_y + $::pitch}]
 }
