@@ -308,6 +308,20 @@ proc fet {instance model w l nf drain gate source bulk} {
         gates [lrepeat $nf $gate] bulk $bulk]
 }
 
+# Common-centroid pair: twelve units of two fingers in ABBA order on one shared source, with a tied dummy
+# finger at each end. Side A drains to drain_a under gate_a, side B to drain_b under gate_b.
+proc pair {instance model w l drain_a gate_a drain_b gate_b source} {
+    set strips [list $source $source]
+    set gates {tie}
+    foreach side {A B B A A B B A A B B A} {
+        lappend strips [expr {$side eq "A" ? $drain_a : $drain_b}] $source
+        lappend gates {*}[lrepeat 2 [expr {$side eq "A" ? $gate_a : $gate_b}]]
+    }
+    lappend strips $source
+    lappend gates tie
+    mos $instance $model $w $l 26 [dict create strips $strips gates $gates bulk $source]
+}
+
 # Resistors: res_high_po_0p35 segments side by side, joined in series by metal1 at alternate ends.
 # chains lists each resistor as {net_a net_b segments}. An even count puts both ends at the bottom.
 # A dummy segment is {bulk bulk 1}.

@@ -15,16 +15,8 @@ proc draw_hfp {bus ports} {
     set y [row_end]
 
     # Gm1 pair, common centroid: pairs of 7.5 um fingers in ABBA order, a tied dummy at each end
-    set strips {tail1 tail1}
-    set gates {tie}
-    foreach side {A B B A A B B A A B B A} {
-        lappend strips [expr {$side eq "A" ? "y1" : "x1"}] tail1
-        lappend gates {*}[lrepeat 2 [expr {$side eq "A" ? "inp" : "inn"}]]
-    }
-    lappend strips tail1
-    lappend gates tie
     row_begin $y
-    mos XMP1 pfet_01v8_lvt 7.5 3 26 [dict create strips $strips gates $gates bulk tail1]
+    pair XMP1 pfet_01v8_lvt 7.5 3 y1 inp x1 inn tail1
     set y [row_end]
 
     # Second stage load and class-AB output, PMOS on the gated supply

@@ -18,16 +18,8 @@ proc draw_lfp {bus ports} {
     set y [row_end]
 
     # Gm4 pair, common centroid: pairs of 5 um fingers in ABBA order, a tied dummy at each end
-    set strips {s4 s4}
-    set gates {tie}
-    foreach side {A B B A A B B A A B B A} {
-        lappend strips [expr {$side eq "A" ? "o4n" : "o4p"}] s4
-        lappend gates {*}[lrepeat 2 [expr {$side eq "A" ? "g4p" : "g4n"}]]
-    }
-    lappend strips s4
-    lappend gates tie
     row_begin $y
-    mos XM4 pfet_01v8_lvt 5 2 26 [dict create strips $strips gates $gates bulk s4]
+    pair XM4 pfet_01v8_lvt 5 2 o4n g4p o4p g4n s4
 
     # Input chopper CH1, PMOS halves
     fet XMC1P0 pfet_01v8 3 0.15 1 inp ph1b g4p VDD
@@ -87,16 +79,8 @@ proc draw_lfp {bus ports} {
     set y [row_end]
 
     # Gm5 pair, common centroid: pairs of 20 um fingers in ABBA order, a tied dummy at each end
-    set strips {s5 s5}
-    set gates {tie}
-    foreach side {A B B A A B B A A B B A} {
-        lappend strips [expr {$side eq "A" ? "intn" : "intp"}] s5
-        lappend gates {*}[lrepeat 2 [expr {$side eq "A" ? "vgp" : "vgn"}]]
-    }
-    lappend strips s5
-    lappend gates tie
     row_begin $y
-    mos XM5 pfet_01v8_lvt 20 4 26 [dict create strips $strips gates $gates bulk s5]
+    pair XM5 pfet_01v8_lvt 20 4 intn vgp intp vgn s5
     set y [row_end]
 
     # PMOS: output chopper halves, integrator common mode, Gm6 pair, resets

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .signals import crossing, settling_time, window_mean
+from .signals import crossing, logic_half_level, settling_time, window_mean
 from .table import MeasureError, main, read_table
 
 CHOPPER_PERIOD = 4e-6
@@ -35,10 +35,7 @@ def clock_stop(time, clock, level):
 def figures(table):
     time = table["time"]
     output = table["v(outp)"] - table["v(outn)"]
-    supply = max(table["v(en)"].max(), table["v(ready)"].max())
-    if supply < 1.0:
-        raise MeasureError(f"EN and READY never pass 1 V (highest {supply:.3g} V)")
-    half = supply / 2
+    half = logic_half_level(table)
     enable = crossing(time, table["v(en)"], half, "rise")
     ready = crossing(time, table["v(ready)"], half, "rise", after=enable)
     stop, restart = clock_stop(time, table["v(clk)"], half)

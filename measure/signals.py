@@ -86,3 +86,11 @@ def ripple(time, values, start, stop, period):
         raise MeasureError(f"fewer than 10 samples a period between {start:g} and {stop:g} s")
     rest = values[inside] - (slope * time[inside] + offset)
     return float(rest.max() - rest.min())
+
+
+def logic_half_level(table):
+    """Half the logic swing, taken from EN and READY, which must both reach the supply."""
+    supply = max(table["v(en)"].max(), table["v(ready)"].max())
+    if supply < 1.0:
+        raise MeasureError(f"EN and READY never pass 1 V (highest {supply:.3g} V)")
+    return supply / 2
