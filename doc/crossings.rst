@@ -5,13 +5,13 @@ The CI corners put slow transistors with high passives at -40 C and 1.62 V (``ss
 transistors with low passives at 95 C and 1.98 V (``ff_hot``). The specification's ranges allow other
 combinations, so ``make crossings`` runs the shortest bench of each block once at four more of them. It then
 runs the wake-up with CLK at the two ends of its duty range and with the clock stopped after READY. The target
-is outside CI. It took 37 minutes with ``JOBS=3`` on an 8-core machine shared with other runs.
+is outside CI. On the current design it took 40.2 minutes with ``JOBS=3`` on an 8-core machine shared with
+other runs.
 
-Every figure on this page comes from one ``make crossings`` run on the schematic (first-cut transistors,
-estimated wire loads, no extraction), through ``sweeps/crossings.toml``, except the hand reruns that are named
-as such where they appear. Its limits are the specification's,
-except for the clock-stop rows, whose bounds are given below. The ripple loop and the integrator are being
-reworked, so the target must be run again on the final design.
+Every figure on this page comes from one ``make crossings`` run through ``sweeps/crossings.toml`` on the
+schematic of the current design (the ripple loop with its sample-and-hold and the wider Gm5, estimated wire
+loads, no extraction), except the hand reruns that are named as such where they appear. Its limits are the
+specification's, except for the clock-stop rows, whose bounds are given below.
 
 Corners
 -------
@@ -97,10 +97,10 @@ Results at the crossings
      - 6.66
    * - Phase margin, first stage (``pm_a1_deg``)
      - at least 45 deg
-     - 55.8
-     - 55.2
+     - 58.5
      - 53.6
-     - 58.1
+     - 56.8
+     - 56.8
    * - Phase margin, second stage (``pm_a2_deg``)
      - at least 45 deg
      - 87.3
@@ -115,34 +115,34 @@ Results at the crossings
      - 92.0
    * - Input noise, code 0 (``vn_lowgain_nv``)
      - at most 60 nV/rtHz
-     - 47.2
-     - 58.4
-     - 377320 (false operating point)
-     - 57.4
+     - 8782 (false operating point)
+     - 56.6
+     - 186 (false operating point)
+     - 55.4
    * - Input noise, code 31 (``vn_highgain_nv``, stretch)
      - at most 35 nV/rtHz
-     - 44.5
-     - 55.7
-     - 45.3
-     - 54.3
+     - 8428 (false operating point)
+     - 53.8
+     - 45.2
+     - 52.2
    * - Settled output (``vout_v``)
      - 0.88 to 0.92 V
      - 0.9088
-     - 0.9067
+     - 0.9068
      - 0.9088
      - 0.9066
    * - Settling from EN (``settle_us``)
      - at most 150 us
-     - 25.5
-     - 30.1
-     - 20.2
-     - 31.8
+     - 25.6
+     - 29.8
+     - 20.3
+     - 31.6
    * - READY after settling (``ready_margin_us``)
      - at least 0 us
-     - 93.5
-     - 88.9
-     - 98.8
-     - 87.2
+     - 93.4
+     - 89.2
+     - 98.7
+     - 87.4
 
 Noise is a .noise estimate with the choppers held in one phase and the Gm4 pairs' 1/f terms removed. Every
 other figure is from a transient or an .ac run on transistors.
@@ -174,13 +174,13 @@ The wakeup deck takes the clock's high time as the parameter ``duty`` (0.5 by de
    * - ``ss_cold``
      - 48 %
      - 0.9088
-     - 29.7
-     - 89.3
+     - 29.6
+     - 89.4
    * - ``ss_cold``
      - 52 %
      - 0.9088
-     - 29.7
-     - 89.3
+     - 29.6
+     - 89.4
    * - ``ff_hot``
      - 48 %
      - 0.9033
@@ -192,15 +192,15 @@ The wakeup deck takes the clock's high time as the parameter ``duty`` (0.5 by de
      - 24.2
      - 94.8
 
-Every figure equals the one at 50 % to the printed digits (``signoff run signoff/kolbri.toml`` reads 0.9088 V
-and 25.8 us at tt, for example). This is expected on the nominal circuit, which has no mismatch. A duty error
-leaves a share of Gm4's offset in the baseband until the ripple loop has cancelled it, and the nominal Gm4 has
-no offset to leave, so these cases only show that the clock generator, ``clk_ok`` and the sequencer work at
-both ends of the range.
+Every figure equals the one at 50 % to the printed digits (``signoff sim signoff/kolbri.toml wakeup`` on the same
+schematic reads 0.9088 V and 25.8 us at tt, see ``doc/design_notes.rst``). This is expected on the nominal
+circuit, which has no mismatch. A duty error leaves a share of Gm4's offset in the baseband until the ripple
+loop has cancelled it, and the nominal Gm4 has no offset to leave, so these cases only show that the clock
+generator, ``clk_ok`` and the sequencer work at both ends of the range.
 
-On a mismatch sample the duty does matter. Sample 4 of the ``make wakeup_mismatch`` run (ss_cold, code 14, the
-worst wake-up of the ten) was rerun from its run deck with only the duty changed. These two reruns are edited
-copies of that deck, read with signoff's own .spiceinit, and are not part of either target.
+On a mismatch sample the duty can matter, so the worst wake-up of the ``make wakeup_mismatch`` run (ss_cold,
+code 14, sample 6) was rerun from its run deck with only the duty changed. These two reruns are edited copies
+of that deck, read with signoff's own .spiceinit, on the schematic, and are not part of either target.
 
 .. list-table::
    :header-rows: 1
@@ -210,25 +210,27 @@ copies of that deck, read with signoff's own .spiceinit, and are not part of eit
      - ``settle_us``
      - ``ready_margin_us``
    * - 48 %
-     - 0.8994
-     - 123.2
-     - -4.2
-   * - 50 %
-     - 0.9154
-     - 140.3
-     - -21.3
+     - 0.9089
+     - 69.1
+     - 49.9
+   * - 50 % (the target's own run)
+     - 0.9082
+     - 72.9
+     - 46.1
    * - 52 %
-     - 0.9152
-     - 140.6
-     - -21.6
+     - 0.9083
+     - 73.9
+     - 45.1
 
-At 48 % the reading falls by 16.0 mV at the output, about 350 uV at the input, which is more than the whole
-offset budget. At 52 % it moves by only 0.2 mV. A plain baseband leak of Gm4's offset would move the reading
-by about the same amount in opposite directions at the two ends, so the asymmetry points at something else
-in the chopper timing. We have not found it. The settling figures carry the slow ripple-loop tail described in
-``doc/design_notes.rst`` and are from 180 us records. The offset and ripple rows are judged at 50 % only, so
-this case is listed in ``signoff/pending`` under ``crossings``. A row over ten samples at both duties would cost
-about sixty wake-up runs in CI.
+At 48 % the reading rises by 0.69 mV at the output, about 15 uV at the input, and at 52 % by 0.17 mV, about
+4 uV at the input. READY follows settling by 45 us or more at both ends. With the first ripple loop, the same
+kind of hand rerun of sample 4 of the earlier ``make wakeup_mismatch`` run moved the reading by -16.0 mV at the
+output (about 350 uV at the input) at 48 % and by -0.2 mV at 52 %. That asymmetry was never explained. The
+ripple-loop budget in ``doc/design_notes.rst`` names one path, a difference between the durations of ph1 and
+ph2 acting on the triangle at C5, which then reached the Gm8 gates and now stops at the hold. These reruns do
+not separate the causes. The offset and ripple rows are judged at 50 % only, and a row over ten samples at both
+duties would cost about sixty wake-up runs in CI, so the duty stays a hand check, whose worst effect is now
+about 5 % of the 300 uV offset limit.
 
 Stopped clock
 -------------
@@ -276,55 +278,130 @@ the 0.9 mV band at all.
      - 120.0
      - 4.0
      - 116.0
-     - -0.0003
+     - -0.0001
    * - ``ss_cold``
      - 6.13
      - 120.0
      - 4.0
      - 116.0
-     - 0.0002
+     - 0.00002
    * - ``ff_hot``
      - 3.36
      - 120.0
      - 4.0
      - 116.0
-     - 0.00001
+     - 0.000003
 
 READY falls 3.4 to 6.1 us after the last clock edge, once the ``clk_ok`` timer has tripped and reset the
 sequencer. When the clock returns, the sequencer runs its whole count again, so READY rises 30 cycles
-(120 us) after the first new edge, as at wake-up. With the clock stopped the integrators are held in reset and
-the output moves by about 0.2 mV at tt, which stays inside the 0.9 mV band, and the reading after the restart
-equals the one before the stop to within 0.3 uV.
+(120 us) after the first new edge, as at wake-up. With the clock stopped the integrators are held in reset, and
+in the run's recorded waveforms the output moves by at most 0.19 mV at tt, 0.20 mV at ss_cold and 0.64 mV at
+ff_hot, inside the 0.9 mV band. The reading after the restart equals the one before the stop to within 0.1 uV.
 
 Findings
 --------
 
-Every block works at every crossing in the chopped wake-up, and every row is met except one.
+Every block works at every crossing in the chopped wake-up, and every row is met except the noise row at the two
+slow, cold crossings.
 
-Noise bench at ``ss_cold_low_passives`` (open)
-   The noise bench prints 377320 nV/rtHz at code 0 and 45.3 nV/rtHz at code 31. The figure at code 0 comes from
-   a false operating point, not from the amplifier's noise. With the choppers held in phase 1, ngspice finds no
-   DC solution at this crossing by gmin or source stepping, and its transient fallback ends in a state where the
-   Gm5 integrator of every amplifier sits at its rails (0.09 and 1.40 V) and the Gm4 outputs are 0.54 V apart
-   around 1.0 V. At ``ss_cold`` the same deck converges by gmin stepping with the integrator at 0.39 V and the
-   Gm4 outputs equal at 0.76 V. A ``.nodeset`` that starts the integrator and the Gm4 outputs at mid-range does
-   not change the result. The code 31 analysis, which follows in the same run, finds its own DC point by gmin
-   stepping, and its figure is in line with the other crossings. These operating points were read from edited copies of the
-   run's deck (an ``op`` in place of the two noise analyses), which are not kept in the project.
+Noise bench at the two ss, -40 C crossings (open)
+   The noise bench prints 8782 nV/rtHz at code 0 at ``ss_cold_typical_passives``, of which the switch group
+   (CH1, CH2 and the tap gates) gives 8156, and 186 nV/rtHz at ``ss_cold_low_passives``, of which the switches
+   give 180. ``ss_cold`` itself, with high passives, reads 47.0 nV/rtHz (``signoff sim`` on the same schematic,
+   ``doc/design_notes.rst``). The two figures come from false operating points, not from the amplifier's noise.
+   With the choppers held in phase 1 and the ripple loop in reset, ngspice finds no DC point at either crossing
+   by gmin or source stepping, except for the code 31 analysis at low passives, which converges by true gmin
+   stepping and reads 45.2. It then falls back to a transient of 10 us in steps of 100 ns, its default
+   ``optran`` setting, and takes the last point as the operating point whether or not the circuit has settled.
 
-   The Gm4 outputs high and the integrator at a rail are the signature of an earlier failure at ``ss_cold``
-   (see "Gm4 outputs high at ss_cold" in ``doc/design_notes.rst``). Low resistors raise the beta multiplier's
-   current, and the Gm5 tail keeps only 0.13 V at ``ss_cold`` already. We have not shown which device leaves
-   saturation first, nor whether the railed state is a second DC solution of the held-chopper circuit or only
-   where the transient fallback ends. The chopped wake-up at the same crossing settles normally (20.2 us,
-   0.9088 V). The crossing needs the slow process with low passives, which no ``at`` on a row of the
-   configuration can reach, so the case is listed in ``signoff/pending`` under ``crossings``, for the rework
-   of the integrator and ripple loop.
+   The operating points below were read from edited copies of the crossings' run decks, read with signoff's
+   .spiceinit, with an ``op`` and a listing of every MOS device's bias in place of the noise analyses. They
+   are not kept in the project. The ``ss_cold`` copy differs from them only in its passives. The columns are A1A
+   of the code 0 amplifier. A1B is the same, since the bench has no mismatch and equal inputs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Node (V)
+        - ``ss_cold``, gmin stepping
+        - typical passives, fallback
+        - low passives, fallback
+        - typical passives, 2 ms transient
+      * - CH1 inputs and outputs (inp and tap, the Gm4 gates)
+        - 0.600, 0.600
+        - 0.600, 0.581
+        - 0.600, 0.599
+        - 0.600, 0.600
+      * - o4p, o4n
+        - 0.757, 0.757
+        - 1.193, 0.719
+        - 0.783, 0.768
+        - 0.762, 0.762
+      * - vgp, vgn (Gm5 gates)
+        - 0.757, 0.757
+        - 1.183, 0.964
+        - 1.019, 1.014
+        - 0.762, 0.762
+      * - intp, intn
+        - 0.334, 0.338
+        - 0.246, 1.186
+        - 0.151, 0.186
+        - 0.336, 0.340
+      * - Gm5 tail (VDD 1.62)
+        - 1.426
+        - 1.607
+        - 1.612
+        - 1.438
+      * - Gm6 tails, A and B
+        - 1.132, 1.134
+        - 1.092, 1.596
+        - 0.985, 1.012
+        - 1.146, 1.149
+      * - Gm4 load cascode gate, common-mode reference
+        - 0.736, 0.763
+        - 0.754, 0.764
+        - 0.773, 0.774
+        - 0.743, 0.768
+      * - Hold nodes (hp, hn, equal to the C5 outputs)
+        - 1.300
+        - 1.307
+        - 1.321
+        - 1.310
+
+   At typical passives the fallback leaves o4p and o4n 0.47 V apart. Gm5 is fully steered (M5A carries 13 nA,
+   M5B 2.7 uA) and its tail transistor has 13 mV across it, the integrator outputs sit near their rails, the B
+   side of Gm6 is off (0.6 nA), and the common-mode sense device on o4p is off. The LFP no longer trims the
+   follower, whose output sits 19 mV below its input. At low passives o4p and o4n are only 15 mV apart, but
+   both Gm5 gates sit 0.24 V above them, the Gm5 tail transistor has 8 mV across it, and both integrator
+   outputs are low, where the Gm5 loads carry 22 nA against the 1 uA of the pair. The ripple loop is in
+   reset in this bench and its hold nodes are equal, so it takes no part. CH1 is on with no voltage across it.
+
+   Neither point is a DC solution. In phase 1 the CH2 switches connect o4p to vgp and o4n to vgn, yet at
+   typical passives they carry 0.6 uA and 1.4 uA with up to 0.25 V across them, and at low passives 0.8 to
+   0.9 uA each. The Gm5 gates take no current, so that current charges C3: the plates of C3 are still moving
+   when the 10 us fallback stops. The small-signal model about such a point has CH2 switches with up to 0.25 V
+   across them and one half off, and an LFP without gain, which is why the switch group dominates the estimate.
+   An edited copy of the typical-passives deck with ``optran 1 1 1 1u 2m 0`` in its control section lets the
+   fallback run for 2 ms. It then ends at a settled point like the one that gmin stepping finds at ``ss_cold``
+   (last column), with no current through CH2, and the bench reads 47.2 nV/rtHz at code 0, with the switches at
+   9.4, and 44.5 at code 31. The same change at low passives ends with o4p and o4n equal at 0.768 V and the
+   integrator outputs at 0.340 and 0.344 V, and the bench reads 47.7 nV/rtHz at code 0, with the switches at
+   9.4, and 45.2 at code 31. Both figures meet the 60 nV/rtHz row, and they sit with the 47.0 at ``ss_cold``.
+
+   So the railed states are where ngspice's transient fallback stops, not a second DC solution of the
+   held-chopper circuit. They carry current into C3, and the same transient, run on from the same start,
+   reaches the settled point. The circuit is not at fault. C3's plates are set at DC only through the
+   high-impedance Gm4 and Gm5 common-mode loops, the same nodes that leave the extracted amplifier unsettled at
+   ``ss_cold`` (``doc/design_notes.rst``). Why gmin and source stepping fail at these two crossings and not at
+   ``ss_cold`` was not traced. The bench (``benches/noise.sp``) needs a longer fallback or another way to a
+   settled operating point before its figures at these crossings count. The crossings need the slow process
+   with typical or low passives, which no ``at`` on a row of the configuration can reach, so the case is listed
+   in ``signoff/pending`` under ``crossings``.
 
 Margins at the crossings
-   The first-stage phase margin is lowest at ``ss_cold_low_passives`` (53.6 deg), where the low MIM
-   capacitance raises its unity-gain frequency. The noise at ``ff_hot_low_supply`` is 58.4 nV/rtHz, the same
-   as at ``ff_hot`` (58.4 at 1.98 V in ``signoff run signoff/kolbri.toml``), so the low supply adds nothing
-   there, and the margin to 60 stays small. At ff, 95 C and 1.62 V the second-stage margin is 76.7 deg (75.9 at
-   ``ff_hot``) and settling takes 30.1 us (24.2 at ``ff_hot``). Every figure there keeps a wide margin, so no
-   row of ``signoff/kolbri.toml`` needs an ``at = {vdd = 1.62}`` at ``ff_hot``.
+   The first-stage phase margin is lowest at ``ff_hot_low_supply`` (53.6 deg), against 52.8 deg at ``ff_hot``
+   in ``signoff sim`` on the same schematic (``doc/design_notes.rst``), so the low supply costs nothing there.
+   The noise at ``ff_hot_low_supply`` is 56.6 nV/rtHz against 55.1 at ``ff_hot``, and the margin to 60 stays
+   small. At ff, 95 C and 1.62 V the second-stage margin is 76.7 deg and settling takes 29.8 us (24.2 at
+   ``ff_hot``). Every figure there keeps a margin, so no row of ``signoff/kolbri.toml`` needs an
+   ``at = {vdd = 1.62}`` at ``ff_hot``.

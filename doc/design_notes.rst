@@ -650,13 +650,15 @@ Extracted operating point at ss_cold (open)
 Wake-up sequence
 ----------------
 
-READY before settling on a mismatch sample (open)
-   The sequencer raises READY a fixed count after the integrators are released (HOLD_CYCLES 4, SETTLE_CYCLES 24),
-   so READY is at 119.0 us from EN on every sample and corner. We check that count with ``make wakeup_mismatch``,
-   which runs the wakeup deck on the ten fixed-seed mismatch samples at ss_cold (ss, -40 C, 1.62 V, passives
-   high) through ``sweeps/wakeup_mismatch.toml``, at the nominal code 14 and at code 31. The figures below are
-   from one such run on the schematic, which took 48 minutes with ``JOBS=2``. At code 31 the +20 mV bridge drives
-   the output to about 1.2 V, past the 0.9 V full scale, which the second stage still follows.
+The sequencer raises READY a fixed count after the integrators are released (HOLD_CYCLES 4, SETTLE_CYCLES 24),
+so READY is at 119.0 us from EN on every sample and corner. ``make wakeup_mismatch`` checks that count. It runs
+the wakeup deck on the ten fixed-seed mismatch samples at ss_cold (ss, -40 C, 1.62 V, passives high) through
+``sweeps/wakeup_mismatch.toml``, at the nominal code 14 and at code 31, on the schematic. At code 31 the +20 mV
+bridge drives the output to about 1.2 V, past the 0.9 V full scale, which the second stage still follows.
+
+READY before settling on a mismatch sample
+   With the first ripple loop, ``make wakeup_mismatch`` (48 minutes with ``JOBS=2``) found READY early on one
+   sample at both codes:
 
    .. list-table::
       :header-rows: 1
@@ -674,25 +676,45 @@ READY before settling on a mismatch sample (open)
         - -29.9 us (sample 4)
         - 1 of 10
 
-   On every other sample settling ends by 83.8 us at code 14 and by 101.7 us at code 31 (sample 10), so READY
-   follows it by 35.2 us and 17.3 us or more. Sample 4 is the exception at both codes, and SETTLE_CYCLES does
-   not hold there.
+   The cause was the ripple-reduction loop. Sample 4 at code 14 was rerun from the run's own deck, once with
+   ``rrl_rst`` held high and once as built to 400 us, as edited copies read with signoff's own .spiceinit. With
+   the ripple loop held in reset the output was within 0.9 mV of its final value 72 us after EN. As built, the
+   C5 integrator of A1B had to move from -115 mV to +390 mV to cancel the Gm4 offset current of that sample, and
+   it got there with a time constant of about 50 us, where the plan budgets about 20 us at ss_cold. The output
+   followed it by 4.5 mV. The wakeup deck stops at 180 us, before that tail had died out, so its final value was
+   taken early. Run to 400 us, the sample settled 183.7 us after EN, over the specification's 150 us, so more
+   settle cycles could not have mended it.
 
-   The cause is the ripple-reduction loop. Sample 4 at code 14 was rerun from the run's own deck, once with
-   ``rrl_rst`` held high and once as built to 400 us, both with the nodes between the blocks saved. These two
-   reruns were edited copies of the run's deck, read with signoff's own .spiceinit, and are not kept in the
-   project. With the ripple loop
-   held in reset the output is within 0.9 mV of its final value 72 us after EN. As built, the C5 integrator of
-   A1B has to move from -115 mV to +390 mV to cancel the Gm4 offset current of that sample, and it gets there
-   with a time constant of about 50 us, where the plan budgets about 20 us at ss_cold. The first-stage output
-   follows it by 1.5 mV (4.5 mV at the output) as it goes. The wakeup deck stops at 180 us, before this tail
-   has died out, so its final value is taken early. Run to 400 us, the same sample settles 183.7 us after EN,
-   over the specification's 150 us, and READY comes 64.7 us early.
+   The fix is the ripple loop with its sample-and-hold and the stronger Gm5 ("Slow ripple loop" and "Gm5 tail
+   headroom and virtual ground" above). The held Gm8 drive now settles within 1% 33 to 41 us after its release
+   (seed 7 in the ripple-loop budget above). ``make wakeup_mismatch`` on the new circuit took 30.0 minutes with
+   ``JOBS=4`` on an 8-core machine shared with other runs:
 
-   More settle cycles cannot mend this within 150 us, so SETTLE_CYCLES stays at 24 and the ripple loop's time
-   constant at ss_cold must come down in its rework. The case stands in ``signoff/pending`` until
-   ``make wakeup_mismatch`` shows READY after settling on every sample at both codes. Once it does, the 180 us
-   record must be checked against a longer run of the worst sample.
+   .. list-table::
+      :header-rows: 1
+
+      * - Code
+        - Settling from EN, ten samples
+        - Worst READY margin
+        - Samples with READY early
+      * - 14
+        - 56.2 to 72.9 us (worst sample 6)
+        - 46.1 us (sample 6)
+        - 0 of 10
+      * - 31
+        - 56.3 to 81.5 us (worst sample 10)
+        - 37.5 us (sample 10)
+        - 0 of 10
+
+   The two designs draw their mismatch in a different order, so sample 4 of the first run and the worst samples
+   of the second are not the same parts. READY follows settling by 37.5 us or more on every sample at both
+   codes, so SETTLE_CYCLES = 24 is confirmed.
+
+   The 180 us record hid the first loop's tail, so the slowest sample of the new run (code 31, sample 10) was
+   rerun to 400 us from its run deck, as an edited copy with only the stop time changed, read with signoff's
+   .spiceinit and not kept in the project. It settles 81.5 us after EN with a final reading of 1.2099 V, as on the 180 us record. From
+   120 us to 400 us the one-period mean of the output stays within 0.01 mV of that value, so the 180 us record
+   hides no tail there, and READY comes 37.5 us after settling.
 
 Simulation
 ----------
