@@ -712,9 +712,9 @@ READY before settling on a mismatch sample
 
    The 180 us record hid the first loop's tail, so the slowest sample of the new run (code 31, sample 10) was
    rerun to 400 us from its run deck, as an edited copy with only the stop time changed, read with signoff's
-   .spiceinit and not kept in the project. It settles 81.5 us after EN with a final reading of 1.2099 V, as on the 180 us record. From
-   120 us to 400 us the one-period mean of the output stays within 0.01 mV of that value, so the 180 us record
-   hides no tail there, and READY comes 37.5 us after settling.
+   .spiceinit and not kept in the project. It settles 81.5 us after EN with a final reading of 1.2099 V, as on
+   the 180 us record. From 120 us to 400 us the one-period mean of the output stays within 0.01 mV of that
+   value, so the 180 us record hides no tail there, and READY comes 37.5 us after settling.
 
 Simulation
 ----------
