@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while the design was brought up, with its cause and the fix that stands in the
-design. Every figure is from the schematic at the corner named. Figures of single blocks come from block
+design. Every figure is from the schematic at the corner named, unless the entry says that it comes from the
+extracted layout of the multipath amplifier. Figures of single blocks come from block
 testbenches run while the block was drawn, which are not kept in the project. Figures of the assembled macro
 (noise, phase margins, offset, ripple, linearity) come from the project's own benches through ``signoff sim`` or
 ``signoff run signoff/kolbri.toml``.
