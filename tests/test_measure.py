@@ -233,6 +233,54 @@ def test_noise_groups_with_a_device_missing_fail():
         noise.group_noise(vectors, "xlow")
 
 
+def test_noise_groups_of_the_extracted_core():
+    amplifier, pairs = noise.drawn_groups((CASES / "mpamp_extracted_small.spice").read_text())
+    assert pairs == 3
+    assert amplifier["gm4_pairs"] == "(x2|x3|x4)"
+    assert amplifier["gm4_loads"] == "(x5)"
+    assert amplifier["gm8"] == "(x6)"
+    # a CH2 switch counts, the ripple loop's CH3 switch does not
+    assert amplifier["switches"] == "(x7)"
+
+
+def test_noise_groups_of_a_schematic_core_are_left_to_the_names():
+    netlist = ".subckt mpamp VDD VSS inp inn out\nxhfp VDD VSS inp inn out hfp\nxlfp VDD VSS inp inn lfp\n.ends\n"
+    assert noise.drawn_groups(netlist) is None
+
+
+@pytest.mark.parametrize("netlist", [".subckt stage2 a b\n.ends\n",
+                                     ".subckt mpamp VDD VSS\nX1 a b c VDD sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends\n"])
+def test_noise_groups_of_a_netlist_without_gm4_fail(netlist):
+    with pytest.raises(MeasureError):
+        noise.drawn_groups(netlist)
+
+
+def extracted_noise_vectors(devices=("x2", "x3", "x4"), white=40e-9, flicker=200e-9, gain=36.0):
+    frequency = np.logspace(np.log10(0.5), np.log10(50), 41)
+    count = 2 * len(devices)
+    chopped = flicker * np.sqrt(1 / frequency) * gain / math.sqrt(count)
+    output = gain * np.sqrt(white ** 2 + flicker ** 2 / frequency)
+    vectors = {"frequency": frequency, "onoise_spectrum": output, "inoise_spectrum": output / gain}
+    for amplifier in ("xa1a", "xa1b"):
+        for device in devices:
+            vectors[f"onoise.m.xlow.{amplifier}.{device}.msky130_fd_pr__pfet_01v8_lvt.1overf"] = chopped
+    # a device of the same number outside the multipath amplifiers keeps its flicker
+    vectors["onoise.m.xlow.xa2.x2.msky130_fd_pr__pfet_01v8_lvt.1overf"] = chopped
+    return vectors
+
+
+def test_noise_removes_the_chopped_flicker_of_every_finger():
+    density, terms = noise.band_noise(extracted_noise_vectors(), "xlow", {"gm4_pairs": "(x2|x3|x4)"}, 3)
+    assert terms == 6
+    assert density == pytest.approx(40e-9, rel=0.01)
+
+
+def test_noise_with_a_finger_missing_fails():
+    vectors = extracted_noise_vectors(devices=("x2", "x3"))
+    with pytest.raises(MeasureError, match="6 devices"):
+        noise.band_noise(vectors, "xlow", {"gm4_pairs": "(x2|x3|x4)"}, 3)
+
+
 def two_pole(frequency, gain=1000.0, first=100.0, second=1e6):
     return gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
 
