@@ -649,8 +649,8 @@ Clock coupling into the signal path
    ``signoff run signoff/mpamp.toml`` gives SIGNOFF PASS on the new wiring with the figures of the table
    above. The bounding box grew by 4 um in height for the shield tracks.
 
-Extracted operating point at ss_cold (open)
-   The mpamp_loop bench on the extracted amplifier still converges at ss_cold only through ngspice's
+Extracted operating point at ss_cold
+   The mpamp_loop bench on the extracted amplifier converged at ss_cold only through ngspice's
    transient fallback, after gmin and source stepping fail. The schematic converges by true gmin stepping at
    the same corner. We looked first for a floating node. Every internal net of the extracted netlist has at
    least two source, drain or resistor terminals, so none floats at DC.
@@ -694,9 +694,32 @@ Extracted operating point at ss_cold (open)
    the schematic's voltages as a nodeset on every amplifier node still failed dynamic gmin stepping. That
    rerun was stopped before it ended, so we do not know yet whether true gmin stepping would then succeed.
 
-   The phase margin at ss_cold is therefore taken about that unsettled point (56.9 deg extracted with
-   the shielded clock wiring, 56.6 deg before it, against 59.0 deg on the LVS netlist with the same deck).
-   The bench is unchanged, so the case stays open.
+   The phase margin at ss_cold was therefore taken about that unsettled point (56.9 deg extracted with
+   the shielded clock wiring, 56.6 deg before it, against 59.0 deg on the LVS netlist with the same deck). The
+   noise bench met the same failure on the extracted core in the first clean-clone run, where it read
+   3293 nV/rtHz at ss_cold against 47.0 on the schematic. ngspice's fallback is a transient of only 10 us. The
+   held-chopper benches (noise, stability, mpamp_loop) now skip gmin and source stepping and take a 200 us
+   transient operating point (``optran 0 0 0 1u 200u 0``), which settles C3. On the ss_cold noise deck of the
+   extracted core the Gm4 outputs then sit 26 uV apart and the integrator outputs at 0.348 and 0.352 V, and
+   the bench reads 46.7 nV/rtHz. The mpamp_loop margin at ss_cold is 56.0 deg (hand rerun of the run's deck
+   with the new setting, old wiring) and the first stage's 55.7 deg (``signoff sim signoff/kolbri.toml
+   stability --corner ss_cold``). The 200 us transient costs about 50 s a deck on the extracted core.
+
+Noise measure on the extracted core
+   The noise measure takes the 1/f terms of the Gm4 pairs out of the .noise result by device name. Magic numbers
+   the devices of the extracted netlist (X0, X1 and so on), so the first clean-clone run found none and the
+   bench gave no figure. The measure now reads the run's netlist and, where the multipath amplifier is
+   extracted, finds the Gm4 pair fingers (24 in each amplifier) by the nets on their gates, and the other groups
+   by their terminals. Drawn resistors are chains of segments with unnamed inner nets, so their noise is
+   counted under "rest" on the extracted core.
+
+Run time of the extracted core
+   The extracted multipath amplifier has 278 transistors against 141 in the schematic (every finger of the
+   common-centroid pairs and of the wide devices is a device of its own), 176 resistor segments against 15,
+   and 1,347 wiring capacitors. One mismatch sample took 1.8 times as long as on the schematic with ngspice's
+   default solver (117 s against 67 s for the first 30 us, hand reruns of one ss_cold sample). KLU cuts that to
+   80 s with the same waveforms to 20 nV, and the transient and .ac benches use it. It is not used in .noise,
+   where it breaks.
 
 Wake-up sequence
 ----------------

@@ -43,10 +43,10 @@ def drawn_groups(netlist):
     resistor is a chain of segments whose inner nets have no names.
     """
     lines = netlist.splitlines()
-    try:
-        start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt mpamp "))
-    except StopIteration:
-        raise MeasureError("the netlist has no mpamp subcircuit") from None
+    starts = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt mpamp ")]
+    if len(starts) != 1:
+        raise MeasureError(f"the netlist has {len(starts)} mpamp subcircuits, not one")
+    start = starts[0]
     body = []
     for line in lines[start + 1:]:
         if line.lower().startswith(".ends"):
@@ -145,10 +145,11 @@ def group_noise(vectors, instance, amplifier=SCHEMATIC):
 
 
 def figures(folder):
-    netlist = folder / "cells.spice"
-    if not netlist.is_file():
-        raise MeasureError(f"{netlist} was not written")
-    drawn = drawn_groups(netlist.read_text())
+    # the run's deck holds the levels it includes, cells.spice the cells that signoff supplies
+    netlists = [folder / "run.sp", folder / "cells.spice"]
+    if not all(path.is_file() for path in netlists):
+        raise MeasureError(f"the run's deck and cells are not both in {folder}")
+    drawn = drawn_groups("\n".join(path.read_text() for path in netlists))
     amplifier, pair_devices = drawn if drawn else (SCHEMATIC, 2)
     vectors_low = read_raw(folder / "noise_low.raw")
     low, terms_low = band_noise(vectors_low, "xlow", amplifier, pair_devices)

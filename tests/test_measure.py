@@ -249,6 +249,7 @@ def test_noise_groups_of_a_schematic_core_are_left_to_the_names():
 
 
 @pytest.mark.parametrize("netlist", [".subckt stage2 a b\n.ends\n",
+                                     ".subckt mpamp VDD VSS\nxlfp a lfp\n.ends\n.subckt mpamp VDD VSS\n.ends\n",
                                      ".subckt mpamp VDD VSS\nX1 a b c VDD sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends\n"])
 def test_noise_groups_of_a_netlist_without_gm4_fail(netlist):
     with pytest.raises(MeasureError):
