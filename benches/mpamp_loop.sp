@@ -32,7 +32,7 @@ set num_threads=1
 set filetype=ascii
 * With the choppers held, gmin and source stepping fail on the extracted core at ss_cold, and ngspice's
 * default 10 us transient fallback stops while C3 still charges. A 200 us transient settles it.
-optran 0 0 0 1u 200u 0
+optran 0 1 1 1u 200u 0
 ac dec 20 10 1g
 write mpamp_loop.raw v(dp_a1cv) v(dn_a1cv) v(lp_a1cv) v(ln_a1cv) i(vmd_a1ci_p) i(vmd_a1ci_n) i(vml_a1ci_p) i(vml_a1ci_n)
 .endc

@@ -28,7 +28,8 @@ cload_h outp_h outn_h 5p
 set num_threads=1
 set filetype=ascii
 * With the choppers held, gmin and source stepping fail on the extracted core at ss_cold, and ngspice's
-* default 10 us transient fallback stops while C3 still charges. A 200 us transient settles it.
+* default 10 us transient fallback stops while C3 still charges. Stepping is skipped here and a 200 us
+* transient settles it.
 optran 0 0 0 1u 200u 0
 noise v(outp_l,outn_l) vin_l dec 20 0.5 50 1
 setplot noise1

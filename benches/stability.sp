@@ -67,7 +67,7 @@ set num_threads=1
 set filetype=ascii
 * With the choppers held, gmin and source stepping fail on the extracted core at ss_cold, and ngspice's
 * default 10 us transient fallback stops while C3 still charges. A 200 us transient settles it.
-optran 0 0 0 1u 200u 0
+optran 0 1 1 1u 200u 0
 ac dec 20 10 1g
 write stability.raw v(dp_a1dv) v(dn_a1dv) v(lp_a1dv) v(ln_a1dv) i(vmd_a1di_p) i(vmd_a1di_n) i(vml_a1di_p) i(vml_a1di_n) v(dp_a1cv) v(dn_a1cv) v(lp_a1cv) v(ln_a1cv) i(vmd_a1ci_p) i(vmd_a1ci_n) i(vml_a1ci_p) i(vml_a1ci_n) v(dp_a2dv) v(dn_a2dv) v(lp_a2dv) v(ln_a2dv) i(vmd_a2di_p) i(vmd_a2di_n) i(vml_a2di_p) i(vml_a2di_n) v(dp_a2cv) v(dn_a2cv) v(lp_a2cv) v(ln_a2cv) i(vmd_a2ci_p) i(vmd_a2ci_n) i(vml_a2ci_p) i(vml_a2ci_n)
 .endc

@@ -698,12 +698,17 @@ Extracted operating point at ss_cold
    the shielded clock wiring, 56.6 deg before it, against 59.0 deg on the LVS netlist with the same deck). The
    noise bench met the same failure on the extracted core in the first clean-clone run, where it read
    3293 nV/rtHz at ss_cold against 47.0 on the schematic. ngspice's fallback is a transient of only 10 us. The
-   held-chopper benches (noise, stability, mpamp_loop) now skip gmin and source stepping and take a 200 us
-   transient operating point (``optran 0 0 0 1u 200u 0``), which settles C3. On the ss_cold noise deck of the
+   held-chopper benches (noise, stability, mpamp_loop) now fall back to a 200 us transient operating point
+   (``optran 0 0 0 1u 200u 0`` in the noise deck, which skips gmin and source stepping), which settles C3. On the ss_cold noise deck of the
    extracted core the Gm4 outputs then sit 26 uV apart and the integrator outputs at 0.348 and 0.352 V, and
-   the bench reads 46.7 nV/rtHz. The mpamp_loop margin at ss_cold is 56.0 deg (hand rerun of the run's deck
-   with the new setting, old wiring) and the first stage's 55.7 deg (``signoff sim signoff/kolbri.toml
-   stability --corner ss_cold``). The 200 us transient costs about 50 s a deck on the extracted core.
+   the bench reads 46.7 nV/rtHz. The 200 us transient costs about 50 s a deck on the extracted core.
+
+Transient operating point at tt
+   With gmin and source stepping skipped, the stability deck's transient operating point at tt was still
+   running after 16 minutes in a clean-clone run (the same setting finished in about a minute at ss_cold and
+   ff_hot, and in the noise deck at all three corners). At tt gmin stepping finds the point directly. The
+   stability and mpamp_loop decks therefore keep gmin and source stepping and use the 200 us transient only
+   when both fail (``optran 0 1 1 1u 200u 0``). The noise deck keeps the setting that ran at every corner.
 
 Noise measure on the extracted core
    The noise measure takes the 1/f terms of the Gm4 pairs out of the .noise result by device name. Magic numbers
