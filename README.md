@@ -118,7 +118,9 @@ make check         # build, layout, both signoff runs, open items, tests
 with an empty HOME, the build and the macro's benches but one took about 24 minutes on 8 cores, with other
 simulations running beside them. That run was stopped when its last bench hung in an operating-point setting
 that has since been changed, and no whole run has been timed since, so neither the wall time nor the CPU time
-of a whole run (which a 2-core machine needs under about 200 minutes) is known yet (`signoff/pending`).
+of a whole run is known yet. A later clean-clone run had used 154.5 CPU-minutes after 19 minutes, with most of
+the macro's benches done, so a whole run is likely over the about 200 CPU-minutes that a 2-core machine allows
+(`signoff/pending`).
 
 ## Tools
 
