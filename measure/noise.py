@@ -39,8 +39,8 @@ def drawn_groups(netlist):
 
     Magic numbers the devices of an extracted netlist (X0, X1, ...), so the schematic names are gone. Returns
     the groups with the number of Gm4 pair devices in one amplifier, or None for a netlist whose mpamp is still
-    the schematic one. Resistors are not grouped here, because a drawn
-    resistor is a chain of segments whose inner nets have no names.
+    the schematic one. Resistors are not grouped here, because a drawn resistor is a chain of segments whose inner
+    nets have no names.
     """
     lines = netlist.splitlines()
     starts = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt mpamp ")]
