@@ -1,0 +1,82 @@
+# Kolbri datasheet
+
+Kolbri is a chopper-stabilized three-op-amp instrumentation amplifier, delivered as an analog hard macro for
+SKY130 (sky130A, 1.8 V devices). It reads a thermistor bridge with 1.2 V excitation and 10 kOhm arms and drives
++-0.9 V differential into 5 pF. It is meant for a temperature loop that enables it, waits for READY and takes one
+reading, so it wakes and settles within 150 us. A 5-bit code sets the gain from 36 to 60 so that a production
+trim takes out the spread of the thermistor's sensitivity.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | Analog and logic supply |
+| INP, INN | input | 0.6 V common mode, +-20 mV differential | Bridge outputs |
+| OUTP, OUTN | output | VDD/2 common mode, +-0.9 V differential | Output, for a 5 pF differential load |
+| CLK | input | CMOS, 250 kHz, duty 48 to 52 % | Chopper clock |
+| EN | input | CMOS, asynchronous | High enables; low powers the macro down |
+| CODE[4:0] | input | CMOS, static while EN is high | Gain code, 0 is the lowest gain |
+| READY | output | CMOS | High once the output has settled |
+
+In power-down every bias branch is cut, the clocks stop, the integrators are shorted and the outputs are pulled
+to VSS. CODE must not change while EN is high; a new code is taken by a new wake-up.
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 95 C |
+| Bridge | 1.2 V excitation, 10 kOhm arms, 0.6 V common mode |
+| Load | 5 pF differential |
+| Clock | 250 kHz, duty cycle 48 to 52 % |
+
+## Gain
+
+The first stage gain is G1 = 12 (5/3)^(code/31), in 32 steps of 1.66 %, set by the tap pair that CODE selects
+on one 240 kOhm res_high_po string. The second stage adds a gain slightly above 3, so the total gain spans about
+36 to 60 and the nominal code 14 gives about 45.3 (+20 mV in, +0.907 V out).
+
+## Wake-up sequence
+
+| Step | Typical time from EN |
+|---|---|
+| EN rises; the bias and the clock generator start | 0 |
+| Bias currents within 10 % of their final value | 6.6 us at tt (start-up row) |
+| `bias_ok`, then a two-cycle synchronizer and four cycles with both integrators held in reset | |
+| Integrators released; the low-frequency path removes the offsets | about 25 us |
+| Output within 0.9 mV of its final value | 26.6 us at tt (settling row) |
+| READY rises, 24 cycles after the release | 119 us at tt |
+
+The sequencer restarts from reset whenever EN, `bias_ok` or `clk_ok` falls, so a supply ramp with EN high, a
+failed bias start-up or a stopped clock holds READY low. A reading should be taken only while READY is high.
+The count of 24 settling cycles comes from the wake-up on ten mismatch samples at ss_cold, codes 14 and 31
+(`make wakeup_mismatch`, schematic): the slowest sample settled 81.5 us after EN, at least 37.5 us before READY.
+
+## Trim procedure
+
+<!-- trim -->
+
+## Figures
+
+Every row of the specification, with its limit, its worst value at each corner and its source. The corners are
+tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 95 C,
+low resistors and capacitors). Mismatch rows give the worst of the ten fixed seeds. "Extracted core" means that
+both multipath amplifiers are the drawn amplifier as extracted from its layout (capacitance only), while the
+bias, clock generator, gain string and second stage are schematics with estimated wire loads. Stretch rows are
+goals beyond the specification.
+
+<!-- figures begin: written by doc/results.py -->
+<!-- figures end -->
+
+## Curves
+
+![Wake-up at tt](plots/wakeup_tt.png)
+
+## Layout
+
+![Layout of one multipath amplifier](plots/mpamp_layout.png)
+
+One multipath amplifier is drawn (`layout/`, Magic Tcl with the kit's device generators) and both first-stage
+amplifiers simulate its extracted netlist. Its own sign-off (`signoff/mpamp.toml`) holds zero DRC errors, an
+LVS match and the phase margin of the extracted block.
