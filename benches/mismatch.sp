@@ -24,12 +24,16 @@ cload outp outn 5p
 * KLU: a third less run time on the extracted core, same waveforms to 20 nV. Not for .noise, which it breaks.
 .options klu
 
+* A 100 ns step limit instead of 50 ns takes 6 to 7% off the run time. The offset moved from 37.91 to 37.85 uV
+* and the ripple from 3.98 to 4.04 uVpp on tt sample 7, and 20.71 to 20.70 uV and 19.486 to 19.483 uVpp on
+* ss_cold sample 8, the worst ripple sample.
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(ready) v(xdut.xcore.outa) v(xdut.xcore.outb)
-tran 20n 145u 0 50n
+tran 20n 145u 0 100n
 wrdata mismatch.txt v(outp) v(outn) v(ready) v(xdut.xcore.outa) v(xdut.xcore.outb)
 .endc
 .end
