@@ -10,9 +10,9 @@ CONFIG := signoff/kolbri.toml
 JOBS ?= 3
 SWEEPS := build/sweeps
 
-.PHONY: all netlists layout wakeup wakeup_mismatch crossings signoff pending test check clean
+.PHONY: all netlists layout sequencer_gates sequencer_rtl sequencer_flow wakeup wakeup_mismatch crossings signoff pending test check clean
 
-all: netlists build/sequencer.vvp
+all: netlists build/sequencer.vvp sequencer_gates
 
 netlists: $(NETLISTS) $(LVS_NETLISTS)
 
@@ -48,6 +48,27 @@ build/layout/mpamp.gds: $(LAYOUT_SCRIPTS)
 build/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# Gate-level sequencer for the supply bench, at the typical Liberty
+STD_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SEQUENCER_LIBERTY := $(STD_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+sequencer_gates: build/spice/sequencer_gates.spice
+
+build/synth/sequencer_gates.v: rtl/sequencer.sv synth/sequencer.tcl
+	@mkdir -p build/synth
+	SEQUENCER_LIBERTY=$(SEQUENCER_LIBERTY) SEQUENCER_GATES=$@ yosys -q -l build/synth/yosys.log -c synth/sequencer.tcl
+
+build/spice/sequencer_gates.spice: build/synth/sequencer_gates.v synth/gates_to_spice.py
+	PYTHONDONTWRITEBYTECODE=1 python3 -m synth.gates_to_spice $< --cells $(STD_CELLS)/spice/sky130_fd_sc_hd.spice \
+		--liberty $(SEQUENCER_LIBERTY) --subcircuit sequencer_gates --output $@
+
+# Sequencer RTL testbench and the stock OpenROAD flow, as their benches run them
+sequencer_rtl:
+	sh tb/sequencer_rtl.sh
+
+sequencer_flow:
+	sh flow/run.sh
 
 # typical-corner wake-up reading
 wakeup: all

@@ -1,6 +1,8 @@
 * kolbri supply current, enabled and then powered down
 .include $ROOT/spice/mpamp.spice
 .include $ROOT/spice/kolbri.spice
+.include $ROOT/build/spice/sequencer_gates.spice
+.include $ROOT/spice/kolbri_gates.spice
 
 vdd vdd 0 {vdd}
 
@@ -17,20 +19,36 @@ xbclk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4
 ven en_src 0 pwl(0 0 2u 0 2.003u {vdd} 150u {vdd} 150.003u 0)
 xben en_src 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 inp inn outp outn clk en 0 vbench vbench vbench 0 ready kolbri
+* The sequencer is the synthesized netlist on the kit's transistors, so its leakage is in the power-down current.
+xdut vdd 0 inp inn outp outn clk en 0 vbench vbench vbench 0 ready kolbri_gates
 cload outp outn 5p
 
 * KLU: a third less run time on the extracted core, same waveforms to 20 nV. Not for .noise, which it breaks.
 .options klu
+* With the default reltol, Gear steps of 0.3 to 0.6 ns across a CLK edge let data race through the kit
+* flip-flops, whose internal delays are tens of picoseconds. 1e-4 resolves them.
+.options reltol=1e-4
 
 .control
 set num_threads=1
-save i(vdd) v(ready)
+save i(vdd) v(ready) v(xdut.lfp_rst)
 tran 20n 200u 0 50n
 meas tran active avg i(vdd) from=110u to=150u
 meas tran shutdown avg i(vdd) from=180u to=200u
+meas tran release_at when v(xdut.lfp_rst)=0.8 fall=1
+meas tran ready_at when v(ready)=0.8 rise=1
 let iactive_ua = -active * 1e6
 let ipd_ua = -shutdown * 1e6
-print iactive_ua ipd_ua
+* EN rises at 2 us
+let ready_us = (ready_at - 2u) * 1e6
+
+* A flip-flop that races shows as a count other than SETTLE_CYCLES from release to READY, and then the
+* figures are left out, so the rows fail.
+let settle_periods = (ready_at - release_at) / 4u
+if abs(settle_periods - 24) < 0.01
+  print iactive_ua ipd_ua ready_us
+else
+  echo "sequencer count wrong: READY $&settle_periods CLK periods after lfp_rst released, not 24"
+end
 .endc
 .end

@@ -1,0 +1,170 @@
+// Reset test of the wake-up sequencer: no output may be unknown once any enable is low
+`timescale 1ns / 1ps
+
+module sequencer_reset_check #(
+    parameter int HOLD_CYCLES   = 4,
+    parameter int SETTLE_CYCLES = 24,
+    parameter bit RTL_DEFAULTS  = 0
+) (
+    output int unknown_outputs,
+    output bit done
+);
+
+    localparam int PERIOD_NS   = 4000;
+    localparam int READY_EDGES = 2 + HOLD_CYCLES + SETTLE_CYCLES;
+
+    // Every input starts unknown, as the analog blocks do before the supply is up.
+    logic clk, en, bias_ok, clk_ok;
+    logic lfp_rst, rrl_rst, ready;
+    bit   clock_running = 1'b0;
+    int   samples = 0;
+
+    always #(PERIOD_NS / 2) if (clock_running) clk = ~clk;
+
+    // device under test
+    if (RTL_DEFAULTS) begin : rtl
+        sequencer dut (
+            .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok),
+            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .ready(ready)
+        );
+    end else begin : rtl
+        sequencer #(.HOLD_CYCLES(HOLD_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES)) dut (
+            .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok),
+            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .ready(ready)
+        );
+    end
+
+    // Counts each unknown output bit of one sample.
+    task automatic sample(input string where);
+        logic [2:0] outputs;
+        outputs = {lfp_rst, rrl_rst, ready};
+        samples++;
+        for (int bit_index = 0; bit_index < 3; bit_index++) begin
+            if ($isunknown(outputs[bit_index])) begin
+                unknown_outputs++;
+                if (unknown_outputs <= 10)
+                    $display("HOLD_CYCLES %0d SETTLE_CYCLES %0d at %0t ns: %s, lfp_rst %b rrl_rst %b ready %b",
+                             HOLD_CYCLES, SETTLE_CYCLES, $time, where, lfp_rst, rrl_rst, ready);
+            end
+        end
+    endtask
+
+    task automatic sample_cycles(input int count, input string where);
+        repeat (count) begin
+            #(PERIOD_NS / 4) sample(where);
+            #(PERIOD_NS / 4) sample(where);
+            #(PERIOD_NS / 4) sample(where);
+            #(PERIOD_NS / 4) sample(where);
+        end
+    endtask
+
+    initial begin
+        string label;
+
+        label = RTL_DEFAULTS ? " (RTL defaults)" : "";
+        unknown_outputs = 0;
+        done = 1'b0;
+
+        // EN low, the other enables and CLK unknown
+        #100 en = 1'b0;
+        #10 sample("EN low, clock unknown");
+        clk = 1'b0;
+        sample_cycles(2, "EN low, clock stopped");
+        clock_running = 1'b1;
+        sample_cycles(4, "EN low, clock running");
+
+        // bias_ok low, the others unknown
+        bias_ok = 1'b0;
+        en = 1'bx;
+        sample_cycles(4, "bias_ok low, EN and clk_ok unknown");
+
+        // clk_ok low, the others unknown
+        clk_ok = 1'b0;
+        bias_ok = 1'bx;
+        sample_cycles(4, "clk_ok low, EN and bias_ok unknown");
+
+        // known enables through a whole wake-up and power-down
+        en = 1'b0;
+        bias_ok = 1'b0;
+        sample_cycles(2, "every enable low");
+        en = 1'b1;
+        bias_ok = 1'b1;
+        clk_ok = 1'b1;
+        sample_cycles(READY_EDGES + 4, "enabled");
+        en = 1'b0;
+        sample_cycles(4, "after EN fell");
+
+        // A stopped clock must not leave the outputs unknown either.
+        clock_running = 1'b0;
+        sample_cycles(4, "EN low, clock stopped again");
+
+        $display("HOLD_CYCLES %0d SETTLE_CYCLES %0d%s: %0d samples, %0d unknown outputs",
+                 HOLD_CYCLES, SETTLE_CYCLES, label, samples, unknown_outputs);
+        done = 1'b1;
+    end
+
+endmodule
+
+// Enables held low from time zero, so no edge reaches the asynchronous reset before the first CLK edge.
+module sequencer_reset_quiet (
+    output int unknown_outputs,
+    output bit done
+);
+
+    localparam int PERIOD_NS = 4000;
+
+    logic clk = 1'b0;
+    logic en = 1'b0;
+    logic bias_ok = 1'b0;
+    logic clk_ok = 1'b0;
+    logic lfp_rst, rrl_rst, ready;
+
+    always #(PERIOD_NS / 2) clk = ~clk;
+
+    sequencer dut (
+        .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok),
+        .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .ready(ready)
+    );
+
+    initial begin
+        unknown_outputs = 0;
+        done = 1'b0;
+        @(posedge clk);
+        repeat (8) begin
+            #(PERIOD_NS / 4);
+            unknown_outputs += $isunknown(lfp_rst) + $isunknown(rrl_rst) + $isunknown(ready);
+        end
+        $display("enables low from time zero: %0d unknown outputs after the first CLK edge", unknown_outputs);
+        done = 1'b1;
+    end
+
+endmodule
+
+module sequencer_reset_tb;
+
+    int unknown_default, unknown_short, unknown_quiet;
+    bit done_default, done_short, done_quiet;
+
+    sequencer_reset_check #(.HOLD_CYCLES(4), .SETTLE_CYCLES(24), .RTL_DEFAULTS(1)) defaults (
+        .unknown_outputs(unknown_default), .done(done_default)
+    );
+    sequencer_reset_check #(.HOLD_CYCLES(3), .SETTLE_CYCLES(12)) short_count (
+        .unknown_outputs(unknown_short), .done(done_short)
+    );
+    sequencer_reset_quiet quiet (
+        .unknown_outputs(unknown_quiet), .done(done_quiet)
+    );
+
+    initial begin
+        wait (done_default && done_short && done_quiet);
+        $display("unknown_outputs = %0d", unknown_default + unknown_short + unknown_quiet);
+        $finish;
+    end
+
+    // watchdog
+    initial begin
+        #1_000_000_000;
+        $fatal(1, "sequencer reset test did not finish");
+    end
+
+endmodule

@@ -1,0 +1,271 @@
+// Self-checking testbench of the wake-up sequencer against its reference model
+`timescale 1ns / 1ps
+
+module sequencer_check #(
+    parameter int HOLD_CYCLES   = 4,
+    parameter int SETTLE_CYCLES = 24,
+    parameter bit RTL_DEFAULTS  = 0,
+    parameter int SEED          = 1
+) (
+    output int failures,
+    output bit done
+);
+
+    localparam int PERIOD_NS     = 4000;
+    localparam int RELEASE_EDGES = 2 + HOLD_CYCLES;
+    localparam int READY_EDGES   = RELEASE_EDGES + SETTLE_CYCLES;
+    localparam int RANDOM_STEPS  = 400;
+
+    // The enables start unknown and fall at the first step, as at power-up.
+    logic clk = 1'b0;
+    logic en, bias_ok, clk_ok;
+    logic lfp_rst, rrl_rst, ready;
+    logic model_lfp_rst, model_rrl_rst, model_ready;
+
+    int comparisons  = 0;
+    int release_edge = -1;
+    int ready_edge   = -1;
+    int seed         = SEED;
+    int offset_index = 0;
+
+    always #(PERIOD_NS / 2) clk = ~clk;
+
+    // device under test
+    if (RTL_DEFAULTS) begin : rtl
+        sequencer dut (
+            .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok),
+            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .ready(ready)
+        );
+    end else begin : rtl
+        sequencer #(.HOLD_CYCLES(HOLD_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES)) dut (
+            .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok),
+            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .ready(ready)
+        );
+    end
+
+    sequencer_model #(.HOLD_CYCLES(HOLD_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES)) model (
+        .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok),
+        .lfp_rst(model_lfp_rst), .rrl_rst(model_rrl_rst), .ready(model_ready)
+    );
+
+    // checks
+    task automatic fail(input string what);
+        failures++;
+        if (failures <= 10)
+            $display("HOLD_CYCLES %0d SETTLE_CYCLES %0d at %0t ns: %s (lfp_rst %b rrl_rst %b ready %b)",
+                     HOLD_CYCLES, SETTLE_CYCLES, $time, what, lfp_rst, rrl_rst, ready);
+    endtask
+
+    task automatic compare(input string where);
+        comparisons++;
+        if ({lfp_rst, rrl_rst, ready} !== {model_lfp_rst, model_rrl_rst, model_ready})
+            fail($sformatf("%s, model gives %b %b %b", where, model_lfp_rst, model_rrl_rst, model_ready));
+    endtask
+
+    task automatic expect_reset(input string where);
+        if ({lfp_rst, rrl_rst, ready} !== 3'b110)
+            fail($sformatf("%s, outputs not in reset", where));
+    endtask
+
+    always @(posedge clk) begin
+        #1 compare("after a CLK edge");
+    end
+
+    always @(negedge clk) compare("in mid-cycle");
+
+    // stimulus helpers
+    // Inputs move at one of several points inside a cycle and never at a rising edge, where the
+    // synchronizer's first stage would make the RTL race the testbench.
+    task automatic into_cycle();
+        int offsets[4] = '{300, 1100, 2500, 3700};
+        @(posedge clk);
+        #(offsets[offset_index]);
+        offset_index = (offset_index + 1) % 4;
+    endtask
+
+    task automatic wait_edges(input int count);
+        repeat (count) @(posedge clk);
+        into_cycle_after_edge();
+    endtask
+
+    task automatic into_cycle_after_edge();
+        #(PERIOD_NS / 8);
+    endtask
+
+    task automatic drive(input logic next_en, input logic next_bias_ok, input logic next_clk_ok);
+        en      = next_en;
+        bias_ok = next_bias_ok;
+        clk_ok  = next_clk_ok;
+        #1 compare("after an input change");
+    endtask
+
+    task automatic drop(input int which);
+        case (which)
+            0: drive(1'b0, bias_ok, clk_ok);
+            1: drive(en, 1'b0, clk_ok);
+            default: drive(en, bias_ok, 1'b0);
+        endcase
+    endtask
+
+    // Arms the sequencer from power-down and counts the rising edges to each output change.
+    task automatic wake_and_count(input string what);
+        int edge_count;
+        int rrl_edge;
+        drive(1'b0, 1'b0, 1'b0);
+        into_cycle();
+        drive(1'b1, 1'b0, 1'b0);
+        into_cycle();
+        drive(1'b1, 1'b1, 1'b0);
+        into_cycle();
+        drive(1'b1, 1'b1, 1'b1);
+
+        release_edge = -1;
+        rrl_edge     = -1;
+        ready_edge   = -1;
+        for (edge_count = 1; edge_count <= READY_EDGES + 4; edge_count++) begin
+            @(posedge clk);
+            #1;
+            if (release_edge < 0 && lfp_rst === 1'b0) release_edge = edge_count;
+            if (rrl_edge < 0 && rrl_rst === 1'b0)     rrl_edge = edge_count;
+            if (ready_edge < 0 && ready === 1'b1)      ready_edge = edge_count;
+            if (ready === 1'b1 && lfp_rst !== 1'b0)
+                fail($sformatf("%s, READY high while lfp_rst is asserted", what));
+        end
+
+        if (release_edge != RELEASE_EDGES)
+            fail($sformatf("%s, lfp_rst released on edge %0d, expected %0d", what, release_edge, RELEASE_EDGES));
+        if (rrl_edge != RELEASE_EDGES)
+            fail($sformatf("%s, rrl_rst released on edge %0d, expected %0d", what, rrl_edge, RELEASE_EDGES));
+        if (ready_edge != READY_EDGES)
+            fail($sformatf("%s, READY raised on edge %0d, expected %0d", what, ready_edge, READY_EDGES));
+        into_cycle_after_edge();
+    endtask
+
+    initial begin
+        int which;
+        int count;
+        int step;
+        int ready_count;
+        int release_count;
+        string label;
+
+        label = RTL_DEFAULTS ? " (RTL defaults)" : "";
+
+        failures = 0;
+        done     = 1'b0;
+        #10 drive(1'b0, 1'b0, 1'b0);
+        expect_reset("at power-up with every input low");
+
+        // first wake-up and the count values where outputs change
+        wake_and_count("first wake-up");
+        release_count = release_edge;
+        ready_count   = ready_edge;
+
+        // saturating count holds READY
+        repeat (2 * READY_EDGES + 8) begin
+            @(posedge clk);
+            #1;
+            if ({lfp_rst, rrl_rst, ready} !== 3'b001) fail("READY lost while enabled");
+        end
+
+        // each enable falling at every count value
+        for (which = 0; which < 3; which++) begin
+            for (count = 0; count <= READY_EDGES + 2; count++) begin
+                into_cycle();
+                drive(1'b0, 1'b0, 1'b0);
+                into_cycle();
+                drive(1'b1, 1'b1, 1'b1);
+                repeat (count) @(posedge clk);
+                into_cycle_after_edge();
+                drop(which);
+                expect_reset($sformatf("input %0d low after %0d edges", which, count));
+                wait_edges(1);
+                expect_reset($sformatf("input %0d held low after %0d edges", which, count));
+                wake_and_count($sformatf("restart after input %0d fell at edge %0d", which, count));
+            end
+        end
+
+        // one-cycle EN pulse from power-down
+        into_cycle();
+        drive(1'b0, 1'b1, 1'b1);
+        into_cycle();
+        drive(1'b1, 1'b1, 1'b1);
+        #(PERIOD_NS);
+        drive(1'b0, 1'b1, 1'b1);
+        repeat (READY_EDGES + 4) begin
+            @(posedge clk);
+            #1 expect_reset("after a one-cycle EN pulse");
+        end
+
+        // EN pulse between two edges
+        into_cycle_after_edge();
+        drive(1'b1, 1'b1, 1'b1);
+        #(PERIOD_NS / 4);
+        drive(1'b0, 1'b1, 1'b1);
+        wait_edges(3);
+        expect_reset("after an EN pulse between edges");
+
+        // one-cycle EN low while ready, and a glitch between edges
+        wake_and_count("wake-up before a one-cycle EN low");
+        drive(1'b0, 1'b1, 1'b1);
+        expect_reset("EN low for one cycle while ready");
+        #(PERIOD_NS);
+        drive(1'b1, 1'b1, 1'b1);
+        wait_edges(READY_EDGES + 2);
+        if (ready !== 1'b1) fail("no READY after a one-cycle EN low");
+        drive(1'b0, 1'b1, 1'b1);
+        #(PERIOD_NS / 8);
+        drive(1'b1, 1'b1, 1'b1);
+        wait_edges(READY_EDGES - 1);
+        if (ready !== 1'b0) fail("READY early after an EN glitch");
+        wait_edges(1);
+        if (ready !== 1'b1) fail("no READY after an EN glitch");
+
+        // random toggling of the three enables
+        for (step = 0; step < RANDOM_STEPS; step++) begin
+            which = $unsigned($random(seed)) % 3;
+            case (which)
+                0: drive(!en, bias_ok, clk_ok);
+                1: drive(en, !bias_ok, clk_ok);
+                default: drive(en, bias_ok, !clk_ok);
+            endcase
+            repeat ($unsigned($random(seed)) % (READY_EDGES + 4)) @(posedge clk);
+            into_cycle();
+        end
+
+        $display("HOLD_CYCLES %0d SETTLE_CYCLES %0d%s: resets released on edge %0d, READY on edge %0d, %0d comparisons, %0d failures",
+                 HOLD_CYCLES, SETTLE_CYCLES, label, release_count, ready_count, comparisons, failures);
+        done = 1'b1;
+    end
+
+endmodule
+
+module sequencer_tb;
+
+    int failures_default, failures_short, failures_single;
+    bit done_default, done_short, done_single;
+
+    // Default parameters, a pair whose count saturates at all ones, and the shortest pair
+    sequencer_check #(.HOLD_CYCLES(4), .SETTLE_CYCLES(24), .RTL_DEFAULTS(1), .SEED(11)) defaults (
+        .failures(failures_default), .done(done_default)
+    );
+    sequencer_check #(.HOLD_CYCLES(3), .SETTLE_CYCLES(12), .SEED(12)) short_count (
+        .failures(failures_short), .done(done_short)
+    );
+    sequencer_check #(.HOLD_CYCLES(1), .SETTLE_CYCLES(1), .SEED(13)) single_cycles (
+        .failures(failures_single), .done(done_single)
+    );
+
+    initial begin
+        wait (done_default && done_short && done_single);
+        $display("failures = %0d", failures_default + failures_short + failures_single);
+        $finish;
+    end
+
+    // watchdog
+    initial begin
+        #1_000_000_000;
+        $fatal(1, "sequencer testbench did not finish");
+    end
+
+endmodule

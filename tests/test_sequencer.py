@@ -1,0 +1,153 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from measure.sequencer_flow import figures
+from measure.table import MeasureError
+from synth.gates_to_spice import NetlistError, convert
+
+CASES = Path(__file__).parent / "cases"
+STAGES = "sky130hd/sequencer/base"
+LOGS = Path("logs") / STAGES
+REPORTS = Path("reports") / STAGES
+RESULTS = Path("results") / STAGES
+
+
+# flow reports
+
+@pytest.fixture
+def flow(tmp_path):
+    work = tmp_path / "flow"
+    shutil.copytree(CASES / "sequencer_flow", work)
+    return work
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+def set_metric(path, key, value):
+    metrics = json.loads(path.read_text())
+    metrics[key] = value
+    path.write_text(json.dumps(metrics))
+
+
+def test_flow_figures_of_a_clean_run(flow):
+    assert figures(flow) == {"route_violations": 0, "setup_slack_ns": 3196.52, "hold_slack_ns": 0.158073}
+
+
+def test_flow_counts_route_and_antenna_violations(flow):
+    set_metric(flow / LOGS / "5_2_route.json", "detailedroute__route__drc_errors", 2)
+    set_metric(flow / LOGS / "5_2_route.json", "detailedroute__antenna__violating__nets", 1)
+    (flow / REPORTS / "5_route_drc.rpt").write_text(
+        "violation type: Short\n\tsrcs: net1 net2\n\tbbox = ( 10.1, 20.2 ) - ( 10.3, 20.4 ) on Layer met1\n"
+        "violation type: Metal Spacing\n\tsrcs: net3 net4\n\tbbox = ( 1.0, 2.0 ) - ( 1.1, 2.1 ) on Layer met2\n")
+    assert figures(flow)["route_violations"] == 3
+
+
+def test_flow_reads_a_negative_hold_slack(flow):
+    set_metric(flow / LOGS / "6_report.json", "finish__timing__hold__ws", -0.0412)
+    edit(flow / REPORTS / "6_finish.rpt", "0.16   slack (MET)", "-0.04   slack (VIOLATED)")
+    result = figures(flow)
+    assert result["hold_slack_ns"] == -0.0412
+    assert result["setup_slack_ns"] == 3196.52
+
+
+def test_flow_refuses_swapped_slacks(flow):
+    set_metric(flow / LOGS / "6_report.json", "finish__timing__setup__ws", 0.158073)
+    set_metric(flow / LOGS / "6_report.json", "finish__timing__hold__ws", 3196.52)
+    with pytest.raises(MeasureError, match="differs"):
+        figures(flow)
+
+
+def test_flow_refuses_route_report_that_disagrees(flow):
+    set_metric(flow / LOGS / "5_2_route.json", "detailedroute__route__drc_errors", 1)
+    with pytest.raises(MeasureError, match="lists 0 violations"):
+        figures(flow)
+
+
+@pytest.mark.parametrize("name", [
+    LOGS / "5_2_route.json", LOGS / "6_report.json", LOGS / "6_report.log",
+    REPORTS / "5_route_drc.rpt", REPORTS / "6_finish.rpt", RESULTS / "6_final.sdc"])
+def test_flow_refuses_missing_report(flow, name):
+    (flow / name).unlink()
+    with pytest.raises(MeasureError, match="was not written"):
+        figures(flow)
+
+
+def test_flow_refuses_garbled_metrics(flow):
+    path = flow / LOGS / "6_report.json"
+    path.write_text(path.read_text()[:120])
+    with pytest.raises(MeasureError, match="not JSON"):
+        figures(flow)
+
+
+@pytest.mark.parametrize("value", [None, "0.2", float("nan")])
+def test_flow_refuses_metric_that_is_no_number(flow, value):
+    set_metric(flow / LOGS / "6_report.json", "finish__timing__hold__ws", value)
+    with pytest.raises(MeasureError):
+        figures(flow)
+
+
+def test_flow_refuses_cut_timing_report(flow):
+    path = flow / REPORTS / "6_finish.rpt"
+    path.write_text(path.read_text().split("finish report_checks -path_delay max")[0])
+    with pytest.raises(MeasureError, match="path_delay max"):
+        figures(flow)
+
+
+def test_flow_refuses_one_corner(flow):
+    edit(flow / LOGS / "6_report.log", "read_liberty -corner fast ", "read_liberty ")
+    with pytest.raises(MeasureError, match="fast"):
+        figures(flow)
+
+
+def test_flow_refuses_missing_derate(flow):
+    edit(flow / RESULTS / "6_final.sdc", "set_timing_derate -late 1.0500\n", "")
+    with pytest.raises(MeasureError, match="derate"):
+        figures(flow)
+
+
+# gate netlist to SPICE
+
+def gates(netlist):
+    return convert(netlist, (CASES / "gates" / "cells.spice").read_text(), (CASES / "gates" / "cells.lib").read_text(),
+                   "pair_gates", "good.v")
+
+
+def good_netlist():
+    return (CASES / "gates" / "good.v").read_text()
+
+
+def test_gates_known_netlist():
+    assert gates(good_netlist()) == (CASES / "gates" / "good.spice").read_text()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("  wire [1:0] state;", "  wire [1:0] state;\n  assign q = a;", "assign"),
+    ("    .D(q),\n", "", "input D"),
+    ("    .B(state[1]),", "    .B(1'h1),", "not a net"),
+    ("    .B(state[1]),", "    .B({a, q}),", "not a net"),
+    ("sky130_fd_sc_hd__nand2_1 _1_", "sky130_fd_sc_hd__nor2_1 _1_", "nor2_1"),
+    ("    .Y(\\stage[0] )", "    .Z(\\stage[0] )", "no pin Z"),
+    ("endmodule", "", "no complete module"),
+    ("    .CLK(clk),\n    .D(q),", "    .CLK(clk) .D(q),", "commas"),
+    ("    .CLK(clk),\n    .D(q),", "    .CLK(clk),\n    D(q),", "not by name"),
+    ("  wire clk;", "  wire clk; ?", "cannot read"),
+])
+def test_gates_refuses_bad_netlist(old, new, message):
+    netlist = good_netlist()
+    assert old in netlist
+    with pytest.raises(NetlistError, match=message):
+        gates(netlist.replace(old, new))
+
+
+def test_gates_refuses_colliding_node_names():
+    netlist = good_netlist().replace("  wire \\stage[0] ;", "  wire \\stage[0] ;\n  wire stage_0;")
+    netlist = netlist.replace("    .A(a),", "    .A(stage_0),")
+    with pytest.raises(NetlistError, match="both become node"):
+        gates(netlist)
