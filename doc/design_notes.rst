@@ -797,6 +797,113 @@ READY before settling on a mismatch sample
    the 180 us record. From 120 us to 400 us the one-period mean of the output stays within 0.01 mV of that
    value, so the 180 us record hides no tail there, and READY comes 37.5 us after settling.
 
+Sequencer logic
+---------------
+
+The sequencer has two command benches of its own. ``sequencer_rtl`` (``tb/sequencer_rtl.sh``) runs a
+self-checking testbench in Icarus, which compares the RTL with a reference model on every CLK edge, in
+mid-cycle and after every input change, and a reset test that counts unknown outputs once any enable is low.
+The model (``tb/sequencer_model.sv``) is written apart from the RTL: it counts CLK edges since EN, bias_ok and
+clk_ok were last all high, saturating at 2 + HOLD_CYCLES + SETTLE_CYCLES, and derives every output from that
+count. The testbench drops each enable at every count value, toggles the enables at random with a fixed seed,
+and gives EN one-cycle pulses, at the RTL defaults and at two other pairs. ``sequencer_flow``
+(``flow/run.sh``) takes the RTL through the stock OpenROAD flow on sky130hd at the slow (ss, -40 C, 1.60 V)
+and fast (ff, 100 C, 1.95 V) Liberty corners with a 5% derate, and reads the figures from the flow's own
+reports (``measure/sequencer_flow.py``). Both benches were run through ``signoff sim``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - ``sequencer_rtl.failures``
+     - 0 (resets released on edge 6 and READY on edge 30 at the defaults, 26,033 comparisons)
+   * - ``sequencer_rtl.unknown_outputs``
+     - 0
+   * - ``sequencer_flow.route_violations``
+     - 0
+   * - ``sequencer_flow.setup_slack_ns``
+     - 3196.52 ns (slow corner)
+   * - ``sequencer_flow.hold_slack_ns``
+     - 0.158 ns (fast corner)
+   * - Planted fault ``ready_one_count_early``
+     - 764 failures, caught by ``logic_bench``
+
+The flow run takes about 80 s of CPU time (81 s wall, one thread) for 90 instances, 9 of them flip-flops.
+
+The supply bench runs the sequencer as a gate-level netlist on the kit's transistor netlists (``make
+sequencer_gates``: Yosys onto sky130_fd_sc_hd at the typical Liberty, then ``synth/gates_to_spice.py``), so
+its current is in the power-down figure. Every other bench keeps the d_cosim sequencer. The supply deck now
+runs with reltol=1e-4 (see the last entry below), which by itself moves the d_cosim power-down current at
+ff_hot from 0.388 to 0.413 uA. The figures below come from ``signoff sim signoff/kolbri.toml supply`` on the
+extracted core, the d_cosim column at reltol=1e-4 from an edited copy of the deck with the d_cosim macro in
+place, and the figures at the default reltol from the macro's earlier runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Gate-level sequencer
+     - d_cosim, reltol=1e-4
+     - d_cosim, default reltol
+   * - ``ipd_ua`` at ff_hot
+     - 0.4536
+     - 0.4131
+     - 0.3879
+   * - ``iactive_ua`` at ff_hot
+     - 666.81
+     - 666.77
+     - 666.75
+   * - ``iactive_ua`` at tt
+     - 456.04
+     - not run
+     - 456.0
+   * - ``ipd_ua`` at tt
+     - 0.2043
+     - not run
+     - 0.165
+   * - READY after EN (``ready_us``), tt and ff_hot
+     - 119.0 us
+     - 119.0 us (ff_hot)
+     - 119.0 us
+
+At ff_hot the gate-level sequencer adds 0.040 uA to the power-down current. About half of a sequencer's
+current in power-down is the clock into its flip-flops, because CLK keeps running while EN is low. In a run of
+the sequencer alone at ff, 95 C and 1.98 V with EN low (classic ngspice models, not kept in the project) it drew
+37.1 nA with CLK stopped and 86.4 nA with CLK running. The kit's SPICE netlists have no junction areas.
+Netlists extracted from the kit's layouts with Magic (junction areas, no capacitance) drew 37.2 and 89.3 nA in
+the same runs, so the missing areas change the figure by at most 3%. For comparison, the Liberty's cell
+leakage of the same 31 cells at ff_100C_1v95 sums to 226 nA at 1.95 V.
+
+Enables low from time zero
+   The first testbench run counted two failures at each parameter pair: with EN, bias_ok and clk_ok
+   initialised low, every output stayed unknown until the first CLK edge. In Icarus an asynchronous reset
+   written as ``negedge arm_n`` acts on an edge, and a variable initialised at its declaration makes none. In
+   silicon the reset is a level, so the RTL is unchanged. The testbench now starts the enables unknown and
+   drives them low, as the analog blocks do at power-up, and the reset test keeps the time-zero case and
+   requires known outputs from the first CLK edge.
+
+Hold buffers from the clock uncertainty
+   The first flow run applied the 1 ns clock uncertainty to hold as well as to setup, and the flow inserted 22
+   delay cells to repair hold against it (final hold slack 0.093 ns). Jitter of the bench's clock does not
+   act within one edge, so hold now has 0.05 ns of uncertainty. The flow inserts no hold buffers, and the
+   worst hold slack is 0.158 ns at the fast corner.
+
+Flip-flops racing in the supply bench
+   In the first supply runs with the gate-level sequencer, READY rose 57.0 us after EN at ff_hot and 143.0 us
+   at tt, against 119.0 us with d_cosim. The sequencer alone, rerun with the run deck's models and signoff's
+   .spiceinit, showed the synchronizer's second stage rising on the same CLK edge as its first and the count
+   moving on both CLK edges. Alone with the kit's classic ngspice models and no .spiceinit, it failed the same
+   way with Gear integration and counted correctly with trapezoidal integration. With Gear and the default
+   reltol of 1e-3, the time steps through a CLK edge were 0.3 to 0.6 ns, and within one step the first
+   stage's output had already risen while the second stage's master latch was still open, so the data raced
+   through. With the run deck's models and .spiceinit, the sequencer counted correctly with reltol=1e-4 at tt
+   and at ff_hot, and still failed with 3e-4 at ff_hot (and with trapezoidal integration at the default
+   reltol). The supply deck sets reltol=1e-4, and it prints its figures only when READY comes exactly 24 CLK
+   periods after lfp_rst is released, so a race fails the supply rows. The tighter tolerance raises the
+   supply bench from about 6 to about 17 CPU-minutes a corner (tt and ff_hot, on a shared machine); the
+   d_cosim deck took 14 CPU-minutes at the same tolerance.
+
 Simulation
 ----------
 

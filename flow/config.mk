@@ -7,7 +7,7 @@ export VERILOG_FILES      = $(KOLBRI_ROOT)/rtl/sequencer.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(KOLBRI_ROOT)/flow/constraint.sdc
 
-# Slow and fast Liberty at the macro's own corners (ss_cold, ff_hot)
+# Slow and fast Liberty nearest the macro's ss_cold and ff_hot corners
 LIBERTY_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib

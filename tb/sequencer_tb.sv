@@ -173,10 +173,13 @@ module sequencer_check #(
             for (count = 0; count <= READY_EDGES + 2; count++) begin
                 into_cycle();
                 drive(1'b0, 1'b0, 1'b0);
-                into_cycle();
+                @(posedge clk);
+                #(PERIOD_NS / 16);
                 drive(1'b1, 1'b1, 1'b1);
                 repeat (count) @(posedge clk);
                 into_cycle_after_edge();
+                if (model.edges != (count < READY_EDGES ? count : READY_EDGES))
+                    fail($sformatf("input %0d fell after %0d edges, not %0d", which, model.edges, count));
                 drop(which);
                 expect_reset($sformatf("input %0d low after %0d edges", which, count));
                 wait_edges(1);
