@@ -829,7 +829,8 @@ reports (``measure/sequencer_flow.py``). Both benches were run through ``signoff
    * - Planted fault ``ready_one_count_early``
      - 764 failures, caught by ``logic_bench``
 
-The flow run takes about 80 s of CPU time (81 s wall, one thread) for 90 instances, 9 of them flip-flops.
+Two runs of the flow took 84 and 90 s of CPU time (81 and 87 s wall, one thread) and gave the same figures. The
+routed block has 90 instances, 9 of them flip-flops.
 
 The supply bench runs the sequencer as a gate-level netlist on the kit's transistor netlists (``make
 sequencer_gates``: Yosys onto sky130_fd_sc_hd at the typical Liberty, then ``synth/gates_to_spice.py``), so
@@ -867,13 +868,14 @@ place, and the figures at the default reltol from the macro's earlier runs:
      - 119.0 us (ff_hot)
      - 119.0 us
 
-At ff_hot the gate-level sequencer adds 0.040 uA to the power-down current. About half of a sequencer's
-current in power-down is the clock into its flip-flops, because CLK keeps running while EN is low. In a run of
-the sequencer alone at ff, 95 C and 1.98 V with EN low (classic ngspice models, not kept in the project) it drew
-37.1 nA with CLK stopped and 86.4 nA with CLK running. The kit's SPICE netlists have no junction areas.
-Netlists extracted from the kit's layouts with Magic (junction areas, no capacitance) drew 37.2 and 89.3 nA in
-the same runs, so the missing areas change the figure by at most 3%. For comparison, the Liberty's cell
-leakage of the same 31 cells at ff_100C_1v95 sums to 226 nA at 1.95 V.
+At ff_hot the gate-level sequencer adds 0.040 uA to the power-down current. A copy of the deck with 0 V
+sources in the sequencer's supply and in that of its clock buffer (not kept in the project) read 35.2 nA and
+10.3 nA there, with bias_ok and clk_ok at 0 V. Most of it is the clock, which keeps running while EN is low.
+The sequencer alone with the run deck's models at ff, 95 C and 1.98 V, with EN low and CLK stopped, drew 8.7 nA.
+The kit's SPICE netlists have no junction areas. With the classic ngspice models and CLK stopped, netlists
+extracted from the kit's layouts with Magic (junction areas, no capacitance) drew 37.2 nA against 37.1 nA,
+so the missing areas hardly count. For comparison, the Liberty's cell leakage of the same 31 cells at
+ff_100C_1v95 sums to 226 nA at 1.95 V.
 
 Enables low from time zero
    The first testbench run counted two failures at each parameter pair: with EN, bias_ok and clk_ok
