@@ -829,7 +829,7 @@ reports (``measure/sequencer_flow.py``). Both benches were run through ``signoff
    * - Planted fault ``ready_one_count_early``
      - 764 failures, caught by ``logic_bench``
 
-Two runs of the flow took 84 and 90 s of CPU time (81 and 87 s wall, one thread) and gave the same figures. The
+Two runs of the flow took 83 and 90 s of CPU time (81 and 87 s wall, one thread) and gave the same figures. The
 routed block has 90 instances, 9 of them flip-flops.
 
 The supply bench runs the sequencer as a gate-level netlist on the kit's transistor netlists (``make
