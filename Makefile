@@ -10,7 +10,7 @@ CONFIG := signoff/kolbri.toml
 JOBS ?= 3
 SWEEPS := build/sweeps
 
-.PHONY: all netlists layout wakeup wakeup_mismatch crossings signoff pending test check clean
+.PHONY: all netlists layout wakeup wakeup_mismatch crossings model_records signoff pending test check clean
 
 all: netlists build/sequencer.vvp
 
@@ -65,6 +65,12 @@ crossings: all
 	PYTHONDONTWRITEBYTECODE=1 signoff sim sweeps/crossings.toml clock_stop wakeup stability noise startup -j $(JOBS) \
 		--out $(SWEEPS)/crossings; status=$$?; \
 	cat $(SWEEPS)/crossings/spec/table.md $(SWEEPS)/crossings/spec/values.csv; exit $$status
+
+# The model bench at every corner, then its one-hour noise record and a Monte Carlo of a million sensors
+model_records: all layout
+	PYTHONDONTWRITEBYTECODE=1 signoff sim $(CONFIG) model -j $(JOBS) --out $(SWEEPS)/model; status=$$?; \
+	PYTHONDONTWRITEBYTECODE=1 python3 -m model.records $(SWEEPS)/model/spec/model/tt $(SWEEPS)/model/spec/model/ss_cold \
+		$(SWEEPS)/model/spec/model/ff_hot || status=1; exit $$status
 
 signoff: all layout
 	signoff run $(CONFIG)

@@ -797,6 +797,227 @@ READY before settling on a mismatch sample
    the 180 us record. From 120 us to 400 us the one-period mean of the output stays within 0.01 mV of that
    value, so the 180 us record hides no tail there, and READY comes 37.5 us after settling.
 
+Model
+-----
+
+The error and noise model is ``model/kolbri.py``. Its parameters come from the ``model`` bench
+(``python3 -m model.bench``), which writes its own decks around the header and netlist that signoff gives it for
+the corner, so the multipath amplifiers are the extracted core and the other blocks are schematics. It runs these
+decks, one ngspice process at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - What the model takes from it
+   * - ``benches/model_gain.sp`` at the corner
+     - Total and first-stage gain of every code with the choppers held and C3 and C5 in reset, the input and
+       output offsets, the time constant of the step from code 13 to code 14, code 31 stepped from +15 to -15 mV,
+       and the output change and equivalent time constant once C3 is released (C5 stays in reset)
+   * - ``benches/model_gain.sp`` at 27 C and 1.8 V on the corner's process
+     - The tester's two readings at code 14 and the gain of every code at the trim conditions (not run at tt,
+       where the corner's own run serves)
+   * - ``benches/model_noise.sp``
+     - Input noise at code 0 from 0.1 Hz to 100 kHz, a .noise estimate with the choppers held and the Gm4 pairs'
+       1/f terms taken out, as in the noise bench
+   * - ``benches/model_bias.sp``
+     - Dead time of the bias after EN, the time at which bias_ok and clk_ok are both high, and the clock edges
+   * - ``benches/model_wakeup.sp``
+     - The transistor wake-up that the model is compared with: the wakeup deck stopped at 112 us, with the
+       first-stage output and ``lfp_rst`` saved
+
+The gain run steps the code and the bridge arm in one transient, because an operating point of the whole macro
+needs about 17 s of gmin stepping and a DC sweep needed it at every point. The arm is the lower resistor at INP,
+moved between fractions of 10 kOhm that give -12 and +12 mV in the single-element bridge. Every code is read at
++12 mV after 20 us, codes 0, 14 and 31 at -12 mV as well, and the offsets come from the zero-input outputs of those
+three codes (a code's offset is its gain times the input offset, plus an output offset).
+
+The trim reads like a production tester. It takes the outputs at code 14 at the two imbalances, computes gain and
+offset from the bridge model, and picks the code whose table gain, scaled from that reading, is nearest the gain
+that maps the sensor's span onto +-0.9 V. The span of a sensor off by s is that of the bridge with the arm moved
+(1 + s) times as far as for +-20 mV. A fixed-seed draw of 100,000 sensors over +-25 %, with both ends added, is
+judged with the transistor gain of the picked code at 27 C and 1.8 V and at the corner's temperature and supply,
+and ``gain_error_pct`` is the worst of both. The ends of the spread need gains of 36.0 and 60.0, and where the
+part's codes do not reach them the shortfall counts as error.
+
+The settling model holds the output at zero for the bias dead time and then moves it toward the first stage's own
+closed-loop value (C3 in reset) with the time constant of the code step. The sequencer releases C3 and C5 on the
+sixth clock edge after it is armed (two synchronizer stages and ``HOLD_CYCLES``, read from the RTL), and from then
+on the integrator adds its small gain change with its own equivalent time constant. The model's settling time is
+taken from the one-period mean of that waveform with the 0.9 mV tolerance of the wakeup bench.
+
+The long records are model figures. The noise record is a 200 s time series at 200 Hz, from a fixed seed, whose
+spectrum is the simulated one between 0.5 and 50 Hz and zero outside. The model's integral nonlinearity is taken
+over the inputs that give -0.9 to +0.9 V at code 31, from a cubic fit to the seven steps. Because the trimmed output
+range is the same at every code, that figure stands for all codes.
+
+Results
+   From ``signoff sim signoff/kolbri.toml model --corner C`` of this design, one run per corner (extracted
+   multipath amplifiers, other blocks schematic, no mismatch). Figures marked transistors are ngspice readings
+   of that run; the others are the model's.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Source
+        - tt
+        - ss_cold
+        - ff_hot
+      * - Gain error after trim, worst (``gain_error_pct``, at most 1.5 %)
+        - model
+        - 0.994 %
+        - 0.983 %
+        - 1.475 %
+      * - Worst error at 27 C and 1.8 V, and at the corner's conditions
+        - model
+        - 0.994, 0.994 %
+        - 0.983, 0.981 %
+        - 0.996, -1.475 %
+      * - Gain at code 14 read by the tester (27 C, 1.8 V)
+        - transistors
+        - 45.43
+        - 45.43
+        - 45.42
+      * - Total gain at codes 0, 14 and 31 at the corner
+        - transistors
+        - 36.08, 45.43, 60.15
+        - 36.08, 45.43, 60.13
+        - 35.85, 45.14, 59.75
+      * - Second-stage gain at the corner
+        - transistors
+        - 3.0085
+        - 3.0086
+        - 2.9910
+      * - Largest and smallest code step
+        - transistors
+        - 1.84, 1.50 %
+        - 1.84, 1.50 %
+        - 1.84, 1.50 %
+      * - Settling from EN, model and transistors
+        - both
+        - 25.97, 26.62 us
+        - 30.77, 30.28 us
+        - 25.19, 25.34 us
+      * - ``settle_agreement_pct`` (at most 20 %)
+        - both
+        - 2.43 %
+        - 1.63 %
+        - 0.58 %
+      * - Release of C3 and C5 from EN, model and transistors
+        - both
+        - 23.0, 23.0 us
+        - 23.0, 23.0 us
+        - 23.0, 23.0 us
+      * - First-stage time constant, integrator time constant
+        - transistors
+        - 3.30, 7.51 us
+        - 4.02, 7.33 us
+        - 2.71, 6.53 us
+      * - Gain added by the integrator
+        - transistors
+        - 211 ppm
+        - 247 ppm
+        - 839 ppm
+      * - Final output at +20 mV, model and transistors
+        - both
+        - 0.9088, 0.9088 V
+        - 0.9088, 0.9088 V
+        - 0.9035, 0.9033 V
+      * - Offset from the trim reading, input-referred
+        - model
+        - 0.03 uV
+        - 0.003 uV
+        - 0.05 uV
+      * - Ripple after the release, input-referred at code 14
+        - transistors
+        - 7.8 uVpp
+        - 9.3 uVpp
+        - 5.2 uVpp
+      * - Noise over 0.5 to 50 Hz, code 0 (.noise estimate)
+        - transistors
+        - 50.6 nV/rtHz
+        - 46.8 nV/rtHz
+        - 58.3 nV/rtHz
+      * - White level and 1/f corner fitted from 0.5 to 500 Hz
+        - model
+        - 28.1 nV/rtHz, 25 Hz
+        - 26.7 nV/rtHz, 23 Hz
+        - 29.8 nV/rtHz, 31 Hz
+      * - RMS of the 200 s record, and of the spectrum over the band
+        - model
+        - 351, 356 nV
+        - 324, 329 nV
+        - 404, 410 nV
+      * - Integral nonlinearity over +-0.9 V
+        - model
+        - 0.0003 %
+        - 0.00005 %
+        - 0.0120 %
+
+   The settling times and final values of the transistor wake-up are those of the wakeup bench at every corner
+   (26.6, 30.3 and 25.3 us in the README). The offsets are those of the nominal circuit, since the model bench
+   draws no mismatch. ``python3 -m model.records`` on the same three run folders, which is what ``make
+   model_records`` runs after the bench, gives a worst gain error of 0.995, 0.983 and 1.475 % over a million
+   sensors and a one-hour record RMS of 354, 327 and 407 nV against 356, 329 and 410 nV from the spectrum.
+
+   .. image:: plots/model_trim_ff_hot.png
+
+   The plot is drawn by ``doc/plots/model_trim.py`` from the ff_hot run folder. Each slanted band is one code,
+   and the corner's conditions shift every band down by the drift of the second stage's gain.
+
+Second-stage gain below 3.000 at ff_hot
+   The gain after trim is met at ff_hot with 0.025 % to spare. The model bench shows why: at code 14 the total gain
+   falls 0.63 % from the trim conditions to ff_hot, where the plan budgets 0.2 %, and almost all of it is the
+   second stage, whose closed-loop gain is 3.0083 at 27 C and 1.8 V and 2.9910 at 95 C and 1.98 V on the ff
+   process. Two short gain runs at code 14 on the ff process, read by hand from copies of the gain deck, put it
+   mostly on temperature: 3.0083 at 27 C and 1.98 V, 2.9975 at 95 C and 1.8 V. R3 and R4 are built from the same
+   unit, so their ratio does not move, and the loss is the second stage's loop gain when hot. The architecture
+   asks for at least 3.000 at every corner, so the second stage needs more loop gain at ff_hot; the second stage
+   is not changed here.
+
+Readings that sampled the arm's edge
+   The first gain run moved the arm by an expression of time alone, which gives the transient no breakpoint, so
+   a reading window could take in part of the next level. Code 31 read 56.7 instead of about 60 and the model
+   printed a gain error of 7.4 % at tt. A PWL source that only marks the edges now gives the transient its
+   breakpoints.
+
+Arm set from a node voltage
+   A resistor set from the voltage of a PWL source would have placed the breakpoints by itself, but with it the
+   power-down operating point at t = 0 failed gmin and source stepping on the extracted core at tt, and the
+   transient operating point stopped on a singular matrix. The arm follows time instead.
+
+Time constant shortened by long steps
+   With the 2 us time step that the gain run uses, Gear integration damped the step from code 13 to code 14 and
+   the fitted time constant at tt was 2.73 us, against 3.17 us with 1 us steps and about 3.3 us in the wake-up.
+   Breakpoints every 0.5 us over the first 10 us of that step give 3.30 us.
+
+Model settling short at ff_hot
+   The first model let the output settle to the first stage's value with C3 in reset. At ff_hot it predicted
+   21.2 us against 25.3 us on transistors (16.5 %), because the integrator, once released at 23 us, adds 839 ppm
+   of gain (0.76 mV at the output) and the transistors settle to that. The model now takes the release time from
+   the sequencer and the integrator's gain change and time constant from a release of C3 in the gain run, and
+   predicts 25.2 us.
+
+Nonlinearity of lagging steps
+   With 40 us steps at code 31, the readings at ss_cold still lagged by about 20 uV, and by different amounts
+   where a step came from another level, so the model read 0.0108 % there, and 0.0048 % with the sweep's own
+   +-12 mV readings left out of the fit. Steps of 60 us, with only the seven stepped levels in the fit, read
+   0.00005 %.
+
+CPU time
+   ngspice used 341, 390 and 367 CPU-seconds at tt, ss_cold and ff_hot in the runs above (5.7, 6.5 and 6.1
+   minutes), on a machine shared with other simulations. By the wall time of each ngspice run, the wake-up deck
+   took 220 to 245 s, each gain run 60 to 75 s, the noise run about 20 s and the start-up run about 5 s. tt has
+   one gain run, because its conditions are the trim's. The planted fault below reruns the bench at every corner,
+   which adds about the same again to a whole sign-off run.
+
+Planted fault ``gain_taps_exchanged``
+   ``tests/faults/gain_taps_exchanged.patch`` exchanges taps 14 and 15 of the string's A side in the bus list of
+   the tap gates. On a patched copy, ``signoff sim signoff/kolbri.toml model --corner tt`` read a gain error of
+   2.44 % (the tester reads 45.84 at code 14, and codes 14 and 15 differ by 0.00005 %), so the
+   ``gain_after_trim`` row fails. Settling still agreed within 2.3 %.
+
 Simulation
 ----------
 

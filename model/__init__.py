@@ -1,0 +1,1 @@
+"""Error and noise model of the Kolbri macro and the bench that feeds it."""
