@@ -966,6 +966,18 @@ Results
    The plot is drawn by ``doc/plots/model_trim.py`` from the ff_hot run folder. Each slanted band is one code,
    and the corner's conditions shift every band down by the drift of the second stage's gain.
 
+   .. image:: plots/model_gain_ff_hot.png
+
+   ``doc/plots/model_gain.py`` draws the gain of every code from the same folder, at both conditions, with each
+   code's distance from the table scaled at code 14. The table holds within 0.17 % at every code, so the trim's
+   own error stays near half the largest step (0.92 %).
+
+   .. image:: plots/model_noise_tt.png
+
+   ``doc/plots/model_noise.py`` draws the tt run's spectrum with the model's white level and 1/f corner. The
+   band of the specification is shaded. Above about 500 Hz the estimate rises as the first stage's loop gain
+   falls, so the fit stops there.
+
 Second-stage gain below 3.000 at ff_hot
    The gain after trim is met at ff_hot with 0.025 % to spare. The model bench shows why: at code 14 the total gain
    falls 0.63 % from the trim conditions to ff_hot, where the plan budgets 0.2 %, and almost all of it is the

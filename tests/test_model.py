@@ -451,3 +451,44 @@ def test_trim_conditions_follow_the_header(tmp_path):
 def test_read_raw_of_the_noise_case():
     vectors = read_raw(CASES / "model_noise_small.raw")
     assert len([name for name in vectors if name.endswith(".1overf")]) == 5
+
+
+# model figures
+
+def synthetic_parameters(trim_drift=None, corner_drift=None):
+    """Parameters of synthetic runs, where a drift multiplies the gain of every code at that condition."""
+    gains = 3.01 * kolbri.table_gain(np.arange(32))
+    runs = {}
+    for name, drift in (("trim", trim_drift), ("corner", corner_drift)):
+        plateaus, table = synthetic_sweep(gains * (1 if drift is None else drift), 0.0, 0.0)
+        runs[name] = bench.gain_parameters(plateaus, table, resolved_step=name == "corner")
+    return {**runs, "trim_at_corner": False, "noise": flicker_spectrum(),
+            "startup": bench.startup(synthetic_startup()), "wakeup": bench.wakeup_readings(synthetic_wakeup())}
+
+
+def test_model_figures_take_the_worse_condition():
+    # a drift of every code at the corner moves the corner's errors
+    figures = bench.model_figures(synthetic_parameters(corner_drift=np.full(32, 0.99)), 20.0, 2000)
+    assert abs(figures["model_gain_error_corner_pct"]) > abs(figures["model_gain_error_trim_pct"])
+    assert figures["gain_error_pct"] == pytest.approx(abs(figures["model_gain_error_corner_pct"]))
+    # one code off at 27 C and 1.8 V, which the tester's reading at code 14 cannot see
+    drift = np.ones(32)
+    drift[20] = 1.03
+    figures = bench.model_figures(synthetic_parameters(trim_drift=drift), 20.0, 2000)
+    assert abs(figures["model_gain_error_trim_pct"]) > abs(figures["model_gain_error_corner_pct"])
+    assert figures["gain_error_pct"] == pytest.approx(abs(figures["model_gain_error_trim_pct"]))
+
+
+def test_model_figures_compare_settling():
+    figures = bench.model_figures(synthetic_parameters(), 20.0, 2000)
+    model, transistors = figures["model_settle_us"], figures["transistor_settle_us"]
+    assert figures["settle_agreement_pct"] == pytest.approx(abs(model - transistors) / transistors * 100)
+    assert figures["model_release_us"] == pytest.approx(23, abs=0.05)
+    assert figures["gain_error_pct"] < 0.95
+    assert figures["model_noise_corner_hz"] == pytest.approx(200, rel=1e-3)
+
+
+def test_kit_buffers_only_adds_what_is_missing():
+    text = bench.kit_buffers(".subckt sky130_fd_sc_hd__buf_4 A VGND VNB VPB VPWR X\n.ends\n")
+    assert ".subckt sky130_fd_sc_hd__buf_2 " in text
+    assert "sky130_fd_sc_hd__buf_4" not in text
