@@ -955,6 +955,10 @@ Results
         - 0.00005 %
         - 0.0120 %
 
+   The gains of every code are read with C3 in reset. Running, the integrator adds 211 to 839 ppm of gain at code
+   14 at the corner's own conditions. It was not measured at the trim conditions, so the model does not credit
+   the ff_hot figure with the part of it that would offset the second stage's drift.
+
    The settling times and final values of the transistor wake-up are those of the wakeup bench at every corner
    (26.6, 30.3 and 25.3 us in the README). The offsets are those of the nominal circuit, since the model bench
    draws no mismatch. ``python3 -m model.records`` on the same three run folders, which is what ``make
