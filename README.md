@@ -33,57 +33,22 @@ between the loop's integrator and Gm8 keeps the integrator's chopper-rate triang
 
 ## Results
 
-Figures from `signoff run signoff/kolbri.toml` of this design in a clean-clone `.ci/run`, stopped before its
-end (see the quick start), except the phase margins, which come from `signoff sim signoff/kolbri.toml stability`
-after the stability deck's last change (its operating-point setting). Two clean-clone runs of the transient
-benches gave the same figures to every printed digit. The multipath amplifiers are the
-drawn `mpamp`, extracted from its layout (capacitance only), so every row that involves the first stage runs on
-the extracted core. The bias, clock generator, gain string and second stage are schematics with estimated wire
-loads. Noise is a .noise estimate with the choppers held in one phase and the Gm4 pairs' 1/f terms removed.
-Rows that are not met, and parts not built yet, stand in `signoff/pending`.
+The table is written by `doc/results.py` from the `spec/values.csv` files of @RUN@. Every row shows the
+worst value at each corner, the worst of the ten fixed seeds for the mismatch rows. Transistor rows run with
+both multipath amplifiers as the drawn `mpamp`, extracted from its layout (capacitance only), and the bias,
+clock generator, gain string and second stage as schematics with estimated wire loads. Noise is a .noise
+estimate with the choppers held in one phase and the Gm4 pairs' 1/f terms removed. The model rows come from the
+Python model (`model/kolbri.py`), whose parameters are transistor runs of the same corner. `doc/datasheet.md`
+gives the same table with the ports, the wake-up and the trim procedure. Open items stand in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Settled output at +20 mV, code 14 (`wakeup.vout_v`) | 0.88 to 0.92 V | 0.9088 | 0.9088 | 0.9033 | met |
-| Settling from EN within 0.9 mV (`wakeup.settle_us`) | at most 150 us | 26.6 | 30.3 | 25.3 | met |
-| READY after settling (`wakeup.ready_margin_us`, own row) | at least 0 us | 92.4 | 88.7 | 93.7 | met |
-| Input noise 0.5 to 50 Hz, code 0 (`noise.vn_lowgain_nv`) | at most 60 nV/rtHz | 50.5 | 46.7 | 58.2 | met |
-| Input noise 0.5 to 50 Hz, code 31 (stretch) | at most 35 nV/rtHz | 47.6 | 43.8 | 55.4 | missed (stretch) |
-| Offset, worst of 10 samples (`mismatch.offset_uv`) | at most 300 uV | 116 | 117 | 134 | met |
-| Ripple, worst of 10 samples (`mismatch.ripple_uvpp`) | at most 30 uVpp | 10.2 | 19.5 | 7.2 | met |
-| INL over +-20 mV (stretch) | at most 0.1 % | 0.0005 | 0.0010 | 0.0122 | met |
-| Active supply current | at most 800 uA (tt) | 456.0 |  | 666.7 | met |
-| Power-down current | at most 2 uA (ff_hot) | 0.165 |  | 0.388 | met, sequencer leakage not yet included |
-| Phase margin, first stage (worse of DM and CM) | at least 45 deg | 52.6 | 55.7 | 50.1 | met |
-| Phase margin, second stage | at least 45 deg | 85.8 | 92.1 | 75.9 | met |
-| Phase margin, second-stage CMFB | at least 45 deg | 91.0 | 92.0 | 89.1 | met |
-| Bias start-up, worse of EN and supply ramp | at most 20 us | 6.6 | 7.7 | 5.7 | met |
-| Gain after trim, model agreement, sequencer logic and flow | | | | | not built yet |
+<!-- figures begin: written by doc/results.py -->
+<!-- figures end -->
 
-The mismatch rows are the worst of seeds 1 to 10 at each corner. Active current at ff_hot is printed by the supply
-bench but judged only at tt. The same run's figures can be read again in `build/signoff/kolbri/spec/table.md`
-after `make check`.
-
-The drawn amplifier has its own configuration, `signoff/mpamp.toml`. DRC, LVS and the planted fault are from
-`signoff run signoff/mpamp.toml` on this layout, and the phase margins from `signoff sim signoff/mpamp.toml
-mpamp_loop` after the bench's last change:
-
-| Check | Result |
-|---|---|
-| DRC, KLayout deck and Magic's full rules | 0 errors |
-| LVS against `build/spice/lvs/mpamp.spice` | match, 173 devices and 16 ports (dummies dropped as shorted devices) |
-| Phase margin of the extracted amplifier (`mpamp_loop.pm_deg`), at least 45 deg | 52.8 deg at tt, 55.9 at ss_cold, 50.4 at ff_hot |
-| Planted layout fault (`tests/faults/dummy_gate_on_input.patch`) | caught by LVS |
-| Area, bounding box | 309,654 um^2 (850 x 364 um) |
+@MPAMP@
 
 ![Wake-up at tt](doc/plots/wakeup_tt.png)
 
-The plot shows the typical-corner wake-up of the same run (extracted core), drawn by `doc/plots/wakeup.py` from
-the bench's `wakeup.txt`. READY rises 119 us after EN, 24 chopper cycles after the integrators are released.
-
-Longer sweeps are make targets outside CI, with their results recorded on the schematic:
-`make wakeup_mismatch` (the wake-up on ten mismatch samples at ss_cold, codes 14 and 31; worst settling 81.5 us,
-READY at least 37.5 us after it, `doc/design_notes.rst`) and `make crossings` (`doc/crossings.rst`).
+@WAKEUP@
 
 ## Layout
 
@@ -127,26 +92,32 @@ the macro's benches done, so a whole run is likely over the about 200 CPU-minute
 | Tool | Use |
 |---|---|
 | `signoff` | The project's sign-off command (required). It runs every bench at the three corners and holds each figure to `signoff/kolbri.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every miss is listed in `signoff/pending`. |
-| ngspice 45 with XSPICE d_cosim | Every bench. The sequencer runs in Icarus through d_cosim. |
+| ngspice 45 with XSPICE d_cosim | Every transistor bench. The sequencer runs in Icarus through d_cosim, except in the supply bench. |
 | xschem | Netlists the leaf cells (`make netlists`). |
-| Icarus Verilog 13 | Builds `build/sequencer.vvp`. |
+| Icarus Verilog 13 | Builds `build/sequencer.vvp` and runs the sequencer's testbench and reset test. |
+| Yosys | Synthesizes the sequencer onto sky130_fd_sc_hd for the supply bench (`make sequencer_gates`). |
+| OpenROAD, OpenSTA and OpenROAD-flow-scripts (`$FLOW_HOME`) | The sequencer's stock flow on sky130hd (`flow/run.sh`). |
 | Magic 8.3 | Draws the multipath amplifier from `layout/` (`make layout`) with the kit's device generators; signoff extracts it. |
 | Netgen and KLayout | LVS and DRC of the drawn amplifier, run by signoff. |
-| KLayout's Python module (`$PYTHON_EXE`) | Draws the README picture of the layout (`doc/plots/layout.py`). |
-| sky130A at `$PDK_ROOT` | Device models and the kit's standard-cell netlists. |
-| Python 3 with NumPy and pytest | The benches' measurements (`measure/`) and their tests. |
+| KLayout's Python module (`$PYTHON_EXE`) | Draws the picture of the layout (`doc/plots/layout.py`). |
+| sky130A at `$PDK_ROOT` | Device models, the standard cells' Liberty and transistor netlists. |
+| Python 3 with NumPy and pytest | The benches' measurements (`measure/`), the model (`model/`) and their tests. Matplotlib draws the plots. |
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf cells: `bias`, `clkgen`, `hfp`, `lfp`, `rrl`, `gainstring`, `stage2` |
-| `spice/` | The levels above: `mpamp.spice` (one multipath amplifier) and `kolbri.spice` (the macro) |
+| `spice/` | The levels above: `mpamp.spice` (one multipath amplifier), `kolbri.spice` (the macro) and `kolbri_gates.spice` (the macro with the gate-level sequencer, for the supply bench) |
 | `rtl/sequencer.sv` | Wake-up sequencer |
+| `tb/` | The sequencer's self-checking testbench, its reference model and the reset test |
+| `synth/` | Synthesis script of the sequencer and the writer of its SPICE netlist (`gates_to_spice.py`) |
+| `flow/` | The sequencer's OpenROAD flow: `config.mk`, `constraint.sdc`, `run.sh` |
 | `layout/` | Magic Tcl scripts of the drawn multipath amplifier: `mpamp.tcl` (top and bus), `hfp.tcl`, `lfp.tcl`, `rrl.tcl`, and the drawing helpers in `draw.tcl` |
-| `benches/` | ngspice decks: `wakeup`, `noise`, `mismatch`, `supply`, `stability`, `startup`, `linearity`, `mpamp_loop`, and `clock_stop` for the crossings |
+| `benches/` | ngspice decks: `wakeup`, `noise`, `mismatch`, `supply`, `stability`, `startup`, `linearity`, `mpamp_loop`, the model's `model_*` decks, and `clock_stop` for the crossings |
+| `model/` | The error and noise model (`kolbri.py`), the model bench (`bench.py`) and its long records (`records.py`) |
 | `sweeps/` | Configurations of the longer make targets `wakeup_mismatch` and `crossings`, outside CI |
-| `measure/` | Figures computed from what the decks write |
+| `measure/` | Figures computed from what the decks and the flow write |
 | `signoff/` | `kolbri.toml` (benches and cells), `kolbri.limits.toml` (the locked limits), `mpamp.toml` and `mpamp.limits.toml` (the drawn amplifier), `pending` (open items) |
-| `doc/` | `design_review.rst` (review findings and their coverage), `design_notes.rst` (failures met and fixed), `crossings.rst` (the crossings run), `attempts/` (recorded design attempts) |
-| `tests/` | Tests of the measurements, with their inputs in `tests/cases/`; planted faults in `tests/faults/` |
+| `doc/` | `datasheet.md`, `design_review.rst` (review findings and their coverage), `design_notes.rst` (failures met and fixed, and the model), `crossings.rst` (the crossings run), `attempts/` (recorded design attempts), `results.py` (writes the figures tables), `plots/` (the plot scripts and their PNGs) |
+| `tests/` | Tests of the measurements, the model and the flow reader, with their inputs in `tests/cases/`; planted faults in `tests/faults/` |

@@ -55,7 +55,29 @@ The count of 24 settling cycles comes from the wake-up on ten mismatch samples a
 
 ## Trim procedure
 
-<!-- trim -->
+The gain is trimmed once, in production, at 27 C and 1.8 V:
+
+1. Wake the macro with CODE = 14 and wait for READY.
+2. Move one 10 kOhm arm of the bridge (or of a single-element bridge model on the tester) to give -12 mV and
+   then +12 mV at the input, and read the output at each.
+3. The two readings give the gain at code 14 and the input offset.
+4. Scale that gain by the nominal code table, G1 proportional to (5/3)^(code/31), and pick the code whose
+   predicted gain is nearest the gain that maps the sensor's span onto +-0.9 V. Report the offset.
+
+The tester knows only its own two readings and the table, not the true gain of every code. A sensor whose span
+needs a gain outside 36 to 60 cannot be trimmed fully, and the shortfall counts as gain error.
+
+The `gain_after_trim` row is the model's Monte Carlo of this procedure: 100,000 sensors with a sensitivity
+spread of +-25 % (fixed seed, with both ends added) are trimmed on the transistor readings of the corner's
+process at 27 C and 1.8 V, and each is judged with the transistor gain of its code at 27 C and 1.8 V and at the
+corner's own temperature and supply. In these runs the codes are read with the choppers held and both
+integrators in reset, as in the linearity bench. In operation the running integrator adds 211 to 839 ppm of
+gain at code 14 (model bench, tt to ff_hot), which the figure does not include.
+
+The largest gain step between codes is 1.84 %, so the trim's quantisation alone leaves up to 0.92 %. The rest
+at ff_hot is the second stage, whose closed-loop gain falls from 3.008 at 27 C and 1.8 V to 2.991 at 95 C and
+1.98 V, so the total gain drifts by -0.64 % from the trim conditions to that corner. The row is met there with
+0.025 % to spare (model bench of the runs below).
 
 ## Figures
 
