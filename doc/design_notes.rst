@@ -1137,6 +1137,15 @@ CPU time
    one gain run, because its conditions are the trim's. The planted fault below reruns the bench at every corner,
    which adds about the same again to a whole sign-off run.
 
+Sequencer image not found from a clone under /tmp
+   A clean-clone CI run in a folder made by mktemp (``/tmp/ci5.8ukR/...``) failed the model rows: the wake-up
+   deck's log read "Unable to open input file" for ``/tmp/ci5.8ukr/.../sequencer.vvp``. ngspice lower-cases
+   the d_cosim ``sim_args`` path, so the sequencer never ran; at tt the run hung until signoff's time-out, and
+   at ss_cold and ff_hot the integrators were never released. The bench now copies the image into each run
+   folder and names it ``../sequencer.vvp``, relative to the deck folders, and it counts "Unable to open" in a
+   log as a failed run. From a clone in ``/tmp/MxTest.52fQ``, ``signoff sim signoff/kolbri.toml model --corner
+   tt`` then read 0.99446 % and 2.43006 %, as before.
+
 Planted fault ``gain_taps_exchanged``
    ``tests/faults/gain_taps_exchanged.patch`` exchanges taps 14 and 15 of the string's A side in the bus list of
    the tap gates. On a patched copy, ``signoff sim signoff/kolbri.toml model --corner tt`` read a gain error of

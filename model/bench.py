@@ -3,6 +3,7 @@
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -180,7 +181,8 @@ def run_deck(template, folder, lines, fields=None, stimulus_text=None):
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     failed = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE)
-              or "simulation(s) aborted" in line or "Timestep too small" in line]
+              or "simulation(s) aborted" in line or "Timestep too small" in line
+              or "Unable to open" in line]
     if done.returncode or failed:
         reason = failed[0] if failed else f"exit {done.returncode}"
         raise BenchError(f"ngspice failed on {folder / 'deck.sp'}: {reason}")
@@ -199,7 +201,14 @@ def run_all(folder, header, netlist, supply, temperature):
     The gain sweep is repeated at the trim conditions unless they are the corner's own.
     """
     (folder / "kit_cells.spice").write_text(kit_buffers(netlist.read_text()))
-    (folder / "kolbri.spice").write_text((ROOT / "spice/kolbri.spice").read_text().replace("$ROOT", str(ROOT)))
+    # Each run gets its own copy of the sequencer image, named relative to the deck folders (ngspice runs in
+    # folder/<deck>). ngspice lower-cases the d_cosim path, so an absolute path through a folder whose name has
+    # capitals (a mktemp clone) is not found and the sequencer never runs.
+    shutil.copy(ROOT / "build/sequencer.vvp", folder / "sequencer.vvp")
+    macro = (ROOT / "spice/kolbri.spice").read_text().replace("$ROOT/build/sequencer.vvp", "../sequencer.vvp")
+    if "$ROOT" in macro:
+        raise BenchError("spice/kolbri.spice names a file under $ROOT other than the sequencer image")
+    (folder / "kolbri.spice").write_text(macro)
     lines = conditions(header, netlist, folder)
     plateaus = sweep(corner=True)
     run_deck("model_gain.sp", folder / "gain_corner", lines, {"stop": f"{plateaus[-1].end:.9g}"},
