@@ -868,6 +868,13 @@ place, and the figures at the default reltol from the macro's earlier runs:
      - 119.0 us (ff_hot)
      - 119.0 us
 
+The deck later ended at 156 us in place of 200 us: EN falls at 132 us, 11 us after READY, and the active and
+power-down currents are averaged over four CLK periods each (112 to 128 us and 140 to 156 us). The supply
+current is within 1 % of its power-down level 4 us after EN falls. By ``signoff sim signoff/kolbri.toml supply``
+from a clone in ``/tmp/MxTest.52fQ`` (tt) and a hand run of signoff's deck with the new times (ff_hot), the
+shorter deck read ``iactive_ua`` 456.048 and ``ipd_ua`` 0.2048 at tt, and 666.83 and 0.4542 at ff_hot, against
+666.81 and 0.4536 from the 200 us deck run beside it, and took 839 and 841 CPU-seconds against 1001.
+
 At ff_hot the gate-level sequencer adds 0.040 uA to the power-down current. A copy of the deck with 0 V
 sources in the sequencer's supply and in that of its clock buffer (not kept in the project) read 35.2 nA and
 10.3 nA there, with bias_ok and clk_ok at 0 V. Most of it is the clock, which keeps running while EN is low.
