@@ -71,7 +71,7 @@ sequencer_flow:
 	sh flow/run.sh
 
 # typical-corner wake-up reading
-wakeup: all
+wakeup: all layout
 	signoff sim $(CONFIG) wakeup --corner tt
 
 # Longer sweeps, outside CI. Their results are recorded in doc/design_notes.rst and doc/crossings.rst.

@@ -1,0 +1,110 @@
+CI time attempts
+================
+
+The specification aims CI at 30 minutes. A whole clean-clone ``.ci/run`` should stay near 30 minutes on 8 cores
+and under about 200 CPU-minutes, so that a 2-core machine finishes within 120 minutes. This is the record of what
+was measured and tried. CPU times are user plus system time of the whole ``.ci/run`` (``/usr/bin/time -v``), or of
+single ngspice runs (``/usr/bin/time``), on an 8-core machine. The CPU time of one run depends on what else runs
+beside it: the same 40 us mismatch deck took 87 s alone and 92 to 101 s beside three or four other simulations,
+so runs that are compared here ran side by side.
+
+Where the time goes
+-------------------
+
+A clean-clone ``.ci/run`` of the design before the model, the gate-level supply bench and the sequencer's flow
+took 44.6 minutes and 213.9 CPU-minutes, with two other workers' simulations on the same machine. The mismatch
+bench (30 extracted runs of 145 us) took about 80 % of the benches' time.
+
+One mismatch run (tt, sample 7) spends 70 % of its time loading device equations, 11 % factoring and 4 %
+solving, over 10,761 time points with 4 Newton iterations each. Profiling copies of its first 40 us, run side by
+side, show where the load comes from:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy (profiling only, not a design)
+     - CPU time
+   * - As built
+     - 96 s
+   * - Multipath amplifiers as the schematic instead of the extracted netlist
+     - 51 s
+   * - Gain string replaced by three ideal resistors
+     - 45 s
+   * - Gain string's 724 kit resistor units as ideal resistors, tap gates and decoder kept
+     - 89 s (against 101 s beside it)
+   * - Second stage left out
+     - 95 s
+
+So the extracted amplifiers (278 transistors each against 141 in the schematic, and 176 resistor segments) and
+the gain string's 298 transistors (64 tap gates and the 5-to-32 decoder) each take about half of the load, and
+the second stage about 1 %. Taking A2 out of the transient, as the architecture allows, would save about 1 %.
+
+Attempt 1: KLU
+--------------
+
+``.options klu`` in every transient and .ac deck took the extracted core from 1.8 to about 1.2 times the run time
+of the schematic (recorded with the layout work in ``doc/design_notes.rst``). Kept.
+
+Attempt 2: mismatch deck tolerances
+-----------------------------------
+
+A 100 ns step limit in place of 50 ns took 6 to 7 % off a whole mismatch run (255 to 237 s on tt sample 7, 251 to
+237 s on ss_cold sample 8), and moved the offset and ripple by 0.05 % or less. Kept. Device bypass
+(``bypass=1``) took 26 % off the first 40 us but only 6 % off the whole run, and moved the ripple of tt sample 7
+from 3.98 to 7.73 uVpp, so it was dropped.
+
+Attempt 3: supply deck tolerance
+--------------------------------
+
+The gate-level sequencer needs ``reltol=1e-4`` in the supply deck, which makes a run about 17 CPU-minutes
+instead of about 6 (``doc/design_notes.rst``, sequencer logic). Two other settings were run at ff_hot beside it:
+``trtol=1`` took 18.4 CPU-minutes and still miscounted (READY not 24 periods after the release), and
+``chgtol`` of 1e-16 and 1e-17 were slower than ``reltol=1e-4`` and were stopped after 19 minutes. ``reltol=1e-4``
+stays.
+
+Attempt 4: supply deck length
+-----------------------------
+
+The supply deck ran 200 us, with EN falling at 150 us and the power-down current read from 180 to 200 us. The
+current is within 1 % of its power-down level 4 us after EN falls, so EN now falls at 132 us, 11 us after READY,
+and the run ends at 156 us. The figures moved by 0.15 % or less and a run took 839 to 841 CPU-seconds instead of
+1001 (``doc/design_notes.rst``, sequencer logic). Kept; it saves about 5 CPU-minutes of a whole run.
+
+Result
+------
+
+Two clean-clone ``.ci/run`` runs with an empty HOME, both ending in SIGNOFF PASS for both configurations with
+140 tests passed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Commit
+     - Cores
+     - Wall time
+     - CPU time (user + system)
+   * - ci6
+     - 4c38397 (before attempt 4)
+     - 8, with one or two hand simulations beside it for most of the run
+     - 51.1 min
+     - 235.6 min
+   * - ci7
+     - c0e468e
+     - 2 (``taskset -c 0,1``; signoff then runs two simulations at a time)
+     - 116.6 min
+     - 223.3 min
+
+In ci7 signoff reported 5927 s for the kolbri spec check and 944 s for its faults, and the mpamp sign-off's
+checks about 3 minutes. By the wall times of its single-threaded runs, the CPU time went to the mismatch bench (123 minutes,
+52 %), the supply bench (27, 11 %), the ``gain_taps_exchanged`` fault, which reruns the model bench at the three
+corners (26, 11 %), the model bench (16.5, 7 %), the wakeup bench (15, 6 %), the ``stage2_miller_crossed`` fault
+(12.6, 5 %) and the rest (16, 7 %). In ci6 on 8 cores the spec check took 39 minutes: signoff starts the benches
+in the order of the locked limits' rows, so the two supply runs began 22.6 minutes in and set the end of the
+check, and the faults then took 10 minutes.
+
+So a 2-core machine finishes within 120 minutes, with 3.4 minutes to spare, but the CPU time is about 12 % over
+the about 200 minutes that the aim allows, and the 8-core wall time is 51 minutes against an aim of 30. The
+mismatch bench is at its floor within its locked definition (ten samples a corner, read over the five chopper
+periods after READY, which rises about 121 us after the run starts), and the remaining cuts found are each a few
+CPU-minutes (a shorter model wake-up deck, about 4.5). The item stays in ``signoff/pending`` with these figures.

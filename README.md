@@ -33,22 +33,64 @@ between the loop's integrator and Gm8 keeps the integrator's chopper-rate triang
 
 ## Results
 
-The table is written by `doc/results.py` from the `spec/values.csv` files of @RUN@. Every row shows the
+The table is written by `doc/results.py` from the `spec/values.csv` files of the clean-clone CI run named above the table (`.ci/run` with an empty HOME). Every row shows the
 worst value at each corner, the worst of the ten fixed seeds for the mismatch rows. Transistor rows run with
 both multipath amplifiers as the drawn `mpamp`, extracted from its layout (capacitance only), and the bias,
 clock generator, gain string and second stage as schematics with estimated wire loads. Noise is a .noise
 estimate with the choppers held in one phase and the Gm4 pairs' 1/f terms removed. The model rows come from the
 Python model (`model/kolbri.py`), whose parameters are transistor runs of the same corner. `doc/datasheet.md`
-gives the same table with the ports, the wake-up and the trim procedure. Open items stand in `signoff/pending`.
+gives the same table with the ports, the wake-up and the trim procedure. Open items stand in `signoff/pending`:
+the stretch row `noise_highest_gain` is missed (`doc/datasheet.md`), and the CI time is over its aim (below).
 
 <!-- figures begin: written by doc/results.py -->
+Figures of the clean-clone CI run ci7 (commit c0e468e, 2 cores, 2026-12-22).
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Settled differential output at +20 mV input, nominal code, typical corner (transistors) (`function_typical`) | 0.88 to 0.92 V | 0.9088 |  |  | transistors, extracted core | met |
+| Settled differential output at +20 mV input, nominal code, every corner (transistors) (`function_corners`) | 0.88 to 0.92 V | 0.9088 | 0.9088 | 0.9033 | transistors, extracted core | met |
+| Enable to output, averaged over one chopper period, within 0.9 mV of final (transistors) (`settling`) | at most 150 us | 26.62 | 30.28 | 25.34 | transistors, extracted core | met |
+| Input noise over 0.5 to 50 Hz at the lowest-gain code, bridge excluded (.noise estimate, transistors) (`noise_lowest_gain`) | at most 60 nV/rtHz | 50.5 | 46.67 | 58.18 | .noise estimate, transistors, extracted core | met |
+| Input noise over 0.5 to 50 Hz at the highest-gain code, bridge excluded (.noise estimate, transistors) (`noise_highest_gain`) | at most 35 nV/rtHz | 47.58 | 43.78 | 55.42 | .noise estimate, transistors, extracted core | missed (stretch) |
+| Input offset before trim, lowest-gain code, worst mismatch sample (transistors, extracted core) (`offset`) | at most 300 uV | 116.5 | 116.8 | 134.2 | transistors, extracted core, 10 samples | met |
+| Chopper ripple, input-referred, worst mismatch sample (transistors, extracted core) (`ripple`) | at most 30 uVpp | 10.29 | 19.48 | 7.114 | transistors, extracted core, 10 samples | met |
+| Integral nonlinearity over +-20 mV, share of full scale (transistors) (`linearity`) | at most 0.1 % | 0.0004565 | 0.0009746 | 0.01221 | transistors, extracted core | met |
+| Gain error after trim over +-25% sensor spread (model, codes set by transistor gains) (`gain_after_trim`) | at most 1.5 % | 0.9945 | 0.983 | 1.475 | model, from transistor runs at the corner | met |
+| Active supply current (transistors) (`active_current`) | at most 800 uA | 456 |  |  | transistors, extracted core, gate-level sequencer | met |
+| Power-down supply current at 95 C and 1.98 V (transistors) (`powerdown_current`) | at most 2 uA |  |  | 0.4542 | transistors, extracted core, gate-level sequencer | met |
+| Phase margin of each multipath amplifier in the first stage, worst of common and differential mode (transistors) (`stability_input_amplifier`) | at least 45 deg | 52.55 | 55.68 | 50.14 | transistors, extracted core | met |
+| Phase margin of the second stage, differential loop (transistors) (`stability_second_stage`) | at least 45 deg | 85.82 | 92.14 | 75.88 | transistors, extracted core | met |
+| Phase margin of the second stage's common-mode loop (transistors) (`stability_cmfb`) | at least 45 deg | 91.02 | 92.04 | 89.09 | transistors, extracted core | met |
+| Bias current within 10% of final after enable or a supply ramp, worst case (transistors) (`bias_startup`) | at most 20 us | 6.562 | 7.679 | 5.74 | transistors | met |
+| Model settling time against the transistor wake-up at the same corner (`model_agreement`) | at most 20 % | 2.43 | 1.634 | 0.5807 | model, from transistor runs at the corner | met |
+| Self-checking RTL bench around the reference model: failed checks (`logic_bench`) | at most 0 | 0 |  |  | RTL in Icarus | met |
+| Reset test in Icarus: outputs unknown after reset (`logic_reset`) | at most 0 | 0 |  |  | RTL in Icarus | met |
+| Stock OpenROAD flow, detailed-route violations (`logic_routing`) | at most 0 | 0 |  |  | stock OpenROAD flow, sky130hd | met |
+| Worst setup slack at the slow and fast corners with a 5% derate (`logic_setup`) | at least 0 ns | 3197 |  |  | stock OpenROAD flow, sky130hd | met |
+| Worst hold slack at the slow and fast corners with a 5% derate (`logic_hold`) | at least 0 ns | 0.1581 |  |  | stock OpenROAD flow, sky130hd | met |
+| READY time less settling time, from EN (transistors) (`ready_after_settling`) | at least 0 us | 92.38 | 88.72 | 93.66 | transistors, extracted core | met |
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Phase margin of one extracted multipath amplifier as a unity-gain follower for the common mode, with its first-stage load, choppers held and C5 in reset (`stability_drawn_amplifier`) | at least 45 deg | 52.81 | 55.94 | 50.38 | extracted layout | met |
 <!-- figures end -->
 
-@MPAMP@
+The drawn amplifier has its own configuration, `signoff/mpamp.toml`. The second table above is its bench; the
+checks below are from `signoff run signoff/mpamp.toml` in the same CI run:
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's rules (antenna rules not run) | 0 errors |
+| LVS against `build/spice/lvs/mpamp.spice` (Netgen) | match: 189 devices and 82 nets after Netgen's reductions, 16 ports |
+| Planted layout fault (`tests/faults/dummy_gate_on_input.patch`) | caught |
+| Area, bounding box | 309,654 um^2 (850 x 364 um) |
 
 ![Wake-up at tt](doc/plots/wakeup_tt.png)
 
-@WAKEUP@
+The plot shows the typical-corner wake-up of the same run (extracted core), drawn by `doc/plots/wakeup.py` from
+the wakeup bench's `wakeup.txt`. READY rises 119 us after EN, 24 chopper cycles after the integrators are
+released. `doc/datasheet.md` has the model's curves: the gain of every code, the trim Monte Carlo and the noise
+spectrum.
 
 ## Layout
 
@@ -79,13 +121,21 @@ make wakeup        # typical-corner wake-up reading: vout_v, settle_us, ready_us
 make check         # build, layout, both signoff runs, open items, tests
 ```
 
-`.ci/run` checks for the tools below, installs the Python packages and then runs `make check`. On a clean clone
-with an empty HOME, the build and the macro's benches but one took about 24 minutes on 8 cores, with other
-simulations running beside them. That run was stopped when its last bench hung in an operating-point setting
-that has since been changed, and no whole run has been timed since, so neither the wall time nor the CPU time
-of a whole run is known yet. A later clean-clone run had used 154.5 CPU-minutes after 19 minutes, with most of
-the macro's benches done, so a whole run is likely over the about 200 CPU-minutes that a 2-core machine allows
-(`signoff/pending`).
+`.ci/run` checks for the tools below, installs the Python packages and then runs `make check`. Two clean-clone
+runs with an empty HOME were timed with `/usr/bin/time`, both ending in SIGNOFF PASS for `signoff/kolbri.toml`
+and `signoff/mpamp.toml` and 140 tests passed:
+
+| Run | Commit | Cores | Wall time | CPU time (user + system) |
+|---|---|---|---|---|
+| ci6 | 4c38397 | 8 | 51.1 min | 235.6 min |
+| ci7 | c0e468e (supply bench 16 % shorter) | 2 (`taskset -c 0,1`, so signoff runs two simulations at a time) | 116.6 min | 223.3 min |
+
+So a 2-core machine finishes within 120 minutes, with little to spare, but the whole run takes over the 30
+minutes the specification aims at on 8 cores and over the about 200 CPU-minutes that would leave a 2-core
+machine room. The 30 extracted mismatch runs take about 55 % of the CPU time, and on 8 cores the two supply runs
+come last in signoff's order and set the wall time. The item stays in `signoff/pending`, and the attempts are in
+`doc/attempts/ci_time.rst`. During most of ci6 one or two hand simulations ran beside it on the same machine;
+ci7 ran alone.
 
 ## Tools
 
