@@ -73,7 +73,7 @@ and the run ends at 156 us. The figures moved by 0.15 % or less and a run took 8
 Result
 ------
 
-Two clean-clone ``.ci/run`` runs with an empty HOME, both ending in SIGNOFF PASS for both configurations with
+Three clean-clone ``.ci/run`` runs with an empty HOME, each ending in SIGNOFF PASS for both configurations with
 140 tests passed:
 
 .. list-table::
@@ -94,17 +94,26 @@ Two clean-clone ``.ci/run`` runs with an empty HOME, both ending in SIGNOFF PASS
      - 2 (``taskset -c 0,1``; signoff then runs two simulations at a time)
      - 116.6 min
      - 223.3 min
+   * - ci8
+     - 5666e73 (same benches as ci7)
+     - 8, alone
+     - 49.4 min
+     - 252.0 min
 
 In ci7 signoff reported 5927 s for the kolbri spec check and 944 s for its faults, and the mpamp sign-off's
-checks about 3 minutes. By the wall times of its single-threaded runs, the CPU time went to the mismatch bench (123 minutes,
-52 %), the supply bench (27, 11 %), the ``gain_taps_exchanged`` fault, which reruns the model bench at the three
-corners (26, 11 %), the model bench (16.5, 7 %), the wakeup bench (15, 6 %), the ``stage2_miller_crossed`` fault
-(12.6, 5 %) and the rest (16, 7 %). In ci6 on 8 cores the spec check took 39 minutes: signoff starts the benches
-in the order of the locked limits' rows, so the two supply runs began 22.6 minutes in and set the end of the
-check, and the faults then took 10 minutes.
+checks took about 3 minutes. By the wall times of its single-threaded runs, the CPU time went to the mismatch
+bench (123 minutes, 52 %), the supply bench (27, 11 %), the ``gain_taps_exchanged`` fault, which reruns the
+model bench at the three corners (26, 11 %), the model bench (16.5, 7 %), the wakeup bench (15, 6 %), the
+``stage2_miller_crossed`` fault (12.6, 5 %) and the rest (16, 7 %). In ci6 on 8 cores the spec check took 39
+minutes: signoff starts the benches in the order of the locked limits' rows, so the two supply runs began 22.6
+minutes in and set the end of the check, and the faults then took 10 minutes. ci8 gave the same figures as ci7
+to the last digit, in 2112 s for the spec check and 718 s for the faults; its CPU time is 13 % above ci7's
+because eight simulations side by side each run slower than two.
 
-So a 2-core machine finishes within 120 minutes, with 3.4 minutes to spare, but the CPU time is about 12 % over
-the about 200 minutes that the aim allows, and the 8-core wall time is 51 minutes against an aim of 30. The
-mismatch bench is at its floor within its locked definition (ten samples a corner, read over the five chopper
-periods after READY, which rises about 121 us after the run starts), and the remaining cuts found are each a few
-CPU-minutes (a shorter model wake-up deck, about 4.5). The item stays in ``signoff/pending`` with these figures.
+So a 2-core machine finishes within 120 minutes, with 3.4 minutes to spare, but the CPU time is 12 % (2 cores)
+to 26 % (8 cores) over the about 200 minutes that the aim allows, and the 8-core wall time is 49 to 51 minutes
+against an aim of 30. The mismatch bench's length is set by its locked definition (ten samples a corner, read
+over the five chopper periods after READY, which rises about 121 us after the run starts), and attempts 1 and 2
+are what its solver settings gave. One further cut was estimated and not made: ending the model's wake-up deck
+at 92 us instead of 112 us, where its ripple reading is already settled at every corner of ci6, would save
+about 4.5 CPU-minutes. The item stays in ``signoff/pending`` with these figures.

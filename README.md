@@ -121,7 +121,7 @@ make wakeup        # typical-corner wake-up reading: vout_v, settle_us, ready_us
 make check         # build, layout, both signoff runs, open items, tests
 ```
 
-`.ci/run` checks for the tools below, installs the Python packages and then runs `make check`. Two clean-clone
+`.ci/run` checks for the tools below, installs the Python packages and then runs `make check`. Three clean-clone
 runs with an empty HOME were timed with `/usr/bin/time`, both ending in SIGNOFF PASS for `signoff/kolbri.toml`
 and `signoff/mpamp.toml` and 140 tests passed:
 
@@ -129,13 +129,15 @@ and `signoff/mpamp.toml` and 140 tests passed:
 |---|---|---|---|---|
 | ci6 | 4c38397 | 8 | 51.1 min | 235.6 min |
 | ci7 | c0e468e (supply bench 16 % shorter) | 2 (`taskset -c 0,1`, so signoff runs two simulations at a time) | 116.6 min | 223.3 min |
+| ci8 | 5666e73 (same benches as ci7) | 8, alone | 49.4 min | 252.0 min |
 
 So a 2-core machine finishes within 120 minutes, with little to spare, but the whole run takes over the 30
 minutes the specification aims at on 8 cores and over the about 200 CPU-minutes that would leave a 2-core
-machine room. The 30 extracted mismatch runs take about 55 % of the CPU time, and on 8 cores the two supply runs
+machine room. The 30 extracted mismatch runs take about 52 % of the CPU time, and on 8 cores the two supply runs
 come last in signoff's order and set the wall time. The item stays in `signoff/pending`, and the attempts are in
 `doc/attempts/ci_time.rst`. During most of ci6 one or two hand simulations ran beside it on the same machine;
-ci7 ran alone.
+ci7 and ci8 ran alone. ci8 gave the same figures as ci7 to the last digit; its CPU time is higher because eight
+simulations side by side each run slower than two.
 
 ## Tools
 
