@@ -33,14 +33,15 @@ between the loop's integrator and Gm8 keeps the integrator's chopper-rate triang
 
 ## Results
 
-The table is written by `doc/results.py` from the `spec/values.csv` files of the clean-clone CI run named above the table (`.ci/run` with an empty HOME). Every row shows the
-worst value at each corner, the worst of the ten fixed seeds for the mismatch rows. Transistor rows run with
-both multipath amplifiers as the drawn `mpamp`, extracted from its layout (capacitance only), and the bias,
-clock generator, gain string and second stage as schematics with estimated wire loads. Noise is a .noise
-estimate with the choppers held in one phase and the Gm4 pairs' 1/f terms removed. The model rows come from the
-Python model (`model/kolbri.py`), whose parameters are transistor runs of the same corner. `doc/datasheet.md`
-gives the same table with the ports, the wake-up and the trim procedure. Open items stand in `signoff/pending`:
-the stretch row `noise_highest_gain` is missed (`doc/datasheet.md`), and the CI time is over its aim (below).
+The table is written by `doc/results.py` from the `spec/values.csv` files of the clean-clone CI run named above the
+table (`.ci/run` with an empty HOME). Every row shows the worst value at each corner, the worst of the ten fixed
+seeds for the mismatch rows. Transistor rows run with both multipath amplifiers as the drawn `mpamp`, extracted
+from its layout (capacitance only), and the bias, clock generator, gain string and second stage as schematics with
+estimated wire loads. Noise is a .noise estimate with the choppers held in one phase and the Gm4 pairs' 1/f terms
+removed. The model rows come from the Python model (`model/kolbri.py`), whose parameters are transistor runs of the
+same corner. `doc/datasheet.md` gives the same table with the ports, the wake-up and the trim procedure. Open items
+stand in `signoff/pending`: the stretch row `noise_highest_gain` is missed (`doc/datasheet.md`), and the CI time is
+over its aim (below).
 
 <!-- figures begin: written by doc/results.py -->
 Figures of the clean-clone CI run ci7 (commit c0e468e, 2 cores, 2026-12-22).
@@ -122,7 +123,7 @@ make check         # build, layout, both signoff runs, open items, tests
 ```
 
 `.ci/run` checks for the tools below, installs the Python packages and then runs `make check`. Three clean-clone
-runs with an empty HOME were timed with `/usr/bin/time`, both ending in SIGNOFF PASS for `signoff/kolbri.toml`
+runs with an empty HOME were timed with `/usr/bin/time`, each ending in SIGNOFF PASS for `signoff/kolbri.toml`
 and `signoff/mpamp.toml` and 140 tests passed:
 
 | Run | Commit | Cores | Wall time | CPU time (user + system) |

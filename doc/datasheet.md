@@ -130,8 +130,8 @@ the figures table (`build/signoff/kolbri/spec/BENCH/CORNER/`).
 
 ![Wake-up at tt](plots/wakeup_tt.png)
 
-Wake-up at tt from the wakeup bench (transistors, extracted core, code 14, +20 mV): the differential output,
-the integrators' release and READY (`wakeup.py`).
+Wake-up at tt from the wakeup bench (transistors, extracted core, code 14, +20 mV): the differential output
+with its settled value, EN and READY (`wakeup.py`).
 
 ![Input noise at tt](plots/model_noise_tt.png)
 
