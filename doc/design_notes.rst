@@ -806,10 +806,22 @@ mid-cycle and after every input change, and a reset test that counts unknown out
 The model (``tb/sequencer_model.sv``) is written apart from the RTL: it counts CLK edges since EN, bias_ok and
 clk_ok were last all high, saturating at 2 + HOLD_CYCLES + SETTLE_CYCLES, and derives every output from that
 count. The testbench drops each enable at every count value, toggles the enables at random with a fixed seed,
-and gives EN one-cycle pulses, at the RTL defaults and at two other pairs. ``sequencer_flow``
-(``flow/run.sh``) takes the RTL through the stock OpenROAD flow on sky130hd at the slow (ss, -40 C, 1.60 V)
-and fast (ff, 100 C, 1.95 V) Liberty corners with a 5% derate, and reads the figures from the flow's own
-reports (``measure/sequencer_flow.py``). Both benches were run through ``signoff sim``:
+and gives EN one-cycle pulses. It runs at the RTL defaults, which ``tb/sequencer_rtl.sh`` reads from the
+elaborated RTL, and at five fixed sets of HOLD_CYCLES, FAST_CYCLES and SETTLE_CYCLES: (4, 6, 24), (3, 6, 10),
+(2, 5, 9), (3, 12, 12) and (1, 1, 1). ``sequencer_flow`` (``flow/run.sh``) takes the RTL through the stock
+OpenROAD flow on sky130hd at the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty corners with a
+5% derate, and reads the figures from the flow's own reports (``measure/sequencer_flow.py``).
+
+``rrl_fast`` holds the ripple loop in its wide-band setting through reset and for FAST_CYCLES CLK cycles after
+lfp_rst and rrl_rst are released, so it falls on edge 2 + HOLD_CYCLES + FAST_CYCLES after the sequencer is armed
+(edge 12 at the defaults) and stays low until the next reset. The testbench compares it wherever it compares
+the other outputs and counts the edge where it falls, and one case drops each enable inside the fast window, a
+sixteenth of a cycle before the falling edge, on that edge and a sixteenth after it, then requires every output
+back in reset and a correct count on the next wake-up. FAST_CYCLES must not exceed SETTLE_CYCLES, since the
+model's count stops at READY.
+
+The figures below come from ``signoff sim signoff/kolbri.toml sequencer_rtl`` and ``signoff sim
+signoff/kolbri.toml sequencer_flow``, and the fault's from the RTL bench on a patched copy of the project:
 
 .. list-table::
    :header-rows: 1
@@ -817,20 +829,27 @@ reports (``measure/sequencer_flow.py``). Both benches were run through ``signoff
    * - Figure
      - Result
    * - ``sequencer_rtl.failures``
-     - 0 (resets released on edge 6 and READY on edge 30 at the defaults, 26,033 comparisons)
+     - 0 (resets released on edge 6, rrl_fast low on edge 12 and READY on edge 30 at the defaults, 27,341
+       comparisons)
    * - ``sequencer_rtl.unknown_outputs``
      - 0
    * - ``sequencer_flow.route_violations``
      - 0
    * - ``sequencer_flow.setup_slack_ns``
-     - 3196.52 ns (slow corner)
+     - 3196.51 ns (slow corner)
    * - ``sequencer_flow.hold_slack_ns``
-     - 0.158 ns (fast corner)
+     - 0.161 ns (fast corner)
    * - Planted fault ``ready_one_count_early``
-     - 764 failures, caught by ``logic_bench``
+     - 1,901 failures, caught by ``logic_bench``
 
-Two runs of the flow took 83 and 90 s of CPU time (81 and 87 s wall, one thread) and gave the same figures. The
-routed block has 90 instances, 9 of them flip-flops.
+Two runs of the flow took 74 and 70 s of CPU time (78 and 70 s wall, one thread) and gave the same figures. The
+routed block has 94 instances, 10 of them flip-flops.
+
+Both gate netlists were also run through the checker at the RTL defaults in Icarus on the kit's functional cell
+models (``sky130_fd_sc_hd.v`` with FUNCTIONAL defined), the Yosys netlist of ``make sequencer_gates`` (35 cells)
+and the flow's routed netlist, and neither failed a check. Alone in ngspice at tt with reltol=1e-4, the SPICE
+netlist dropped rrl_fast 6.00 CLK periods after it released the resets, and raised READY 24.00 periods after the
+release. Neither run is kept in the project.
 
 The supply bench runs the sequencer as a gate-level netlist on the kit's transistor netlists (``make
 sequencer_gates``: Yosys onto sky130_fd_sc_hd at the typical Liberty, then ``synth/gates_to_spice.py``), so

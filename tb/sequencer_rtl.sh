@@ -5,10 +5,24 @@ set -eu
 work=${SIGNOFF_DIR:-build/tb}
 mkdir -p "$work"
 
+# RTL defaults, read from the elaborated module so that the defaults instances follow any change of them
+iverilog -g2012 -Wall -o "$work/sequencer_defaults.vvp" -s sequencer_defaults \
+    rtl/sequencer.sv tb/sequencer_defaults.sv
+defaults=$(vvp -n "$work/sequencer_defaults.vvp")
+case $defaults in
+    '' | *[!0-9\ ]*) echo "sequencer defaults not read: '$defaults'" >&2; exit 1 ;;
+esac
+set -- $defaults
+[ $# -eq 3 ] || { echo "sequencer defaults not read: '$defaults'" >&2; exit 1; }
+
 for top in sequencer_tb sequencer_reset_tb; do
-    iverilog -g2012 -Wall -o "$work/$top.vvp" -s "$top" rtl/sequencer.sv tb/sequencer_model.sv "tb/$top.sv"
-    vvp -n "$work/$top.vvp" > "$work/$top.log"
+    iverilog -g2012 -Wall -o "$work/$top.vvp" -s "$top" \
+        -P"$top.RTL_HOLD_CYCLES=$1" -P"$top.RTL_FAST_CYCLES=$2" -P"$top.RTL_SETTLE_CYCLES=$3" \
+        rtl/sequencer.sv tb/sequencer_model.sv "tb/$top.sv"
+    status=0
+    vvp -n "$work/$top.vvp" > "$work/$top.log" || status=$?
     cat "$work/$top.log"
+    [ "$status" -eq 0 ] || { echo "$top stopped with status $status" >&2; exit 1; }
 done
 
 # A run that ends without its figure fails the bench.

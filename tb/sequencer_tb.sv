@@ -3,6 +3,7 @@
 
 module sequencer_check #(
     parameter int HOLD_CYCLES   = 4,
+    parameter int FAST_CYCLES   = 6,
     parameter int SETTLE_CYCLES = 24,
     parameter bit RTL_DEFAULTS  = 0,
     parameter int SEED          = 1
@@ -13,20 +14,25 @@ module sequencer_check #(
 
     localparam int PERIOD_NS     = 4000;
     localparam int RELEASE_EDGES = 2 + HOLD_CYCLES;
+    localparam int FAST_EDGES    = RELEASE_EDGES + FAST_CYCLES;
     localparam int READY_EDGES   = RELEASE_EDGES + SETTLE_CYCLES;
     localparam int RANDOM_STEPS  = 400;
 
     // The enables start unknown and fall at the first step, as at power-up.
     logic clk = 1'b0;
     logic en, bias_ok, clk_ok;
-    logic lfp_rst, rrl_rst, ready;
-    logic model_lfp_rst, model_rrl_rst, model_ready;
+    logic lfp_rst, rrl_rst, rrl_fast, ready;
+    logic model_lfp_rst, model_rrl_rst, model_rrl_fast, model_ready;
 
-    int comparisons  = 0;
-    int release_edge = -1;
-    int ready_edge   = -1;
-    int seed         = SEED;
-    int offset_index = 0;
+    string tag;
+    string cases        = "";
+    int    comparisons  = 0;
+    int    case_start   = 0;
+    int    release_edge = -1;
+    int    fast_edge    = -1;
+    int    ready_edge   = -1;
+    int    seed         = SEED;
+    int    offset_index = 0;
 
     always #(PERIOD_NS / 2) clk = ~clk;
 
@@ -34,36 +40,37 @@ module sequencer_check #(
     if (RTL_DEFAULTS) begin : rtl
         sequencer dut (
             .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok),
-            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .ready(ready)
+            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .rrl_fast(rrl_fast), .ready(ready)
         );
     end else begin : rtl
-        sequencer #(.HOLD_CYCLES(HOLD_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES)) dut (
+        sequencer #(.HOLD_CYCLES(HOLD_CYCLES), .FAST_CYCLES(FAST_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES)) dut (
             .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok),
-            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .ready(ready)
+            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .rrl_fast(rrl_fast), .ready(ready)
         );
     end
 
-    sequencer_model #(.HOLD_CYCLES(HOLD_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES)) model (
+    sequencer_model #(.HOLD_CYCLES(HOLD_CYCLES), .FAST_CYCLES(FAST_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES)) model (
         .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok),
-        .lfp_rst(model_lfp_rst), .rrl_rst(model_rrl_rst), .ready(model_ready)
+        .lfp_rst(model_lfp_rst), .rrl_rst(model_rrl_rst), .rrl_fast(model_rrl_fast), .ready(model_ready)
     );
 
     // checks
     task automatic fail(input string what);
         failures++;
         if (failures <= 10)
-            $display("HOLD_CYCLES %0d SETTLE_CYCLES %0d at %0t ns: %s (lfp_rst %b rrl_rst %b ready %b)",
-                     HOLD_CYCLES, SETTLE_CYCLES, $time, what, lfp_rst, rrl_rst, ready);
+            $display("%s at %0t ns: %s (lfp_rst %b rrl_rst %b rrl_fast %b ready %b)",
+                     tag, $time, what, lfp_rst, rrl_rst, rrl_fast, ready);
     endtask
 
     task automatic compare(input string where);
         comparisons++;
-        if ({lfp_rst, rrl_rst, ready} !== {model_lfp_rst, model_rrl_rst, model_ready})
-            fail($sformatf("%s, model gives %b %b %b", where, model_lfp_rst, model_rrl_rst, model_ready));
+        if ({lfp_rst, rrl_rst, rrl_fast, ready} !== {model_lfp_rst, model_rrl_rst, model_rrl_fast, model_ready})
+            fail($sformatf("%s, model gives %b %b %b %b", where, model_lfp_rst, model_rrl_rst, model_rrl_fast,
+                           model_ready));
     endtask
 
     task automatic expect_reset(input string where);
-        if ({lfp_rst, rrl_rst, ready} !== 3'b110)
+        if ({lfp_rst, rrl_rst, rrl_fast, ready} !== 4'b1110)
             fail($sformatf("%s, outputs not in reset", where));
     endtask
 
@@ -72,6 +79,15 @@ module sequencer_check #(
     end
 
     always @(negedge clk) compare("in mid-cycle");
+
+    // named cases
+    task automatic start_case();
+        case_start = failures;
+    endtask
+
+    task automatic end_case(input string name);
+        cases = {cases, $sformatf("%s: %s, %0d failures\n", tag, name, failures - case_start)};
+    endtask
 
     // stimulus helpers
     // Inputs move at one of several points inside a cycle and never at a rising edge, where the
@@ -107,6 +123,23 @@ module sequencer_check #(
         endcase
     endtask
 
+    function automatic string enable_name(input int which);
+        case (which)
+            0: return "EN";
+            1: return "bias_ok";
+            default: return "clk_ok";
+        endcase
+    endfunction
+
+    // From reset, arms the sequencer a sixteenth of a cycle after an edge, so the next edge is edge 1.
+    task automatic arm_after_edge();
+        into_cycle();
+        drive(1'b0, 1'b0, 1'b0);
+        @(posedge clk);
+        #(PERIOD_NS / 16);
+        drive(1'b1, 1'b1, 1'b1);
+    endtask
+
     // Arms the sequencer from power-down and counts the rising edges to each output change.
     task automatic wake_and_count(input string what);
         int edge_count;
@@ -121,21 +154,27 @@ module sequencer_check #(
 
         release_edge = -1;
         rrl_edge     = -1;
+        fast_edge    = -1;
         ready_edge   = -1;
         for (edge_count = 1; edge_count <= READY_EDGES + 4; edge_count++) begin
             @(posedge clk);
             #1;
             if (release_edge < 0 && lfp_rst === 1'b0) release_edge = edge_count;
             if (rrl_edge < 0 && rrl_rst === 1'b0)     rrl_edge = edge_count;
+            if (fast_edge < 0 && rrl_fast === 1'b0)   fast_edge = edge_count;
             if (ready_edge < 0 && ready === 1'b1)      ready_edge = edge_count;
             if (ready === 1'b1 && lfp_rst !== 1'b0)
                 fail($sformatf("%s, READY high while lfp_rst is asserted", what));
+            if (ready === 1'b1 && rrl_fast !== 1'b0)
+                fail($sformatf("%s, READY high while rrl_fast is high", what));
         end
 
         if (release_edge != RELEASE_EDGES)
             fail($sformatf("%s, lfp_rst released on edge %0d, expected %0d", what, release_edge, RELEASE_EDGES));
         if (rrl_edge != RELEASE_EDGES)
             fail($sformatf("%s, rrl_rst released on edge %0d, expected %0d", what, rrl_edge, RELEASE_EDGES));
+        if (fast_edge != FAST_EDGES)
+            fail($sformatf("%s, rrl_fast fell on edge %0d, expected %0d", what, fast_edge, FAST_EDGES));
         if (ready_edge != READY_EDGES)
             fail($sformatf("%s, READY raised on edge %0d, expected %0d", what, ready_edge, READY_EDGES));
         into_cycle_after_edge();
@@ -145,50 +184,103 @@ module sequencer_check #(
         int which;
         int count;
         int step;
+        int phase;
+        int target;
         int ready_count;
         int release_count;
-        string label;
+        int fast_count;
+        string moment;
 
-        label = RTL_DEFAULTS ? " (RTL defaults)" : "";
+        tag = $sformatf("HOLD_CYCLES %0d FAST_CYCLES %0d SETTLE_CYCLES %0d", HOLD_CYCLES, FAST_CYCLES, SETTLE_CYCLES);
+        if (RTL_DEFAULTS) tag = {tag, " (RTL defaults)"};
 
         failures = 0;
         done     = 1'b0;
+        start_case();
         #10 drive(1'b0, 1'b0, 1'b0);
         expect_reset("at power-up with every input low");
+        end_case("power-up reset");
 
         // first wake-up and the count values where outputs change
+        start_case();
         wake_and_count("first wake-up");
         release_count = release_edge;
+        fast_count    = fast_edge;
         ready_count   = ready_edge;
+        end_case("first wake-up");
 
         // saturating count holds READY
+        start_case();
         repeat (2 * READY_EDGES + 8) begin
             @(posedge clk);
             #1;
-            if ({lfp_rst, rrl_rst, ready} !== 3'b001) fail("READY lost while enabled");
+            if ({lfp_rst, rrl_rst, rrl_fast, ready} !== 4'b0001) fail("READY lost while enabled");
         end
+        end_case("saturated count");
 
         // each enable falling at every count value
+        start_case();
         for (which = 0; which < 3; which++) begin
             for (count = 0; count <= READY_EDGES + 2; count++) begin
-                into_cycle();
-                drive(1'b0, 1'b0, 1'b0);
-                @(posedge clk);
-                #(PERIOD_NS / 16);
-                drive(1'b1, 1'b1, 1'b1);
+                arm_after_edge();
                 repeat (count) @(posedge clk);
                 into_cycle_after_edge();
                 if (model.edges != (count < READY_EDGES ? count : READY_EDGES))
-                    fail($sformatf("input %0d fell after %0d edges, not %0d", which, model.edges, count));
+                    fail($sformatf("%s fell after %0d edges, not %0d", enable_name(which), model.edges, count));
                 drop(which);
-                expect_reset($sformatf("input %0d low after %0d edges", which, count));
+                expect_reset($sformatf("%s low after %0d edges", enable_name(which), count));
                 wait_edges(1);
-                expect_reset($sformatf("input %0d held low after %0d edges", which, count));
-                wake_and_count($sformatf("restart after input %0d fell at edge %0d", which, count));
+                expect_reset($sformatf("%s held low after %0d edges", enable_name(which), count));
+                wake_and_count($sformatf("restart after %s fell at edge %0d", enable_name(which), count));
             end
         end
+        end_case("each enable falling at every count value");
+
+        // rrl_fast switch interrupted
+        // Each enable falls inside the fast window, a sixteenth of a cycle before the edge where rrl_fast falls,
+        // on that edge, and a sixteenth of a cycle after it. On the edge itself the asynchronous reset wins
+        // whatever order the simulator takes, so this drop does not race.
+        start_case();
+        for (which = 0; which < 3; which++) begin
+            for (phase = 0; phase < 4; phase++) begin
+                arm_after_edge();
+                case (phase)
+                    0: begin
+                        moment = "inside the fast window";
+                        target = RELEASE_EDGES + FAST_CYCLES / 2;
+                        repeat (target) @(posedge clk);
+                        #(PERIOD_NS / 4);
+                    end
+                    1, 2: begin
+                        moment = phase == 1 ? "just before the rrl_fast fall" : "on the rrl_fast fall edge";
+                        target = FAST_EDGES - 1;
+                        repeat (target) @(posedge clk);
+                        #(PERIOD_NS - PERIOD_NS / 16);
+                    end
+                    default: begin
+                        moment = "just after the rrl_fast fall";
+                        target = FAST_EDGES;
+                        repeat (target) @(posedge clk);
+                        #(PERIOD_NS / 16);
+                    end
+                endcase
+                if (model.edges != target)
+                    fail($sformatf("%s %s: %0d edges, not %0d", enable_name(which), moment, model.edges, target));
+                if (rrl_rst !== (target < RELEASE_EDGES) || rrl_fast !== (target < FAST_EDGES))
+                    fail($sformatf("%s %s: rrl_rst and rrl_fast not as expected after %0d edges",
+                                   enable_name(which), moment, target));
+                if (phase == 2) @(posedge clk);
+                drop(which);
+                expect_reset($sformatf("%s low %s", enable_name(which), moment));
+                wait_edges(1);
+                expect_reset($sformatf("%s held low after falling %s", enable_name(which), moment));
+                wake_and_count($sformatf("restart after %s fell %s", enable_name(which), moment));
+            end
+        end
+        end_case("rrl_fast switch interrupted by each enable");
 
         // one-cycle EN pulse from power-down
+        start_case();
         into_cycle();
         drive(1'b0, 1'b1, 1'b1);
         into_cycle();
@@ -207,8 +299,10 @@ module sequencer_check #(
         drive(1'b0, 1'b1, 1'b1);
         wait_edges(3);
         expect_reset("after an EN pulse between edges");
+        end_case("short EN pulses from power-down");
 
         // one-cycle EN low while ready, and a glitch between edges
+        start_case();
         wake_and_count("wake-up before a one-cycle EN low");
         drive(1'b0, 1'b1, 1'b1);
         expect_reset("EN low for one cycle while ready");
@@ -223,8 +317,10 @@ module sequencer_check #(
         if (ready !== 1'b0) fail("READY early after an EN glitch");
         wait_edges(1);
         if (ready !== 1'b1) fail("no READY after an EN glitch");
+        end_case("short EN lows while ready");
 
         // random toggling of the three enables
+        start_case();
         for (step = 0; step < RANDOM_STEPS; step++) begin
             which = $unsigned($random(seed)) % 3;
             case (which)
@@ -235,33 +331,57 @@ module sequencer_check #(
             repeat ($unsigned($random(seed)) % (READY_EDGES + 4)) @(posedge clk);
             into_cycle();
         end
+        end_case("random toggling of the enables");
 
-        $display("HOLD_CYCLES %0d SETTLE_CYCLES %0d%s: resets released on edge %0d, READY on edge %0d, %0d comparisons, %0d failures",
-                 HOLD_CYCLES, SETTLE_CYCLES, label, release_count, ready_count, comparisons, failures);
+        $write("%s", cases);
+        $display("%s: resets released on edge %0d, rrl_fast low on edge %0d, READY on edge %0d,", tag,
+                 release_count, fast_count, ready_count, " %0d comparisons, %0d failures", comparisons, failures);
         done = 1'b1;
     end
 
 endmodule
 
-module sequencer_tb;
+module sequencer_tb #(
+    parameter int RTL_HOLD_CYCLES   = -1,
+    parameter int RTL_FAST_CYCLES   = -1,
+    parameter int RTL_SETTLE_CYCLES = -1
+);
 
-    int failures_default, failures_short, failures_single;
-    bit done_default, done_short, done_single;
+    int failures_default, failures_present, failures_planned, failures_short, failures_full, failures_single;
+    bit done_default, done_present, done_planned, done_short, done_full, done_single;
 
-    // Default parameters, a pair whose count saturates at all ones, and the shortest pair
-    sequencer_check #(.HOLD_CYCLES(4), .SETTLE_CYCLES(24), .RTL_DEFAULTS(1), .SEED(11)) defaults (
-        .failures(failures_default), .done(done_default)
+    // The RTL's own defaults come from tb/sequencer_rtl.sh, which reads them from the elaborated module.
+    if (RTL_HOLD_CYCLES >= 0 && RTL_FAST_CYCLES >= 0 && RTL_SETTLE_CYCLES >= 0) begin : defaults
+        sequencer_check #(.HOLD_CYCLES(RTL_HOLD_CYCLES), .FAST_CYCLES(RTL_FAST_CYCLES),
+                          .SETTLE_CYCLES(RTL_SETTLE_CYCLES), .RTL_DEFAULTS(1), .SEED(11)) check (
+            .failures(failures_default), .done(done_default)
+        );
+    end else begin : defaults
+        initial $fatal(1, "sequencer_tb: the RTL defaults were not given (-P sequencer_tb.RTL_HOLD_CYCLES=...)");
+    end
+
+    // The present and the planned defaults, one more short set, a count that saturates at all ones with
+    // rrl_fast and READY on one edge, and the shortest set
+    sequencer_check #(.HOLD_CYCLES(4), .FAST_CYCLES(6), .SETTLE_CYCLES(24), .SEED(12)) present (
+        .failures(failures_present), .done(done_present)
     );
-    sequencer_check #(.HOLD_CYCLES(3), .SETTLE_CYCLES(12), .SEED(12)) short_count (
+    sequencer_check #(.HOLD_CYCLES(3), .FAST_CYCLES(6), .SETTLE_CYCLES(10), .SEED(13)) planned (
+        .failures(failures_planned), .done(done_planned)
+    );
+    sequencer_check #(.HOLD_CYCLES(2), .FAST_CYCLES(5), .SETTLE_CYCLES(9), .SEED(14)) short_count (
         .failures(failures_short), .done(done_short)
     );
-    sequencer_check #(.HOLD_CYCLES(1), .SETTLE_CYCLES(1), .SEED(13)) single_cycles (
+    sequencer_check #(.HOLD_CYCLES(3), .FAST_CYCLES(12), .SETTLE_CYCLES(12), .SEED(15)) full_count (
+        .failures(failures_full), .done(done_full)
+    );
+    sequencer_check #(.HOLD_CYCLES(1), .FAST_CYCLES(1), .SETTLE_CYCLES(1), .SEED(16)) single_cycles (
         .failures(failures_single), .done(done_single)
     );
 
     initial begin
-        wait (done_default && done_short && done_single);
-        $display("failures = %0d", failures_default + failures_short + failures_single);
+        wait (done_default && done_present && done_planned && done_short && done_full && done_single);
+        $display("failures = %0d", failures_default + failures_present + failures_planned + failures_short
+                 + failures_full + failures_single);
         $finish;
     end
 

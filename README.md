@@ -28,7 +28,7 @@ between the loop's integrator and Gm8 keeps the integrator's chopper-rate triang
             rrl: Cc -> CH3 -> Gm7 with C5 -> sample-and-hold -> Gm8 into the Gm4 outputs
   bias      5 uA references to every block, bias_ok
   clkgen    CLK -> non-overlapping ph1, ph2 for CH1, CH2, CH3, clk_ok
-  sequencer EN, bias_ok, clk_ok, CLK -> lfp_rst, rrl_rst, READY
+  sequencer EN, bias_ok, clk_ok, CLK -> lfp_rst, rrl_rst, rrl_fast, READY
 ```
 
 ## Results
