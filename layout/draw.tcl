@@ -16,7 +16,7 @@ set ::vertical_width 0.3
 
 # Net classes
 set ::clock_nets {ph1 ph1b ph2 ph2b}
-set ::logic_nets {en enb lfp_rst rrl_rst rstb}
+set ::logic_nets {en enb lfp_rst rrl_rst rrl_fast rstb}
 
 proc switching {net} {
     expr {$net in $::clock_nets || $net in $::logic_nets}
