@@ -10,7 +10,7 @@ CONFIG := signoff/kolbri.toml
 JOBS ?= 3
 SWEEPS := build/sweeps
 
-.PHONY: all netlists layout sequencer_gates sequencer_rtl sequencer_flow wakeup wakeup_mismatch crossings model_records signoff pending test check clean
+.PHONY: all netlists layout sequencer_gates sequencer_rtl sequencer_flow wakeup wakeup_mismatch crossings model_records plots signoff pending test check clean
 
 all: netlists build/sequencer.vvp sequencer_gates
 
@@ -92,6 +92,32 @@ model_records: all layout
 	PYTHONDONTWRITEBYTECODE=1 signoff sim $(CONFIG) model -j $(JOBS) --out $(SWEEPS)/model; status=$$?; \
 	PYTHONDONTWRITEBYTECODE=1 python3 -m model.records $(SWEEPS)/model/spec/model/tt $(SWEEPS)/model/spec/model/ss_cold \
 		$(SWEEPS)/model/spec/model/ff_hot || status=1; exit $$status
+
+# Every picture of doc/plots/, drawn again from runs of this commit in build/plots: the wakeup bench at tt,
+# the model bench at tt (noise) and ff_hot (gain and trim), and the layout that make layout draws.
+# The wakeup run goes beside the two model runs, three simulations at a time.
+PLOTS := build/plots
+PLOT_COMMIT := $(shell git describe --always --dirty --abbrev=7 2>/dev/null || echo unknown)
+PLOT_PYTHON := PYTHONDONTWRITEBYTECODE=1 python3
+
+plots: all layout
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib numpy
+	@mkdir -p $(PLOTS)
+	PYTHONDONTWRITEBYTECODE=1 signoff sim $(CONFIG) wakeup --corner tt --out $(PLOTS)/wakeup > $(PLOTS)/wakeup.log 2>&1 & \
+	PYTHONDONTWRITEBYTECODE=1 signoff sim $(CONFIG) model --corner tt,ff_hot -j 2 --out $(PLOTS)/model; status=$$?; \
+	wait $$! || status=1; cat $(PLOTS)/wakeup.log; exit $$status
+	$(PLOT_PYTHON) doc/plots/wakeup.py $(PLOTS)/wakeup/spec/wakeup/tt doc/plots/wakeup_tt.png \
+		"Wake-up at tt, extracted core (wakeup bench, commit $(PLOT_COMMIT), make plots)"
+	$(PLOT_PYTHON) doc/plots/model_noise.py $(PLOTS)/model/spec/model/tt doc/plots/model_noise_tt.png \
+		"Input noise at code 0, tt, .noise estimate (model bench, commit $(PLOT_COMMIT), make plots)"
+	$(PLOT_PYTHON) doc/plots/model_gain.py $(PLOTS)/model/spec/model/ff_hot doc/plots/model_gain_ff_hot.png \
+		"Gain of every code, ff_hot, transistors (model bench, commit $(PLOT_COMMIT), make plots)"
+	$(PLOT_PYTHON) doc/plots/model_trim.py $(PLOTS)/model/spec/model/ff_hot doc/plots/model_trim_ff_hot.png \
+		"Trim Monte Carlo, ff_hot (model bench, commit $(PLOT_COMMIT), make plots)"
+	$(PYTHON_EXE) doc/plots/layout.py build/layout/mpamp.gds $(PLOTS)/mpamp_layout.png
+	$(PLOT_PYTHON) doc/plots/caption.py $(PLOTS)/mpamp_layout.png doc/plots/mpamp_layout.png \
+		"Drawn multipath amplifier (make layout, commit $(PLOT_COMMIT))"
 
 signoff: all layout
 	signoff run $(CONFIG)

@@ -14,9 +14,10 @@ rbb1 inp 0 10.6897k
 rbt2 exc inn 10k
 rbb2 inn 0 10k
 
+* EN is high from 2 us to 30.5 us. The run ends long before READY.
 vclk clk_src 0 pulse(0 {vdd} 1u 3n 3n 1.997u 4u)
 xbclk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4
-ven en_src 0 pwl(0 0 2u 0 2.003u {vdd} 132u {vdd} 132.003u 0)
+ven en_src 0 pwl(0 0 2u 0 2.003u {vdd} 30.5u {vdd} 30.503u 0)
 xben en_src 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 
 * The sequencer is the synthesized netlist on the kit's transistors, so its leakage is in the power-down current.
@@ -29,29 +30,50 @@ cload outp outn 5p
 * flip-flops, whose internal delays are tens of picoseconds. 1e-4 resolves them.
 .options reltol=1e-4
 
-* EN falls 11 us after READY (121 us). The current is within 1 % of its power-down level 4 us after EN
-* falls, and both averages span four whole CLK periods. A run of 200 us, with EN falling at 150 us and the
-* power-down current read from 180 to 200 us, read the same figures to 0.15 % and took 19 % more CPU time.
+* The integrators are released at 25 us, and the active current is read over the CLK period from 26 us.
+* The power-down current is read over two periods from 8 us after EN falls. It is not taken with EN low from
+* the start, because nodes of A2 and the ripple loop that power-down leaves floating keep their charge after
+* EN falls, and at ff_hot the macro then draws 9 % more than at its operating point with EN low.
 .control
 set num_threads=1
-save i(vdd) v(ready) v(xdut.lfp_rst)
-tran 20n 156u 0 50n
-meas tran active avg i(vdd) from=112u to=128u
-meas tran shutdown avg i(vdd) from=140u to=156u
-meas tran release_at when v(xdut.lfp_rst)=0.8 fall=1
-meas tran ready_at when v(ready)=0.8 rise=1
+save i(vdd) v(ready) v(xdut.lfp_rst) v(xdut.rrl_rst) v(xdut.bias_ok) v(xdut.clk_ok) v(xdut.clk_seq)
+tran 20n 46.5u 0 50n
+meas tran active avg i(vdd) from=26u to=30u
+meas tran shutdown avg i(vdd) from=38.5u to=46.5u
 let iactive_ua = -active * 1e6
 let ipd_ua = -shutdown * 1e6
-* EN rises at 2 us
-let ready_us = (ready_at - 2u) * 1e6
 
-* A flip-flop that races shows as a count other than SETTLE_CYCLES from release to READY, and then the
-* figures are left out, so the rows fail.
-let settle_periods = (ready_at - release_at) / 4u
-if abs(settle_periods - 24) < 0.01
-  print iactive_ua ipd_ua ready_us
+* A flip-flop that races shows as a release on another CLK edge than 2 + HOLD_CYCLES after the sequencer is
+* armed (two synchronizer stages, then the hold), as READY before the end, or as the two resets apart.
+* Then the figures are left out, so the rows fail.
+let hold_cycles = 4
+meas tran bias_ok_at when v(xdut.bias_ok)=0.8 rise=1
+meas tran clk_ok_at when v(xdut.clk_ok)=0.8 rise=1
+let armed_at = bias_ok_at
+if clk_ok_at > bias_ok_at
+  let armed_at = clk_ok_at
+end
+meas tran first_edge when v(xdut.clk_seq)=0.8 rise=1 td=$&armed_at
+meas tran release_at when v(xdut.lfp_rst)=0.8 fall=1
+meas tran rrl_release_at when v(xdut.rrl_rst)=0.8 fall=1
+meas tran ready_highest max v(ready) from=0 to=46.5u
+let hold_periods = (release_at - first_edge) / 4u
+if abs(hold_periods - (hold_cycles + 1)) > 0.01
+  echo "sequencer count wrong: lfp_rst released $&hold_periods CLK periods after the first edge, not $&hold_cycles + 1"
 else
-  echo "sequencer count wrong: READY $&settle_periods CLK periods after lfp_rst released, not 24"
+  if abs(rrl_release_at - release_at) > 10n
+    echo "sequencer outputs apart: rrl_rst released at $&rrl_release_at s, lfp_rst at $&release_at s"
+  else
+    if ready_highest > 0.8
+      echo "sequencer count wrong: READY rose within the run"
+    else
+      if release_at > 26u
+        echo "lfp_rst released at $&release_at s, after the active window starts"
+      else
+        print iactive_ua ipd_ua
+      end
+    end
+  end
 end
 .endc
 .end

@@ -6,6 +6,10 @@
 
 vdd vdd 0 {vdd}
 
+* The bench's own buffers run from their own supply, so i(vdd) is the macro's alone. The sequencer runs in
+* Icarus, so its own current is not in it.
+vbench vbench 0 {vdd}
+
 * bridge: 10 kOhm arms from 1.2 V, one arm raised for +20 mV at INP
 vexc exc 0 1.2
 rbt1 exc inp 10k
@@ -16,9 +20,9 @@ rbb2 inn 0 10k
 * 250 kHz clock and EN with few-ns edges through kit buffers
 * The high time is counted at mid-swing, so the pulse width is short by one edge.
 vclk clk_src 0 pulse(0 {vdd} 1u 3n 3n {duty*4e-6-3e-9} 4u)
-xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
+xbclk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4
 ven en_src 0 pwl(0 0 2u 0 2.003u {vdd})
-xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xben en_src 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 
 * gain code bits
 vcode4 code4 0 {vdd*floor(code/16)}
@@ -34,12 +38,15 @@ cload outp outn 5p
 * KLU: a third less run time on the extracted core, same waveforms to 20 nV. Not for .noise, which it breaks.
 .options klu
 
+* READY rises 119 us after EN (the 30th CLK edge at 121 us). The run ends two CLK periods later, so the
+* final value is read after READY even if READY comes one edge late. The stop time follows the sequencer's
+* counts, and the model bench takes it from this line as well.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(ready) v(en)
-tran 20n 180u 0 50n
-wrdata wakeup.txt v(outp) v(outn) v(ready) v(en)
+save v(outp) v(outn) v(ready) v(en) i(vdd) v(vdd)
+tran 20n 129u 0 50n
+wrdata wakeup.txt v(outp) v(outn) v(ready) v(en) i(vdd) v(vdd)
 .endc
 .end

@@ -868,12 +868,12 @@ place, and the figures at the default reltol from the macro's earlier runs:
      - 119.0 us (ff_hot)
      - 119.0 us
 
-The deck later ended at 156 us in place of 200 us: EN falls at 132 us, 11 us after READY, and the active and
-power-down currents are averaged over four CLK periods each (112 to 128 us and 140 to 156 us). The supply
-current is within 1 % of its power-down level 4 us after EN falls. By ``signoff sim signoff/kolbri.toml supply``
-from a clone in ``/tmp/MxTest.52fQ`` (tt) and a hand run of signoff's deck with the new times (ff_hot), the
-shorter deck read ``iactive_ua`` 456.048 and ``ipd_ua`` 0.2048 at tt, and 666.83 and 0.4542 at ff_hot, against
-666.81 and 0.4536 from the 200 us deck run beside it, and took 839 and 841 CPU-seconds against 1001.
+The deck later ended at 156 us in place of 200 us, with EN falling 11 us after READY, and then at 46.5 us,
+without the rest of the wake-up. EN now falls at 30.5 us, 5.5 us after the integrators are released. The active
+current is read over the CLK period from 26 us and the power-down current over the two periods from 8 us after
+EN falls. By ``signoff sim signoff/kolbri.toml supply --corner C``, the 46.5 us deck read ``iactive_ua`` 456.075
+and ``ipd_ua`` 0.20525 at tt, and 666.865 and 0.45629 at ff_hot, against 456.048, 0.20479, 666.827 and 0.45417
+from the 156 us deck, in 223 and 253 CPU-seconds against 694 and 677 (``doc/attempts/ci_time.rst``, attempt 5).
 
 At ff_hot the gate-level sequencer adds 0.040 uA to the power-down current. A copy of the deck with 0 V
 sources in the sequencer's supply and in that of its clock buffer (not kept in the project) read 35.2 nA and
@@ -908,10 +908,24 @@ Flip-flops racing in the supply bench
    stage's output had already risen while the second stage's master latch was still open, so the data raced
    through. With the run deck's models and .spiceinit, the sequencer counted correctly with reltol=1e-4 at tt
    and at ff_hot, and still failed with 3e-4 at ff_hot (and with trapezoidal integration at the default
-   reltol). The supply deck sets reltol=1e-4, and it prints its figures only when READY comes exactly 24 CLK
-   periods after lfp_rst is released, so a race fails the supply rows. The tighter tolerance raises the
+   reltol). The supply deck sets reltol=1e-4, and it prints its figures only when lfp_rst is released exactly
+   2 + HOLD_CYCLES CLK edges after the sequencer is armed, rrl_rst falls with it and READY stays low, so a race
+   fails the supply rows. (Until the deck stopped before READY it counted 24 periods from the release to
+   READY.) The tighter tolerance raises the
    supply bench from about 6 to about 17 CPU-minutes a corner (tt and ff_hot, on a shared machine); the
    d_cosim deck took 14 CPU-minutes at the same tolerance.
+
+Power-down current after EN falls
+   The short supply deck first read the power-down current with EN low from the start, over two CLK periods
+   before EN rose at 10 us. At ff_hot it read 0.4164 uA against 0.4542 uA from the old deck, which reads it
+   after EN falls (0.2035 against 0.2048 uA at tt). A copy of the deck with 0 V sources in the supplies of the
+   sequencer and of its clock buffer (not kept in the project) read 35.3 and 10.3 nA on them both before EN
+   rose and after it fell, so the difference is in the analog blocks. Power-down leaves some nodes of A2 and of
+   the ripple loop floating, and after EN falls they keep the charge of the active state: 9.5 us after the fall
+   ``xa2.z1`` sat at -0.17 V, the ripple loop's hold nodes at 0.84 V and ``xa2.vocm`` at 1.02 V, against 1.98,
+   1.98 and 0.03 V at the operating point with EN low. The current then falls by only about 0.2 % in 20 us. A
+   duty-cycled part spends its idle time in that state, and it draws more, so the deck reads the current after
+   EN falls, as before.
 
 Model
 -----
@@ -939,8 +953,9 @@ decks, one ngspice process at a time:
    * - ``benches/model_bias.sp``
      - Dead time of the bias after EN, the time at which bias_ok and clk_ok are both high, and the clock edges
    * - ``benches/model_wakeup.sp``
-     - The transistor wake-up that the model is compared with: the wakeup deck stopped at 112 us, with the
-       first-stage output and ``lfp_rst`` saved
+     - The transistor wake-up that the model is compared with: the wakeup deck with the first-stage output and
+       ``lfp_rst`` saved, stopped where the wakeup bench stops (``model/bench.py`` reads the stop time from
+       ``benches/wakeup.sp``)
 
 The gain run steps the code and the bridge arm in one transient, because an operating point of the whole macro
 needs about 17 s of gmin stepping and a DC sweep needed it at every point. The arm is the lower resistor at INP,
@@ -1083,8 +1098,9 @@ Results
 
    .. image:: plots/model_trim_ff_hot.png
 
-   The plot is drawn by ``doc/plots/model_trim.py`` from the ff_hot run folder. Each slanted band is one code,
-   and the corner's conditions shift every band down by the drift of the second stage's gain.
+   The plot is drawn by ``doc/plots/model_trim.py`` from the ff_hot run of ``make plots``, whose commit is in
+   its title. Each slanted band is one code, and the corner's conditions shift every band down by the drift of
+   the second stage's gain.
 
    .. image:: plots/model_gain_ff_hot.png
 
@@ -1094,9 +1110,9 @@ Results
 
    .. image:: plots/model_noise_tt.png
 
-   ``doc/plots/model_noise.py`` draws the tt run's spectrum with the model's white level and 1/f corner. The
-   band of the specification is shaded. Above about 500 Hz the estimate rises as the first stage's loop gain
-   falls, so the fit stops there.
+   ``doc/plots/model_noise.py`` draws the spectrum of the tt run of ``make plots`` with the model's white level and
+   1/f corner. The band of the specification is shaded. Above about 500 Hz the estimate rises as the first stage's
+   loop gain falls, so the fit stops there.
 
 Second-stage gain below 3.000 at ff_hot
    The gain after trim is met at ff_hot with 0.025 % to spare. The model bench shows why: at code 14 the total gain

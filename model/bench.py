@@ -44,7 +44,8 @@ RELEASE_STEP = 80e-6
 ARM_EDGE = 100e-9
 LINEARITY_LEVELS = [15e-3, 10e-3, 5e-3, 0.0, -5e-3, -10e-3, -15e-3]
 
-# Wake-up deck
+# Wake-up deck. It stops where the wakeup bench stops, soon after READY.
+WAKEUP_DECK = ROOT / "benches" / "wakeup.sp"
 WAKEUP_INPUT = 20e-3
 WAKEUP_CODE = 14
 RIPPLE_PERIODS = 5
@@ -141,6 +142,24 @@ def step_start(plateaus):
 
 # Decks and runs
 
+SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise BenchError(f"{text} is not a SPICE number")
+    return float(match.group(1)) * SPICE_SCALES.get(match.group(2), 1.0)
+
+
+def stop_time(deck):
+    """Stop time of the one transient in a deck."""
+    stops = re.findall(r"(?im)^\s*tran\s+\S+\s+(\S+)", Path(deck).read_text())
+    if len(stops) != 1:
+        raise BenchError(f"{deck} has {len(stops)} tran lines, not one")
+    return spice_number(stops[0])
+
+
 def kit_buffers(netlist):
     """The kit's buffer cells that the decks use and the signoff netlist does not hold."""
     library = KIT_CELLS.read_text()
@@ -220,7 +239,7 @@ def run_all(folder, header, netlist, supply, temperature):
                  stimulus(plateaus, TRIM_SUPPLY))
     run_deck("model_noise.sp", folder / "noise", lines)
     run_deck("model_bias.sp", folder / "bias", lines)
-    run_deck("model_wakeup.sp", folder / "wakeup", lines)
+    run_deck("model_wakeup.sp", folder / "wakeup", lines, {"stop": f"{stop_time(WAKEUP_DECK):.9g}"})
 
 
 def read_runs(folder, netlist=None):

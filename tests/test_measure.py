@@ -96,12 +96,16 @@ def test_ripple_ignores_drift():
 def wakeup_table(tau=15e-6, ready_at=130e-6):
     time, output = settling_case(tau)
     half = output / 2
+    # 450 uA from EN to READY, and a different current before EN and after READY
+    current = np.where(time < 2e-6, 1e-6, np.where(time < ready_at, 450e-6, 700e-6))
     return {
         "time": time,
         "v(outp)": 0.9 + half,
         "v(outn)": 0.9 - half,
         "v(en)": np.where(time >= 2e-6, 1.8, 0.0),
         "v(ready)": np.where(time >= ready_at, 1.8, 0.0),
+        "i(vdd)": -current,
+        "v(vdd)": np.full_like(time, 1.8),
     }
 
 
@@ -123,6 +127,45 @@ def test_wakeup_without_ready_fails():
     table["v(ready)"] = np.zeros_like(table["time"])
     with pytest.raises(MeasureError):
         wakeup.figures(table)
+
+
+def test_wakeup_energy_from_en_to_ready():
+    result = wakeup.figures(wakeup_table(ready_at=100e-6))
+    assert result["energy_nj"] == pytest.approx(1.8 * 450e-6 * 98e-6 * 1e9, rel=1e-3)
+
+
+def test_supply_energy_of_a_ramp_keeps_its_sign():
+    time = np.linspace(0, 10e-6, 1001)
+    current = -100e-6 * time / 10e-6
+    assert wakeup.supply_energy(time, current, 2.0, 0, 10e-6) == pytest.approx(1e-9)
+    assert wakeup.supply_energy(time, -current, 2.0, 0, 10e-6) == pytest.approx(-1e-9)
+    with pytest.raises(MeasureError):
+        wakeup.supply_energy(time, current, 2.0, 8e-6, 2e-6)
+
+
+def test_wakeup_with_ready_before_en_fails():
+    table = wakeup_table(ready_at=100e-6)
+    table["v(en)"], table["v(ready)"] = table["v(ready)"], table["v(en)"]
+    with pytest.raises(MeasureError):
+        wakeup.figures(table)
+
+
+def test_wakeup_with_the_supply_taking_in_energy_fails():
+    table = wakeup_table()
+    table["i(vdd)"] = -table["i(vdd)"]
+    with pytest.raises(MeasureError, match="took in"):
+        wakeup.figures(table)
+
+
+def test_wakeup_ending_too_soon_after_ready_fails():
+    table = {name: values[:-1] for name, values in wakeup_table(ready_at=398e-6).items()}
+    with pytest.raises(MeasureError, match="after READY"):
+        wakeup.figures(table)
+
+
+def test_wakeup_without_supply_current_fails():
+    with pytest.raises(MeasureError, match=r"no column i\(vdd\)"):
+        read_table(CASES / "wakeup_no_supply.txt", wakeup.COLUMNS)
 
 
 def mismatch_table(offset, ripple_pp):

@@ -442,6 +442,29 @@ def test_bench_exits_without_its_corner(monkeypatch):
     assert exit.value.code != 0
 
 
+@pytest.mark.parametrize("text, value", [("129u", 129e-6), ("1.5e-4", 1.5e-4), ("2MEG", 2e6), ("40us", 40e-6)])
+def test_spice_numbers(text, value):
+    assert bench.spice_number(text) == pytest.approx(value)
+
+
+def test_wakeup_stop_time_from_the_deck(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.control\nsave v(out)\n  tran 20n 64u 0 50n\n.endc\n")
+    assert bench.stop_time(deck) == pytest.approx(64e-6)
+    deck.write_text("* title\n.control\ntran 20n 64u\ntran 20n 70u\n.endc\n")
+    with pytest.raises(bench.BenchError):
+        bench.stop_time(deck)
+    assert bench.stop_time(bench.WAKEUP_DECK) > 0
+
+
+def test_model_wakeup_deck_takes_the_stop_time(tmp_path, monkeypatch):
+    monkeypatch.setattr(os, "environ", fake_ngspice(tmp_path, "Note: done", 0))
+    bench.run_deck("model_wakeup.sp", tmp_path / "run", "* conditions\n", {"stop": "1.29e-04"})
+    assert "\ntran 20n 1.29e-04 0 50n\n" in (tmp_path / "run" / "deck.sp").read_text()
+    with pytest.raises(bench.BenchError, match="unfilled"):
+        bench.run_deck("model_wakeup.sp", tmp_path / "again", "* conditions\n")
+
+
 def test_trim_conditions_follow_the_header(tmp_path):
     lines = bench.conditions(Path("/h.spice"), Path("/c.spice"), tmp_path, 27, 1.8).splitlines()
     assert lines[:3] == [".include /h.spice", ".temp 27", ".param vdd=1.8"]

@@ -6,6 +6,7 @@ import pytest
 
 from measure.sequencer_flow import figures
 from measure.table import MeasureError
+from model.bench import ROOT, hold_cycles
 from synth.gates_to_spice import NetlistError, convert
 
 CASES = Path(__file__).parent / "cases"
@@ -151,3 +152,10 @@ def test_gates_refuses_colliding_node_names():
     netlist = netlist.replace("    .A(a),", "    .A(stage_0),")
     with pytest.raises(NetlistError, match="both become node"):
         gates(netlist)
+
+
+# supply bench
+
+def test_supply_bench_checks_the_hold_of_the_rtl():
+    deck = (ROOT / "benches/supply.sp").read_text()
+    assert f"\nlet hold_cycles = {hold_cycles()}\n" in deck

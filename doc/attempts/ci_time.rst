@@ -117,3 +117,87 @@ over the five chopper periods after READY, which rises about 121 us after the ru
 are what its solver settings gave. One further cut was estimated and not made: ending the model's wake-up deck
 at 92 us instead of 112 us, where its ripple reading is already settled at every corner of ci6, would save
 about 4.5 CPU-minutes. The item stays in ``signoff/pending`` with these figures.
+
+Attempt 5: supply deck without a whole wake-up
+----------------------------------------------
+
+The supply deck no longer runs to READY. EN rises at 2 us as before, the active current is read over the CLK
+period from 26 us (the integrators are released at 25 us) and EN falls at 30.5 us. The power-down current is
+read over two periods from 8 us after EN falls, and the run ends at 46.5 us instead of 156 us. The sequencer
+stays the gate-level netlist at reltol=1e-4. READY no longer comes within the run, so the check for a racing
+flip-flop now counts the CLK edges from the moment the sequencer is armed (the later of bias_ok and clk_ok) to
+the release of lfp_rst, which must be 2 + HOLD_CYCLES, and it also requires rrl_rst to fall with lfp_rst and
+READY to stay low. A test holds the deck's count to HOLD_CYCLES in ``rtl/sequencer.sv``.
+
+Both decks were run with ``signoff sim signoff/kolbri.toml supply --corner C`` under ``/usr/bin/time``. The old
+deck ran from a clone of commit aeb3370 beside two other simulations, and the new one beside seven or eight
+others on the 8 cores, so its times are if anything high:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Deck
+     - ``iactive_ua``
+     - ``ipd_ua``
+     - CPU time
+   * - tt
+     - 156 us, EN falls after READY
+     - 456.048
+     - 0.20479
+     - 694 s
+   * - tt
+     - 46.5 us
+     - 456.075
+     - 0.20525
+     - 223 s
+   * - ff_hot
+     - 156 us, EN falls after READY
+     - 666.827
+     - 0.45417
+     - 677 s
+   * - ff_hot
+     - 46.5 us
+     - 666.865
+     - 0.45629
+     - 253 s
+
+The active current moved by 0.006 % and the power-down current by 0.23 % (tt) and 0.47 % (ff_hot), and the two
+runs take 7.9 CPU-minutes instead of 22.9. A first version that read the power-down current with EN low from
+the start read 8.3 % less at ff_hot and was dropped (``doc/design_notes.rst``, sequencer logic). Kept.
+
+Attempt 6: wake-up decks that end after READY
+---------------------------------------------
+
+The wakeup deck ran to 180 us, 59 us after READY. It now ends at 129 us, two CLK periods after READY at 121 us,
+so the final value is still read after READY if READY comes one edge late, and the measure fails if less than
+one period follows READY. It saves only the nodes that its measure reads (the outputs, EN, READY, and the supply
+current and voltage for ``energy_nj``). The model's wake-up deck takes the same stop time from the wakeup deck,
+so both follow the sequencer's counts from one line. By ``signoff sim signoff/kolbri.toml wakeup --corner tt``
+and ``signoff sim signoff/kolbri.toml model --corner tt``, old deck from the clone of aeb3370:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at tt
+     - Old deck
+     - New deck
+   * - ``wakeup``: ``vout_v``, ``settle_us``, ``ready_us``, ``ready_margin_us``
+     - 0.90881, 26.617, 119, 92.383
+     - 0.90881, 26.617, 119, 92.383
+   * - ``wakeup`` CPU time
+     - 308 s
+     - 162 s
+   * - ``model``: ``transistor_ripple_uvpp``, ``transistor_vout_v``
+     - 7.8185, 0.908811
+     - 7.8269, 0.908812
+   * - ``model``: every other figure
+     - as before to the last digit
+     - as before to the last digit
+   * - ``model`` CPU time (of it ngspice)
+     - 287 s (277 s)
+     - 322 s (311 s)
+
+The wakeup run takes half its CPU time. The model's wake-up deck ran to 112 us, before READY, and now runs to
+129 us, so the model bench costs about 35 CPU-seconds more a corner until READY moves. Once READY comes about
+55 us after EN, both decks end near 65 us.

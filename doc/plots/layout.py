@@ -1,6 +1,6 @@
-"""Draws the README picture of the multipath amplifier layout from the built GDS.
+"""Draws the picture of the multipath amplifier layout from the built GDS, without a caption (caption.py adds it).
 
-Usage: $PYTHON_EXE doc/plots/layout.py build/layout/mpamp.gds doc/plots/mpamp_layout.png
+Usage: $PYTHON_EXE doc/plots/layout.py build/layout/mpamp.gds OUTPUT.png
 """
 
 import sys

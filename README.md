@@ -88,10 +88,13 @@ checks below are from `signoff run signoff/mpamp.toml` in the same CI run:
 
 ![Wake-up at tt](doc/plots/wakeup_tt.png)
 
-The plot shows the typical-corner wake-up of the same run (extracted core), drawn by `doc/plots/wakeup.py` from
-the wakeup bench's `wakeup.txt`. READY rises 119 us after EN, 24 chopper cycles after the integrators are
-released. `doc/datasheet.md` has the model's curves: the gain of every code, the trim Monte Carlo and the noise
-spectrum.
+The plot shows the typical-corner wake-up (extracted core), drawn by `doc/plots/wakeup.py` from the wakeup
+bench's `wakeup.txt` in the run that `make plots` makes, whose commit is in its title. The middle panel holds the
+one-period mean of the output against the 0.9 mV band around its final value. READY rises 119 us after EN, 24
+chopper cycles after the integrators are released, and the wakeup bench ends two cycles later. From EN to READY
+the macro takes 97.4 nJ from VDD at tt (`wakeup.energy_nj`). In that bench the sequencer runs in Icarus, so its
+own current is not in the figure. `doc/datasheet.md` has the model's curves: the gain of every code, the trim
+Monte Carlo and the noise spectrum.
 
 ## Layout
 
@@ -118,8 +121,9 @@ top.
 On a fresh machine with the tools below:
 
 ```
-make wakeup        # typical-corner wake-up reading: vout_v, settle_us, ready_us
+make wakeup        # typical-corner wake-up reading: vout_v, settle_us, ready_us, energy_nj
 make check         # build, layout, both signoff runs, open items, tests
+make plots         # every picture of doc/plots/, from new runs in build/plots
 ```
 
 `.ci/run` checks for the tools below, installs the Python packages and then runs `make check`. Three clean-clone
@@ -152,9 +156,9 @@ simulations side by side each run slower than two.
 | OpenROAD, OpenSTA and OpenROAD-flow-scripts (`$FLOW_HOME`) | The sequencer's stock flow on sky130hd (`flow/run.sh`). |
 | Magic 8.3 | Draws the multipath amplifier from `layout/` (`make layout`) with the kit's device generators; signoff extracts it. |
 | Netgen and KLayout | LVS and DRC of the drawn amplifier, run by signoff. |
-| KLayout's Python module (`$PYTHON_EXE`) | Draws the picture of the layout (`doc/plots/layout.py`). |
+| KLayout's Python module (`$PYTHON_EXE`) | Draws the picture of the layout (`doc/plots/layout.py`, run by `make plots`). |
 | sky130A at `$PDK_ROOT` | Device models, the standard cells' Liberty and transistor netlists. |
-| Python 3 with NumPy and pytest | The benches' measurements (`measure/`), the model (`model/`) and their tests. Matplotlib draws the plots. |
+| Python 3 with NumPy and pytest | The benches' measurements (`measure/`), the model (`model/`) and their tests. Matplotlib draws the plots; `make plots` installs it. |
 
 ## Repository
 
@@ -172,5 +176,5 @@ simulations side by side each run slower than two.
 | `sweeps/` | Configurations of the longer make targets `wakeup_mismatch` and `crossings`, outside CI |
 | `measure/` | Figures computed from what the decks and the flow write |
 | `signoff/` | `kolbri.toml` (benches and cells), `kolbri.limits.toml` (the locked limits), `mpamp.toml` and `mpamp.limits.toml` (the drawn amplifier), `pending` (open items) |
-| `doc/` | `datasheet.md`, `design_review.rst` (review findings and their coverage), `design_notes.rst` (failures met and fixed, and the model), `crossings.rst` (the crossings run), `attempts/` (recorded design attempts), `results.py` (writes the figures tables), `plots/` (the plot scripts and their PNGs) |
+| `doc/` | `datasheet.md`, `design_review.rst` (review findings and their coverage), `design_notes.rst` (failures met and fixed, and the model), `crossings.rst` (the crossings run), `attempts/` (recorded design attempts), `results.py` (writes the figures tables), `plots/` (the plot scripts and the PNGs that `make plots` draws) |
 | `tests/` | Tests of the measurements, the model and the flow reader, with their inputs in `tests/cases/`; planted faults in `tests/faults/` |

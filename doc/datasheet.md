@@ -48,6 +48,11 @@ on one 240 kOhm res_high_po string. The second stage adds a gain slightly above 
 | Output within 0.9 mV of its final value | 26.6 us at tt (settling row) |
 | READY rises, 24 cycles after the release | 119 us at tt |
 
+One reading takes 97.4 nJ from VDD between the EN rise and the READY rise at tt, close to 1.8 V x 456 uA x
+119 us (`wakeup.energy_nj` from `signoff sim signoff/kolbri.toml wakeup --corner tt`, extracted core). The
+bench runs the sequencer in Icarus, so the sequencer's own current is not in the figure. After READY the macro
+draws its active current until EN falls.
+
 The sequencer restarts from reset whenever EN, `bias_ok` or `clk_ok` falls, so a supply ramp with EN high, a
 failed bias start-up or a stopped clock holds READY low. A reading should be taken only while READY is high.
 The count of 24 settling cycles comes from the wake-up on ten mismatch samples at ss_cold, codes 14 and 31
@@ -125,13 +130,15 @@ Figures of the clean-clone CI run ci7 (commit c0e468e, 2 cores, 2026-12-22).
 
 ## Curves
 
-The plots are drawn by the scripts beside them in `doc/plots/` from the run folders of the CI run named above
-the figures table (`build/signoff/kolbri/spec/BENCH/CORNER/`).
+The plots are drawn by the scripts beside them in `doc/plots/`. `make plots` installs Matplotlib, runs the
+wakeup bench at tt and the model bench at tt and ff_hot into `build/plots`, draws every plot from those runs and
+the layout picture from `make layout`, and names the commit, bench and corner in each picture's title.
 
 ![Wake-up at tt](plots/wakeup_tt.png)
 
 Wake-up at tt from the wakeup bench (transistors, extracted core, code 14, +20 mV): the differential output
-with its settled value, EN and READY (`wakeup.py`).
+with its settled value, its one-period mean against the 0.9 mV band, EN and READY (`wakeup.py`). Once the
+sequencer drives the ripple loop's speed switch and the bench saves `xdut.rrl_fast`, the script draws it too.
 
 ![Input noise at tt](plots/model_noise_tt.png)
 
