@@ -132,7 +132,8 @@ Figures of the clean-clone CI run ci7 (commit c0e468e, 2 cores, 2026-12-22).
 
 The plots are drawn by the scripts beside them in `doc/plots/`. `make plots` installs Matplotlib, runs the
 wakeup bench at tt and the model bench at tt and ff_hot into `build/plots`, draws every plot from those runs and
-the layout picture from `make layout`, and names the commit, bench and corner in each picture's title.
+the layout picture from `make layout`, and names the commit, bench and corner in each picture's title. From a
+clean clone with an empty HOME it took 8.0 minutes and 18.4 CPU-minutes on a shared 8-core machine.
 
 ![Wake-up at tt](plots/wakeup_tt.png)
 
