@@ -353,13 +353,14 @@ def test_read_gain_refuses_a_cut_run():
 
 # wake-up readings
 
-def synthetic_wakeup(release_at=25e-6, stop=112e-6):
+def synthetic_wakeup(release_at=25e-6, narrow_at=49e-6, stop=112e-6):
     time = np.arange(0, stop + 1e-9, 10e-9)
     enable = 2e-6
     wave = 0.9 * (1 - np.exp(-np.clip(time - enable - 0.5e-6, 0, None) / 3e-6))
     chopper = 30e-6 * np.sign(np.sin(2 * np.pi * time / 4e-6))
     return {"time": time, "v(outp)": 0.9 + wave / 2, "v(outn)": 0.9 - wave / 2, "v(ready)": np.zeros_like(time),
             "v(en)": np.where(time > enable, 1.8, 0.0), "v(xdut.lfp_rst)": np.where(time < release_at, 1.8, 0.0),
+            "v(xdut.rrl_fast)": np.where(time < narrow_at, 1.8, 0.0),
             "v(xdut.xcore.outa)": 0.6 + (wave / 3 + chopper) / 2, "v(xdut.xcore.outb)": 0.6 - (wave / 3 + chopper) / 2}
 
 
@@ -372,9 +373,13 @@ def test_wakeup_readings_of_a_known_wave():
     assert found["ripple_vpp"] == pytest.approx(60e-6, rel=0.02)
 
 
-def test_wakeup_readings_refuse_a_late_release():
+def test_wakeup_readings_refuse_a_window_in_the_wide_band():
     with pytest.raises(MeasureError):
-        bench.wakeup_readings(synthetic_wakeup(release_at=35e-6))
+        bench.wakeup_readings(synthetic_wakeup(narrow_at=95e-6))
+    table = synthetic_wakeup()
+    table["v(xdut.rrl_fast)"] = np.full_like(table["time"], 1.8)
+    with pytest.raises(MeasureError):
+        bench.wakeup_readings(table)
     table = synthetic_wakeup()
     table["v(xdut.lfp_rst)"] = np.full_like(table["time"], 1.8)
     with pytest.raises(MeasureError):
@@ -404,7 +409,7 @@ def test_startup_of_known_edges():
 
 
 def test_hold_cycles_from_the_sequencer(tmp_path):
-    assert bench.hold_cycles() == 4
+    assert bench.hold_cycles() == 3
     assert "logic [1:0]       sync;" in (Path(bench.ROOT) / "rtl/sequencer.sv").read_text()
     (tmp_path / "sequencer.sv").write_text("module sequencer; endmodule\n")
     with pytest.raises(bench.BenchError):
@@ -506,7 +511,7 @@ def test_model_figures_compare_settling():
     figures = bench.model_figures(synthetic_parameters(), 20.0, 2000)
     model, transistors = figures["model_settle_us"], figures["transistor_settle_us"]
     assert figures["settle_agreement_pct"] == pytest.approx(abs(model - transistors) / transistors * 100)
-    assert figures["model_release_us"] == pytest.approx(23, abs=0.05)
+    assert figures["model_release_us"] == pytest.approx(19, abs=0.05)
     assert figures["gain_error_pct"] < 0.95
     assert figures["model_noise_corner_hz"] == pytest.approx(200, rel=1e-3)
 
