@@ -77,7 +77,7 @@ wakeup: all layout
 # Longer sweeps, outside CI. Their results are recorded in doc/design_notes.rst and doc/crossings.rst.
 # Bytecode is kept out of the source tree, so these targets write only under build/.
 # A missed row is printed with the rest, and the target then fails with signoff's status.
-wakeup_mismatch: all
+wakeup_mismatch: all layout
 	PYTHONDONTWRITEBYTECODE=1 signoff sim sweeps/wakeup_mismatch.toml wakeup -j $(JOBS) \
 		--out $(SWEEPS)/wakeup_mismatch; status=$$?; \
 	cat $(SWEEPS)/wakeup_mismatch/spec/table.md; exit $$status

@@ -731,11 +731,13 @@ Run time of the extracted core
 Wake-up sequence
 ----------------
 
-The sequencer raises READY a fixed count after the integrators are released (HOLD_CYCLES 4, SETTLE_CYCLES 24),
-so READY is at 119.0 us from EN on every sample and corner. ``make wakeup_mismatch`` checks that count. It runs
-the wakeup deck on the ten fixed-seed mismatch samples at ss_cold (ss, -40 C, 1.62 V, passives high) through
-``sweeps/wakeup_mismatch.toml``, at the nominal code 14 and at code 31, on the schematic. At code 31 the +20 mV
-bridge drives the output to about 1.2 V, past the 0.9 V full scale, which the second stage still follows.
+The sequencer raises READY a fixed count after the integrators are released (HOLD_CYCLES 3, SETTLE_CYCLES 10),
+so READY is at 59 us from EN on every sample and corner. ``make wakeup_mismatch`` checks that count. It runs
+the wakeup deck on the ten fixed-seed mismatch samples through ``sweeps/wakeup_mismatch.toml``, with the drawn
+amplifier extracted: at the nominal code 14 at every corner, and at code 31 at ss_cold (ss, -40 C, 1.62 V,
+passives high). At code 31 the +20 mV bridge drives the output to about 1.2 V, past the 0.9 V full scale, which
+the second stage still follows. The entries below up to "Wake-up in 60 us" describe the earlier counts (4 and
+24, READY at 119 us) and the schematic.
 
 READY before settling on a mismatch sample
    With the first ripple loop, ``make wakeup_mismatch`` (48 minutes with ``JOBS=2``) found READY early on one
@@ -797,6 +799,74 @@ READY before settling on a mismatch sample
    the 180 us record. From 120 us to 400 us the one-period mean of the output stays within 0.01 mV of that
    value, so the 180 us record hides no tail there, and READY comes 37.5 us after settling.
 
+Wake-up in 60 us
+   READY came 119 us after EN, and a duty-cycled reading cost about 99 nJ, although the nominal output settles
+   25 to 30 us after EN. The count was set by the slowest mismatch samples, so the mechanism was looked for on a
+   3-sigma part. The runs below are scratch copies of the wakeup deck on the schematic at ss_cold, with a
+   floating current source of 0.35 uA between the Gm4 outputs of A1A. That is a differential offset current of
+   0.7 uA, the 3-sigma Gm4 offset of the plan. They were read with the wakeup bench's measure and are not kept in
+   the project.
+
+   With the ripple loop held in reset the output settled 48.9 us after EN, and with it running 57.4 us. So the
+   ripple loop's own transient is what READY waited for. A coupling capacitor two to four times larger in the
+   first cycles after the release (the speed switch of the plan) did not help: 56.8 to 69.9 us against 58.9
+   us. The loop is a sampled one. The hold capacitors take the C5 voltage once a period, so the loop has a
+   delay of about one period, and with a gain of about a third per period it was already near the fastest
+   setting that settles without ringing. Above that it rings, and the larger capacitor only made the ringing
+   longer. The held drive also moved only two thirds of the way at each transfer, because the 1 pF hold
+   capacitors share their charge with the 2 pF sample capacitors, which added lag.
+
+   The output's error during the wake-up comes from the LFP integrator. Each change of the held drive is
+   applied in the same chopper phase, so the half period that follows it integrates an unbalanced current
+   into C3, and so does the first half period after the release. Together they move the integrator's DC level,
+   which the LFP must then take out with its own slow time constant, the doublet at the crossover of the two
+   paths. With the first Gm6 that was about 10 us at ss_cold, and the output dipped 18 to 34 mV and recovered
+   over 30 us. Two experiments that moved the phase of these steps made it worse: sampling in ph2 and holding
+   in ph1 (65 us), and a release of C3 a quarter period after the edge through an RC delay (68 us).
+
+   The fix has three parts. Hold capacitors of 0.3 pF take 87% of each transfer, so the loop settles without
+   ringing (1% of its correction 22 us after the release at ss_cold, from 42 us). Gm6 has twice the
+   transconductance (R6 of 300 um in place of 750 um), so the LFP takes out its share twice as fast. Smaller
+   values of R6 settle faster still (200 um: 44.7 and 50.3 us for the two signs of the offset) but cost first-
+   stage phase margin (45.3 deg at tt, against 51.9 deg with 300 um and 55.0 deg with 400 um, held-chopper
+   stability bench on these cells). The reset hold is 3 cycles: the faster LFP no longer needs the fourth.
+
+   The ripple loop has two speeds in the integration rate into C5, as planned. Three quarters of each coupling
+   capacitor are switched out of the loop by ``rrl_fast`` 6 cycles after the release. The switched plates then
+   float, so neither C5 nor Gm8 sees the switch except through the switches' charge. Settling is the same with
+   and without the switch (46.8 against 46.7 us for one sign), and after it the loop runs at a quarter of the
+   rate, with the triangle and the correction's steps a quarter as large.
+
+   .. list-table:: 3-sigma Gm4 offset at ss_cold, code 14, settling from EN (scratch runs, schematic)
+      :header-rows: 1
+
+      * - Design
+        - Release
+        - +0.35 uA
+        - -0.35 uA
+        - Held drive within 1%
+      * - First design (R6 750 um, 1 pF hold, one speed)
+        - 19 us
+        - 57.4 us
+        - 57.4 us
+        - 61 us
+      * - 0.3 pF hold, R6 250 um, one speed
+        - 23 us
+        - 46.7 us
+        - 54.0 us
+        - 45 us
+      * - As built (0.3 pF hold, R6 300 um, two speeds)
+        - 19 us
+        - 44.9 us
+        - 53.4 us
+        - 63 us (the narrow loop's last 1%)
+
+   The nominal part (no offset) settles 38.0, 23.9 and 22.8 us after EN at ss_cold, tt and ff_hot in the same
+   runs, and READY comes 59 us after EN (HOLD_CYCLES 3, FAST_CYCLES 6, SETTLE_CYCLES 10). A 6-sigma current
+   (0.7 uA floating) steers the Gm8 pair fully at ss_cold: the source of the off side sits on the tail node, and
+   the held drive creeps to its final value over 70 us. The plan's Gm8 range line (1.3 times the 3-sigma
+   current) is therefore met with little to spare at ss_cold.
+
 Sequencer logic
 ---------------
 
@@ -814,7 +884,7 @@ OpenROAD flow on sky130hd at the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1
 
 ``rrl_fast`` holds the ripple loop in its wide-band setting through reset and for FAST_CYCLES CLK cycles after
 lfp_rst and rrl_rst are released, so it falls on edge 2 + HOLD_CYCLES + FAST_CYCLES after the sequencer is armed
-(edge 12 at the defaults) and stays low until the next reset. The testbench compares it wherever it compares
+(edge 11 at the defaults) and stays low until the next reset. The testbench compares it wherever it compares
 the other outputs and counts the edge where it falls, and one case drops each enable inside the fast window, a
 sixteenth of a cycle before the falling edge, on that edge and a sixteenth after it, then requires every output
 back in reset and a correct count on the next wake-up. FAST_CYCLES must not exceed SETTLE_CYCLES, since the
@@ -829,7 +899,7 @@ signoff/kolbri.toml sequencer_flow``, and the fault's from the RTL bench on a pa
    * - Figure
      - Result
    * - ``sequencer_rtl.failures``
-     - 0 (resets released on edge 6, rrl_fast low on edge 12 and READY on edge 30 at the defaults, 27,341
+     - 0 (resets released on edge 5, rrl_fast low on edge 11 and READY on edge 15 at the defaults, 13,540
        comparisons)
    * - ``sequencer_rtl.unknown_outputs``
      - 0
@@ -840,7 +910,7 @@ signoff/kolbri.toml sequencer_flow``, and the fault's from the RTL bench on a pa
    * - ``sequencer_flow.hold_slack_ns``
      - 0.161 ns (fast corner)
    * - Planted fault ``ready_one_count_early``
-     - 1,901 failures, caught by ``logic_bench``
+     - 1,766 failures, caught by ``logic_bench``
 
 Two runs of the flow took 74 and 70 s of CPU time (78 and 70 s wall, one thread) and gave the same figures. The
 routed block has 94 instances, 10 of them flip-flops.
@@ -849,7 +919,7 @@ Both gate netlists were also run through the checker at the RTL defaults in Icar
 models (``sky130_fd_sc_hd.v`` with FUNCTIONAL defined), the Yosys netlist of ``make sequencer_gates`` (35 cells)
 and the flow's routed netlist, and neither failed a check. Alone in ngspice at tt with reltol=1e-4, the SPICE
 netlist dropped rrl_fast 6.00 CLK periods after it released the resets, and raised READY 24.00 periods after the
-release. Neither run is kept in the project.
+release (counts of 4, 6 and 24 at the time). Neither run is kept in the project.
 
 The supply bench runs the sequencer as a gate-level netlist on the kit's transistor netlists (``make
 sequencer_gates``: Yosys onto sky130_fd_sc_hd at the typical Liberty, then ``synth/gates_to_spice.py``), so
