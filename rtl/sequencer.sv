@@ -9,7 +9,7 @@
 module sequencer #(
     parameter int HOLD_CYCLES   = 3,
     parameter int FAST_CYCLES   = 6,
-    parameter int SETTLE_CYCLES = 10
+    parameter int SETTLE_CYCLES = 17
 ) (
     input  logic clk,
     input  logic en,

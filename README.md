@@ -3,14 +3,17 @@
 Kolbri is a chopper-stabilized three-op-amp instrumentation amplifier for SKY130 (sky130A, 1.8 V devices). It
 is the hard macro that reads the thermistor bridge of a laser temperature loop: 1.2 V excitation, 10 kOhm arms,
 0.6 V common mode, +-20 mV to +-0.9 V differential into 5 pF. The loop enables it, waits for READY and takes one
-reading, so the amplifier wakes and settles within 150 us. A 5-bit code trims the gain from 36 to 60 against
-thermistor spread. It works from 1.62 to 1.98 V and from -40 to 95 C.
+reading. READY rises 59 us after EN, after the output has settled, and a reading costs about 48 nJ at 1.8 V.
+A 5-bit code trims the gain from 36 to 60 against thermistor spread. It works from 1.62 to 1.98 V and from -40 to
+95 C.
 
 Each input amplifier is a chopper-stabilized multipath amplifier. A three-stage nested-Miller path with a PMOS
 input and a Monticelli class-AB output carries the signal at high frequency. A chopped current-mode path (Gm4
 into a Gm5-C3 integrator, then Gm6) takes over below about 20 kHz and removes offset and 1/f noise, and an
 AC-coupled ripple-reduction loop cancels Gm4's offset current ahead of the output chopper. A sample-and-hold
-between the loop's integrator and Gm8 keeps the integrator's chopper-rate triangle out of the correction.
+between the loop's integrator and Gm8 keeps the integrator's chopper-rate triangle out of the correction. The
+loop runs four times faster for the first six chopper cycles after the wake-up, with its full coupling
+capacitance, and then with a quarter of it.
 
 ## Block diagram
 
@@ -25,7 +28,7 @@ between the loop's integrator and Gm8 keeps the integrator's chopper-rate triang
 
   mpamp     hfp: Gm1 -> Gm2 -> class-AB Gm3, nested Miller C1, C2
             lfp: CH1 -> Gm4 -> CH2 -> Gm5 with C3 -> Gm6 into the hfp's x1
-            rrl: Cc -> CH3 -> Gm7 with C5 -> sample-and-hold -> Gm8 into the Gm4 outputs
+            rrl: Cc (4 pF wide band, 1 pF narrow) -> CH3 -> Gm7 with C5 -> sample-and-hold -> Gm8 into the Gm4 outputs
   bias      5 uA references to every block, bias_ok
   clkgen    CLK -> non-overlapping ph1, ph2 for CH1, CH2, CH3, clk_ok
   sequencer EN, bias_ok, clk_ok, CLK -> lfp_rst, rrl_rst, rrl_fast, READY
