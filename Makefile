@@ -10,7 +10,7 @@ CONFIG := signoff/kolbri.toml
 JOBS ?= 3
 SWEEPS := build/sweeps
 
-.PHONY: all netlists layout sequencer_gates sequencer_rtl sequencer_flow wakeup wakeup_mismatch crossings model_records signoff pending test check clean
+.PHONY: all netlists layout sequencer_gates sequencer_rtl sequencer_flow wakeup wakeup_mismatch wakeup_tail crossings model_records signoff pending test check clean
 
 all: netlists build/sequencer.vvp sequencer_gates
 
@@ -81,6 +81,26 @@ wakeup_mismatch: all
 	PYTHONDONTWRITEBYTECODE=1 signoff sim sweeps/wakeup_mismatch.toml wakeup -j $(JOBS) \
 		--out $(SWEEPS)/wakeup_mismatch; status=$$?; \
 	cat $(SWEEPS)/wakeup_mismatch/spec/table.md; exit $$status
+
+# The 3-sigma Gm4 offset case on copies: the wakeup deck through a test-only patch, and the lfp netlist with a
+# source (0 V, which the deck sets in A1A alone) in series with the gate of XM4A.
+TAIL := build/tail
+
+$(TAIL)/wakeup_tail.sp: benches/wakeup.sp tests/cases/wakeup_tail.patch
+	@mkdir -p $(TAIL)
+	patch -s -o $@ benches/wakeup.sp tests/cases/wakeup_tail.patch
+
+$(TAIL)/lfp.spice: build/spice/lfp.spice
+	@mkdir -p $(TAIL)
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+		-e 's/^XM4A o4n g4p /XM4A o4n g4p_vos /' -e '/^\.ends/i vos g4p_vos g4p 0' $< > $@
+	@test "$$(grep -c '^XM4A o4n g4p_vos ' $@) $$(grep -c '^vos g4p_vos g4p 0$$' $@)" = "1 1" || \
+		{ echo "$@: the gate of XM4A was not found once in $<" >&2; rm -f $@; exit 1; }
+
+wakeup_tail: all $(TAIL)/wakeup_tail.sp $(TAIL)/lfp.spice
+	PYTHONDONTWRITEBYTECODE=1 signoff sim sweeps/wakeup_tail.toml wakeup_tail -j $(JOBS) \
+		--out $(SWEEPS)/wakeup_tail; status=$$?; \
+	cat $(SWEEPS)/wakeup_tail/spec/table.md $(SWEEPS)/wakeup_tail/spec/values.csv; exit $$status
 
 crossings: all
 	PYTHONDONTWRITEBYTECODE=1 signoff sim sweeps/crossings.toml clock_stop wakeup stability noise startup -j $(JOBS) \

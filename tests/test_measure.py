@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import clock_stop, linearity, mismatch, noise, signals, stability, startup, wakeup
+from measure import clock_stop, linearity, mismatch, noise, signals, stability, startup, wakeup, wakeup_tail
 from measure.table import MeasureError, read_raw, read_table, report
 
 CASES = Path(__file__).parent / "cases"
@@ -123,6 +123,75 @@ def test_wakeup_without_ready_fails():
     table["v(ready)"] = np.zeros_like(table["time"])
     with pytest.raises(MeasureError):
         wakeup.figures(table)
+
+
+def tail_table(step=2e-3, gm8=2.5e-6, drive=0.35, fall=45e-6, period=4e-6):
+    """Wake-up table with the ripple loop of A1A: the held drive settles by the fall of rrl_fast and moves by
+    step at the first transfer after it. Both the drive and the correction carry a chopper-rate square."""
+    table = wakeup_table()
+    time = table["time"]
+    square = np.where(time % period < period / 2, 1.0, -1.0)
+    held = drive * (1 - np.exp(-np.clip(time - 20e-6, 0, None) / 2e-6)) + step * (time >= fall + period / 2)
+    table[wakeup_tail.FAST] = np.where(time < fall, 1.8, 0.0)
+    table[wakeup_tail.HELD_P] = 0.9 + held / 2 + 0.5e-3 * square
+    table[wakeup_tail.HELD_N] = 0.9 - held / 2
+    table[wakeup_tail.GM8_A] = 1e-6 + gm8 * held / 2 + 3e-9 * square
+    table[wakeup_tail.GM8_B] = 1e-6 - gm8 * held / 2
+    table[wakeup_tail.GM4_A] = np.full(len(time), 150e-6)
+    return table
+
+
+@pytest.mark.parametrize("step", [2e-3, -3e-3])
+def test_wakeup_tail_step_keeps_its_sign(step):
+    result = wakeup_tail.figures(tail_table(step=step))
+    assert result["switch_step_na"] == pytest.approx(2.5e-6 * step * 1e9, rel=0.01)
+    assert result["gm8_us"] == pytest.approx(2.5, rel=0.01)
+    assert result["correction_na"] == pytest.approx(2.5e-6 * (0.35 + step) * 1e9, rel=0.01)
+    assert result["gm4_us"] == pytest.approx(150)
+    assert result["ready_us"] == pytest.approx(128, abs=0.05)
+
+
+def test_wakeup_tail_step_after_a_late_fall():
+    assert wakeup_tail.figures(tail_table(fall=97e-6))["switch_step_na"] == pytest.approx(5, rel=0.01)
+
+
+def test_wakeup_tail_without_fall_fails():
+    table = tail_table()
+    table[wakeup_tail.FAST] = np.full(len(table["time"]), 1.8)
+    with pytest.raises(MeasureError, match="no fall"):
+        wakeup_tail.figures(table)
+
+
+def test_wakeup_tail_without_drive_fails():
+    with pytest.raises(MeasureError, match="too small"):
+        wakeup_tail.figures(tail_table(drive=0.0, step=1e-3))
+
+
+def test_wakeup_tail_with_current_against_drive_fails():
+    with pytest.raises(MeasureError, match="against"):
+        wakeup_tail.figures(tail_table(gm8=-2.5e-6))
+
+
+def test_wakeup_tail_fall_at_the_end_fails():
+    with pytest.raises(MeasureError, match="too soon"):
+        wakeup_tail.figures(tail_table(fall=390e-6))
+
+
+def write_table(path, names, rows):
+    path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{value:.6e}" for value in row) + "\n" for row in rows))
+
+
+def test_wakeup_tail_reads_both_files(tmp_path):
+    times = [0.0, 1e-6, 2e-6]
+    write_table(tmp_path / "wakeup.txt", wakeup.COLUMNS, [[time, 1, 0, 0, 0] for time in times])
+    write_table(tmp_path / "tail.txt", wakeup_tail.COLUMNS, [[time, 1, 2, 3, 4, 5, 6] for time in times])
+    assert list(wakeup_tail.read(tmp_path)[wakeup_tail.GM4_A]) == [6, 6, 6]
+    write_table(tmp_path / "tail.txt", wakeup_tail.COLUMNS, [[time * 2, 1, 2, 3, 4, 5, 6] for time in times])
+    with pytest.raises(MeasureError, match="time axes"):
+        wakeup_tail.read(tmp_path)
+    (tmp_path / "tail.txt").unlink()
+    with pytest.raises(MeasureError, match="not written"):
+        wakeup_tail.read(tmp_path)
 
 
 def mismatch_table(offset, ripple_pp):
