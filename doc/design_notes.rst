@@ -797,6 +797,129 @@ READY before settling on a mismatch sample
    the 180 us record. From 120 us to 400 us the one-period mean of the output stays within 0.01 mV of that
    value, so the 180 us record hides no tail there, and READY comes 37.5 us after settling.
 
+READY before settling on a 3-sigma Gm4 offset at code 31
+   The slowest part is the one whose ripple loop has the largest Gm4 offset current to cancel, and ten
+   fixed-seed samples do not reach 3 sigma. ``make wakeup_tail`` therefore runs the wakeup deck with a 3-sigma
+   offset in series with the gate of XM4A in A1A. A1A alone gets it, because the same offset in both amplifiers
+   is common to the first stage and cancels at the output. The target patches a copy of ``benches/wakeup.sp``
+   with the test-only ``tests/cases/wakeup_tail.patch`` and copies the lfp netlist with a 0 V source ``vos``
+   in series with that gate, which the deck sets in A1A to the parameter vos before the transient.
+   ``sweeps/wakeup_tail.toml`` runs it at ss_cold, codes 14 and 31, CLK duty 48% and 52%, and both signs of the
+   offset, on the schematic cells with lfp taken from the copy.
+
+   The drawn pair (``pair XM4 pfet_01v8_lvt 5 2`` in ``layout/lfp.tcl``) has twelve fingers of W = 5 um and
+   L = 2 um a side, which Magic extracts as twelve devices, each with its own draw. They take bin 11 of the kit's
+   sky130_fd_pr__pfet_01v8_lvt (L 2 to 4 um, W 5 to 7 um), and the schematic's single device (W = 60 um, nf = 6)
+   takes bin 3. Both bins divide the same slopes by sqrt(l w mult), with l and w in um, so twelve fingers of
+   10 um^2 and one device of 120 um^2 give the same sigma. A thicker oxide raises the threshold through the body
+   term K1 sqrt(phi_s) toxe/toxm, which is 0.625 V per unit of relative change at -40 C (K1 = 0.648, phi_s =
+   0.87 V). It also lowers beta, which adds Id/gm = 0.062 V at the 9 uA a side that gives the 146 uS of gm4 in
+   the run. The toxe term therefore acts as 0.687 V times the relative change.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Term, one side of the pair
+        - Sigma
+      * - vth0, 13.89 mV um / sqrt(2 um x 60 um)
+        - 1.268 mV
+      * - toxe, 3.689e-3 um / sqrt(120 um^2), relative
+        - 3.37e-4
+      * - toxe as gate voltage, 0.687 V x 3.37e-4
+        - 0.231 mV
+      * - Both, sqrt(1.268^2 + 0.231^2)
+        - 1.289 mV
+      * - Pair offset, sqrt(2) x 1.289 mV
+        - 1.82 mV (3 sigma 5.47 mV)
+
+   As a check, 500 pairs were biased at 9 uA a side with the kit's classic models (``libs.tech/ngspice``, which
+   read the model files above) at ss and -40 C, seed 1, in a scratch operating-point deck. They spread by
+   1.56 mV for the schematic device and 1.43 mV for 200 pairs of drawn fingers. At that bias the model's gate
+   voltage moves 0.90 V per volt of vth0, because its mobility term (ua < 0) gives part of a threshold shift
+   back, so the computed sigma is 17% above the spread of the schematic device and errs on the slow side. Note
+   that the models signoff simulates (``libs.tech/combined``, as in ``make wakeup_mismatch``) draw vth0 at
+   10.89 mV um and have no toxe term. They spread the same pairs by 1.25 mV, so the case lies at about 4.4 sigma
+   of what the mismatch samples see.
+
+   The deck also writes A1A's held drive v(hp) - v(hn), its two Gm8 drain currents and ``rrl_fast``.
+   ``measure/wakeup_tail.py`` takes Gm8 as the settled current difference over the settled held drive, and the
+   switch step as Gm8 times the change of the held drive's one-period mean from the period before the fall of
+   ``rrl_fast`` to the second period after it. The settled correction is 806 nA for either sign at a drive of
+   0.367 V (Gm8 2.20 uS), close to gm4 of XM4A (146 and 156 uS) times the offset, so the source acts as
+   intended. ``make wakeup_tail JOBS=3`` at commit 4608f04 (schematic, ss_cold, no mismatch draw) took about
+   4 minutes a run and 12 minutes in all. READY rose 59.0 us after EN in every case:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Code
+        - CLK duty
+        - Offset
+        - Settling from EN
+        - READY margin
+        - Switch step
+      * - 14
+        - 48%
+        - +5.47 mV
+        - 43.5 us
+        - 15.5 us
+        - 22.7 nA
+      * - 14
+        - 48%
+        - -5.47 mV
+        - 44.2 us
+        - 14.8 us
+        - -20.2 nA
+      * - 14
+        - 52%
+        - +5.47 mV
+        - 55.6 us
+        - 3.4 us
+        - 26.8 nA
+      * - 14
+        - 52%
+        - -5.47 mV
+        - 55.0 us
+        - 4.0 us
+        - -23.4 nA
+      * - 31
+        - 48%
+        - +5.47 mV
+        - 71.2 us
+        - -12.2 us
+        - 23.9 nA
+      * - 31
+        - 48%
+        - -5.47 mV
+        - 43.1 us
+        - 15.9 us
+        - -20.2 nA
+      * - 31
+        - 52%
+        - +5.47 mV
+        - 72.3 us
+        - -13.3 us
+        - 28.4 nA
+      * - 31
+        - 52%
+        - -5.47 mV
+        - 60.8 us
+        - -1.8 us
+        - -24.0 nA
+
+   READY comes before settling in three of the four cases at code 31. There the output crosses its final value
+   near the fall of ``rrl_fast`` (43.0 us after EN) and swings up to 8 mV past it about 6 us later. With the
+   positive offset it is within 0.9 mV only at 71 to 72 us. Code 31 has little room even without the offset.
+   The same deck with the offset at zero (a scratch copy of the configuration, not kept) settled at 57.4 us, a
+   margin of 1.5 us at 48% and 1.6 us at 52%. Covering the worst case needs READY 13.3 us later, four more
+   chopper periods, and SETTLE_CYCLES stays at 10 until either the count or the loop is changed.
+
+   Every switch step is three to four times the 7 nA budget line (1% of the 3-sigma correction). The held drive
+   is within 3.6 mV of its final value in the period before the fall, then moves 9.3 to 11.1 mV past it in the
+   two periods that follow and returns with the narrow band's time constant of about 20 us. This run does not
+   tell the charge of the switch itself from the fast band's own overshoot, which the narrow band then takes
+   out slowly. The same case with ``rrl_fast`` held high would.
+
 Sequencer logic
 ---------------
 

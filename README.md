@@ -169,7 +169,7 @@ simulations side by side each run slower than two.
 | `layout/` | Magic Tcl scripts of the drawn multipath amplifier: `mpamp.tcl` (top and bus), `hfp.tcl`, `lfp.tcl`, `rrl.tcl`, and the drawing helpers in `draw.tcl` |
 | `benches/` | ngspice decks: `wakeup`, `noise`, `mismatch`, `supply`, `stability`, `startup`, `linearity`, `mpamp_loop`, the model's `model_*` decks, and `clock_stop` for the crossings |
 | `model/` | The error and noise model (`kolbri.py`), the model bench (`bench.py`) and its long records (`records.py`) |
-| `sweeps/` | Configurations of the longer make targets `wakeup_mismatch` and `crossings`, outside CI |
+| `sweeps/` | Configurations of the longer make targets `wakeup_mismatch`, `wakeup_tail` (a 3-sigma Gm4 offset) and `crossings`, outside CI |
 | `measure/` | Figures computed from what the decks and the flow write |
 | `signoff/` | `kolbri.toml` (benches and cells), `kolbri.limits.toml` (the locked limits), `mpamp.toml` and `mpamp.limits.toml` (the drawn amplifier), `pending` (open items) |
 | `doc/` | `datasheet.md`, `design_review.rst` (review findings and their coverage), `design_notes.rst` (failures met and fixed, and the model), `crossings.rst` (the crossings run), `attempts/` (recorded design attempts), `results.py` (writes the figures tables), `plots/` (the plot scripts and their PNGs) |
