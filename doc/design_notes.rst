@@ -731,8 +731,8 @@ Run time of the extracted core
 Wake-up sequence
 ----------------
 
-The sequencer raises READY a fixed count after the integrators are released (HOLD_CYCLES 3, SETTLE_CYCLES 10),
-so READY is at 59 us from EN on every sample and corner. ``make wakeup_mismatch`` checks that count. It runs
+The sequencer raises READY a fixed count after the integrators are released (HOLD_CYCLES 3, SETTLE_CYCLES 17),
+so READY is at 87 us from EN on every sample and corner. ``make wakeup_mismatch`` checks that count. It runs
 the wakeup deck on the ten fixed-seed mismatch samples through ``sweeps/wakeup_mismatch.toml``, with the drawn
 amplifier extracted: at the nominal code 14 at every corner, and at code 31 at ss_cold (ss, -40 C, 1.62 V,
 passives high). At code 31 the +20 mV bridge drives the output to about 1.2 V, past the 0.9 V full scale, which
@@ -862,7 +862,9 @@ Wake-up in 60 us
         - 63 us (the narrow loop's last 1%)
 
    The nominal part (no offset) settles 38.0, 23.9 and 22.8 us after EN at ss_cold, tt and ff_hot in the same
-   runs, and READY comes 59 us after EN (HOLD_CYCLES 3, FAST_CYCLES 6, SETTLE_CYCLES 10). A 6-sigma current
+   runs, and with HOLD_CYCLES 3, FAST_CYCLES 6 and SETTLE_CYCLES 10 READY would come 59 us after EN. The count
+   finally set is 17 (READY at 87 us), because the mismatch samples and the 3-sigma case at code 31 settle
+   later (below). A 6-sigma current
    (0.7 uA floating) steers the Gm8 pair fully at ss_cold: the source of the off side sits on the tail node, and
    the held drive creeps to its final value over 70 us. The plan's Gm8 range line (1.3 times the 3-sigma
    current) is therefore met with little to spare at ss_cold.

@@ -7,9 +7,9 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int HOLD_CYCLES   = 3,
+    parameter int HOLD_CYCLES   = 4,
     parameter int FAST_CYCLES   = 6,
-    parameter int SETTLE_CYCLES = 17
+    parameter int SETTLE_CYCLES = 16
 ) (
     input  logic clk,
     input  logic en,

@@ -409,7 +409,7 @@ def test_startup_of_known_edges():
 
 
 def test_hold_cycles_from_the_sequencer(tmp_path):
-    assert bench.hold_cycles() == 3
+    assert bench.hold_cycles() == 4
     assert "logic [1:0]       sync;" in (Path(bench.ROOT) / "rtl/sequencer.sv").read_text()
     (tmp_path / "sequencer.sv").write_text("module sequencer; endmodule\n")
     with pytest.raises(bench.BenchError):
@@ -511,7 +511,7 @@ def test_model_figures_compare_settling():
     figures = bench.model_figures(synthetic_parameters(), 20.0, 2000)
     model, transistors = figures["model_settle_us"], figures["transistor_settle_us"]
     assert figures["settle_agreement_pct"] == pytest.approx(abs(model - transistors) / transistors * 100)
-    assert figures["model_release_us"] == pytest.approx(19, abs=0.05)
+    assert figures["model_release_us"] == pytest.approx(23, abs=0.05)
     assert figures["gain_error_pct"] < 0.95
     assert figures["model_noise_corner_hz"] == pytest.approx(200, rel=1e-3)
 

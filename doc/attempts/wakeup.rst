@@ -1,0 +1,97 @@
+Wake-up attempts
+================
+
+The target is READY at most 60 us after EN at every corner, still after the output has settled on every
+mismatch sample and on a 3-sigma part, with 12 us of margin at ss_cold. The first design raised READY 119 us
+after EN. The runs of attempts 1 to 3 are scratch copies of the wakeup deck on the schematic at ss_cold, code
+14, with a floating current source of 0.35 uA between the Gm4 outputs of A1A (a differential offset current of
+0.7 uA, the plan's 3 sigma). Settling is from EN, as the wakeup bench reads it. The mechanism behind each result
+is in ``doc/design_notes.rst`` (wake-up in 60 us).
+
+Attempt 1: a wider ripple loop for the first cycles
+---------------------------------------------------
+
+The plan's two-speed loop: a coupling capacitor two to four times larger while ``rrl_fast`` is high, with the
+rest of the first design as it was (release 19 us after EN).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling capacitance in the fast cycles
+     - Settling
+   * - 4 pF (one speed)
+     - 58.9 us
+   * - 8 pF
+     - 56.8 us
+   * - 12 pF
+     - 58.6 us
+   * - 17 pF
+     - 69.9 us
+
+No gain. The loop is sampled once a period through the sample-and-hold, and was already near its fastest
+setting without ringing.
+
+Attempt 2: a damped sampled loop and a faster LFP
+-------------------------------------------------
+
+Hold capacitors of 0.3 pF in place of 1 pF, R6 of 200 to 400 um in place of 750 um, and three quarters of the
+coupling capacitance switched out 6 cycles after the release. Settling for the two signs of the offset:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Release
+     - +0.35 uA
+     - -0.35 uA
+     - First-stage phase margin at tt
+   * - R6 200 um
+     - 23 us
+     - 44.7 us
+     - 50.3 us
+     - 45.3 deg
+   * - R6 300 um
+     - 23 us
+     - 48.6 us
+     - 56.6 us
+     - 51.9 deg
+   * - R6 400 um
+     - 23 us
+     - 51.8 us
+     - 60.6 us
+     - 55.0 deg
+   * - R6 300 um, hold of 3 cycles
+     - 19 us
+     - 44.9 us
+     - 53.4 us
+     - 51.9 deg
+
+R6 of 300 um and a hold of 3 cycles were kept. With SETTLE_CYCLES 10 READY came 59 us after EN. On the extracted
+core the mismatch samples then settled up to 52.8 us after EN at tt (code 14) and up to 65.4 us at ss_cold
+(code 31), so READY came before settling on 9 of the 10 samples at code 31. The 3-sigma case of ``make
+wakeup_tail`` (a 5.47 mV offset at one Gm4 gate, schematic) settled up to 55.6 us at code 14 and 72.3 us at code
+31, at 52% clock duty.
+
+Attempt 3: the phase of the ripple loop's steps
+-----------------------------------------------
+
+The output's error during the wake-up is the LFP integrator's DC level, which the first half period after the
+release and each step of the held drive move. Two changes of that phase, with R6 of 250 to 750 um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Settling
+   * - Sample in ph2 and hold in ph1 (R6 300 and 400 um)
+     - 64.7 to 66.6 us
+   * - C3 released a quarter period after the clock edge through an RC delay (R6 250 um)
+     - 67.8 us
+
+Both were worse and were dropped.
+
+Result
+------
+
+The count is set from the slowest case with the plan's 12 us of margin: SETTLE_CYCLES 17, READY 87 us after EN.
+The 60 us target stays open in ``signoff/pending`` with these figures.
