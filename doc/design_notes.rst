@@ -731,7 +731,7 @@ Run time of the extracted core
 Wake-up sequence
 ----------------
 
-The sequencer raises READY a fixed count after the integrators are released (HOLD_CYCLES 3, SETTLE_CYCLES 17),
+The sequencer raises READY a fixed count after the integrators are released (HOLD_CYCLES 4, SETTLE_CYCLES 16),
 so READY is at 87 us from EN on every sample and corner. ``make wakeup_mismatch`` checks that count. It runs
 the wakeup deck on the ten fixed-seed mismatch samples through ``sweeps/wakeup_mismatch.toml``, with the drawn
 amplifier extracted: at the nominal code 14 at every corner, and at code 31 at ss_cold (ss, -40 C, 1.62 V,
@@ -829,7 +829,10 @@ Wake-up in 60 us
    transconductance (R6 of 300 um in place of 750 um), so the LFP takes out its share twice as fast. Smaller
    values of R6 settle faster still (200 um: 44.7 and 50.3 us for the two signs of the offset) but cost first-
    stage phase margin (45.3 deg at tt, against 51.9 deg with 300 um and 55.0 deg with 400 um, held-chopper
-   stability bench on these cells). The reset hold is 3 cycles: the faster LFP no longer needs the fourth.
+   stability bench on these cells). A reset hold of 3 cycles saves 4 us, but the HFP has not settled at the
+   release then, and on the extracted core the nominal output settled 31.9 and 39.9 us after EN at tt and
+   ss_cold, where the model, which starts from a settled HFP, reads 25.5 and 30.4 us (``model_agreement``
+   24.1% at ss_cold against its 20% row). The hold stays at 4 cycles.
 
    The ripple loop has two speeds in the integration rate into C5, as planned. Three quarters of each coupling
    capacitor are switched out of the loop by ``rrl_fast`` 6 cycles after the release. The switched plates then
@@ -862,9 +865,9 @@ Wake-up in 60 us
         - 63 us (the narrow loop's last 1%)
 
    The nominal part (no offset) settles 38.0, 23.9 and 22.8 us after EN at ss_cold, tt and ff_hot in the same
-   runs, and with HOLD_CYCLES 3, FAST_CYCLES 6 and SETTLE_CYCLES 10 READY would come 59 us after EN. The count
-   finally set is 17 (READY at 87 us), because the mismatch samples and the 3-sigma case at code 31 settle
-   later (below). A 6-sigma current
+   runs, and with HOLD_CYCLES 3, FAST_CYCLES 6 and SETTLE_CYCLES 10 READY would come 59 us after EN. The counts
+   finally set are 4, 6 and 16 (READY at 87 us), because of the model's agreement above and because the
+   mismatch samples and the 3-sigma case at code 31 settle later (below and ``doc/attempts/wakeup.rst``). A 6-sigma current
    (0.7 uA floating) steers the Gm8 pair fully at ss_cold: the source of the off side sits on the tail node, and
    the held drive creeps to its final value over 70 us. The plan's Gm8 range line (1.3 times the 3-sigma
    current) is therefore met with little to spare at ss_cold.
@@ -1009,7 +1012,7 @@ OpenROAD flow on sky130hd at the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1
 
 ``rrl_fast`` holds the ripple loop in its wide-band setting through reset and for FAST_CYCLES CLK cycles after
 lfp_rst and rrl_rst are released, so it falls on edge 2 + HOLD_CYCLES + FAST_CYCLES after the sequencer is armed
-(edge 11 at the defaults) and stays low until the next reset. The testbench compares it wherever it compares
+(edge 12 at the defaults) and stays low until the next reset. The testbench compares it wherever it compares
 the other outputs and counts the edge where it falls, and one case drops each enable inside the fast window, a
 sixteenth of a cycle before the falling edge, on that edge and a sixteenth after it, then requires every output
 back in reset and a correct count on the next wake-up. FAST_CYCLES must not exceed SETTLE_CYCLES, since the
@@ -1024,7 +1027,7 @@ signoff/kolbri.toml sequencer_flow``, and the fault's from the RTL bench on a pa
    * - Figure
      - Result
    * - ``sequencer_rtl.failures``
-     - 0 (resets released on edge 5, rrl_fast low on edge 11 and READY on edge 15 at the defaults, 13,540
+     - 0 (resets released on edge 6, rrl_fast low on edge 12 and READY on edge 22 at the defaults, 19,437
        comparisons)
    * - ``sequencer_rtl.unknown_outputs``
      - 0
@@ -1035,7 +1038,7 @@ signoff/kolbri.toml sequencer_flow``, and the fault's from the RTL bench on a pa
    * - ``sequencer_flow.hold_slack_ns``
      - 0.161 ns (fast corner)
    * - Planted fault ``ready_one_count_early``
-     - 1,766 failures, caught by ``logic_bench``
+     - 1,828 failures, caught by ``logic_bench``
 
 Two runs of the flow took 74 and 70 s of CPU time (78 and 70 s wall, one thread) and gave the same figures. The
 routed block has 94 instances, 10 of them flip-flops.

@@ -66,7 +66,7 @@ coupling capacitance switched out 6 cycles after the release. Settling for the t
      - 53.4 us
      - 51.9 deg
 
-R6 of 300 um and a hold of 3 cycles were kept. With SETTLE_CYCLES 10 READY came 59 us after EN. On the extracted
+R6 of 300 um was kept. With a hold of 3 cycles and SETTLE_CYCLES 10 READY came 59 us after EN. On the extracted
 core the mismatch samples then settled up to 52.8 us after EN at tt (code 14) and up to 65.4 us at ss_cold
 (code 31), so READY came before settling on 9 of the 10 samples at code 31. The 3-sigma case of ``make
 wakeup_tail`` (a 5.47 mV offset at one Gm4 gate, schematic) settled up to 55.6 us at code 14 and 72.3 us at code
@@ -93,5 +93,7 @@ Both were worse and were dropped.
 Result
 ------
 
-The count is set from the slowest case with the plan's 12 us of margin: SETTLE_CYCLES 17, READY 87 us after EN.
+The hold went back to 4 cycles, because with 3 the HFP has not settled at the release and the model's settling
+time disagreed with the extracted core's by 24% at ss_cold (``doc/design_notes.rst``). The count is set from
+the slowest case with the plan's 12 us of margin: SETTLE_CYCLES 16, READY 87 us after EN.
 The 60 us target stays open in ``signoff/pending`` with these figures.
