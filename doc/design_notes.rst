@@ -824,21 +824,22 @@ Wake-up in 60 us
    over 30 us. Two experiments that moved the phase of these steps made it worse: sampling in ph2 and holding
    in ph1 (65 us), and a release of C3 a quarter period after the edge through an RC delay (68 us).
 
-   The fix has three parts. Hold capacitors of 0.3 pF take 87% of each transfer, so the loop settles without
-   ringing (1% of its correction 22 us after the release at ss_cold, from 42 us). Gm6 has twice the
-   transconductance (R6 of 300 um in place of 750 um), so the LFP takes out its share twice as fast. Smaller
-   values of R6 settle faster still (200 um: 44.7 and 50.3 us for the two signs of the offset) but cost first-
-   stage phase margin (45.3 deg at tt, against 51.9 deg with 300 um and 55.0 deg with 400 um, held-chopper
-   stability bench on these cells). A reset hold of 3 cycles saves 4 us, but the HFP has not settled at the
-   release then, and on the extracted core the nominal output settled 31.9 and 39.9 us after EN at tt and
-   ss_cold, where the model, which starts from a settled HFP, reads 25.5 and 30.4 us (``model_agreement``
-   24.1% at ss_cold against its 20% row). The hold stays at 4 cycles.
+   Hold capacitors of 0.3 pF take 87% of each transfer, so the loop settles without ringing (1% of its
+   correction 22 us after the release at ss_cold, from 42 us). That part is kept. A Gm6 of twice the
+   transconductance (R6 of 300 um in place of 750 um) took the LFP's share out faster and brought the 3-sigma
+   case to 44.9 and 53.4 us (release at 19 us), but it was dropped. The LFP then overshoots after the release:
+   on the extracted core the nominal output at ss_cold went 1.2 mV past its final value 10 to 15 us after the
+   release and settled 40.2 us after EN, where the model, which has no such overshoot, reads 30.6 us
+   (``model_agreement`` 23.9% against its 20% row). It also took first-stage phase margin (48.9 deg at ff_hot
+   against 50.1 deg), and the mismatch samples still settled up to 66.6 us after EN at ss_cold and the 3-sigma
+   case up to 77.1 us at code 31 (``doc/attempts/wakeup.rst``). A reset hold of 3 cycles, tried with it, leaves
+   the HFP unsettled at the release and was dropped for the same reason.
 
    The ripple loop has two speeds in the integration rate into C5, as planned. Three quarters of each coupling
    capacitor are switched out of the loop by ``rrl_fast`` 6 cycles after the release. The switched plates then
    float, so neither C5 nor Gm8 sees the switch except through the switches' charge. Settling is the same with
-   and without the switch (46.8 against 46.7 us for one sign), and after it the loop runs at a quarter of the
-   rate, with the triangle and the correction's steps a quarter as large.
+   and without the switch (46.8 against 46.7 us for one sign, R6 250 um), and after it the loop runs at a
+   quarter of the rate, with the correction's steps a quarter as large.
 
    .. list-table:: 3-sigma Gm4 offset at ss_cold, code 14, settling from EN (scratch runs, schematic)
       :header-rows: 1
@@ -853,21 +854,20 @@ Wake-up in 60 us
         - 57.4 us
         - 57.4 us
         - 61 us
-      * - 0.3 pF hold, R6 250 um, one speed
+      * - 0.3 pF hold, R6 750 um, one speed
         - 23 us
-        - 46.7 us
-        - 54.0 us
-        - 45 us
-      * - As built (0.3 pF hold, R6 300 um, two speeds)
+        - 61.3 us
+        - 61.3 us
+        - 49 us
+      * - 0.3 pF hold, R6 300 um, two speeds (dropped)
         - 19 us
         - 44.9 us
         - 53.4 us
         - 63 us (the narrow loop's last 1%)
 
-   The nominal part (no offset) settles 38.0, 23.9 and 22.8 us after EN at ss_cold, tt and ff_hot in the same
-   runs, and with HOLD_CYCLES 3, FAST_CYCLES 6 and SETTLE_CYCLES 10 READY would come 59 us after EN. The counts
-   finally set are 4, 6 and 16 (READY at 87 us), because of the model's agreement above and because the
-   mismatch samples and the 3-sigma case at code 31 settle later (below and ``doc/attempts/wakeup.rst``). A 6-sigma current
+   With R6 of 300 um and HOLD_CYCLES 3, FAST_CYCLES 6 and SETTLE_CYCLES 10 READY would have come 59 us after
+   EN. The counts set are in ``doc/attempts/wakeup.rst``, from ``make wakeup_mismatch`` and ``make wakeup_tail``
+   on the design as built. A 6-sigma current
    (0.7 uA floating) steers the Gm8 pair fully at ss_cold: the source of the off side sits on the tail node, and
    the held drive creeps to its final value over 70 us. The plan's Gm8 range line (1.3 times the 3-sigma
    current) is therefore met with little to spare at ss_cold.

@@ -53,7 +53,7 @@ proc draw_lfp {bus ports} {
     resistors XRND4 21 {{VSS nd4 8}} VSS
     resistors XRR 24 {{vrefo s4 22} {VSS vrefo 28}} VSS
     resistors XRR2 21 {{VSS vrefi 10}} VSS
-    resistors XR6 25 {{s6b s6a 12}} VSS
+    resistors XR6 25 {{s6b s6a 30}} VSS
     set y [row_end]
 
     # NMOS: chopper halves, Gm5 loads and bias, Gm6 mirror, resets, power-down switches

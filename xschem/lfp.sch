@@ -338,7 +338,7 @@ C {lab_pin.sym} 3380 670 0 1 {name=l225 lab=vcm5}
 C {lab_pin.sym} 3340 700 0 0 {name=l226 lab=enb}
 C {lab_pin.sym} 3380 730 0 1 {name=l227 lab=VSS}
 C {lab_pin.sym} 3380 700 0 1 {name=l228 lab=VSS}
-T {Gm6, degenerated, about 5 uS into x1. R6 sets the crossover of the two paths, about twice the first cut's, so the LFP's slow settling component is short enough for the wake-up} 1960 220 0 0 0.25 0.25 {}
+T {Gm6, degenerated, about 2.5 uS into x1. A larger Gm6 speeds the LFP's slow settling component but makes the wake-up overshoot at ss_cold and costs first-stage phase margin} 1960 220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 280 0 0 {name=M6A L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1940 310 0 1 {name=l229 lab=d6}
 C {lab_pin.sym} 1900 280 0 0 {name=l230 lab=intp}
@@ -349,7 +349,7 @@ C {lab_pin.sym} 2100 310 0 1 {name=l233 lab=x1}
 C {lab_pin.sym} 2060 280 0 0 {name=l234 lab=intn}
 C {lab_pin.sym} 2100 250 0 1 {name=l235 lab=s6b}
 C {lab_pin.sym} 2100 280 0 1 {name=l236 lab=s6b}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2240 280 0 0 {name=R6 L=300 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2240 280 0 0 {name=R6 L=750 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2240 250 0 1 {name=l237 lab=s6a}
 C {lab_pin.sym} 2240 310 0 1 {name=l238 lab=s6b}
 C {lab_pin.sym} 2220 280 0 0 {name=l239 lab=VSS}
