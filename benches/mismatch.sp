@@ -1,7 +1,19 @@
-* kolbri offset and ripple of one mismatch sample, balanced bridge, lowest gain code
+* kolbri offset and ripple of one mismatch sample, loops released without the sequencer, lowest gain code
 .include $ROOT/spice/mpamp.spice
 .include $ROOT/spice/kolbri.spice
 .param mc_mm_switch=1
+
+* release and reading window
+* The resets fall on a rising CLK edge, 2.7 ns after the edge of the CLK source, as the sequencer's bridge
+* drives them. The ripple loop leaves its wide-band setting fast_cycles periods after the release. The reading
+* starts settle_cycles periods after the release, where READY rises, and lasts five periods. fast_cycles and
+* settle_cycles must equal FAST_CYCLES and SETTLE_CYCLES of rtl/sequencer.sv.
+.param period=4u first_edge=1u release_edge=4 fast_cycles=6 settle_cycles=19
+.param release={first_edge + release_edge*period + 2.7n}
+.param narrow={release + fast_cycles*period}
+.param window_start={release + settle_cycles*period}
+.csparam window_start={window_start}
+.csparam stop={window_start + 5*period + 0.1u}
 
 vdd vdd 0 {vdd}
 
@@ -12,28 +24,49 @@ rbb1 inp 0 10k
 rbt2 exc inn 10k
 rbb2 inn 0 10k
 
-vclk clk_src 0 pulse(0 {vdd} 1u 3n 3n 1.997u 4u)
+* The operating point is taken in power-down and EN rises at once. With EN high at the operating point, gmin
+* and source stepping failed on several samples at ss_cold (doc/design_notes.rst, short mismatch bench).
+vclk clk_src 0 pulse(0 {vdd} {first_edge} 3n 3n 1.997u {period})
 xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
-ven en_src 0 pwl(0 0 2u 0 2.003u {vdd})
+ven en_src 0 pwl(0 0 0.1u 0 0.103u {vdd})
 xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
 * code 0
-xdut vdd 0 inp inn outp outn clk en 0 0 0 0 0 ready kolbri
+xdut vdd 0 inp inn outp outn clk en 0 0 0 0 0 lfp_rst rrl_rst rrl_fast bias_ok clk_ok kolbri_core
 cload outp outn 5p
+
+* The kit cells draw mismatch too, in the order of the deck. The reset buffers follow xdut, as the
+* sequencer's buffers follow the core in the macro, so the core draws the same sample as inside the macro.
+vlfp lfp_src 0 pwl(0 {vdd} {release} {vdd} {release + 1n} 0)
+xblfp lfp_src 0 0 vdd vdd lfp_rst sky130_fd_sc_hd__buf_2
+vrrl rrl_src 0 pwl(0 {vdd} {release} {vdd} {release + 1n} 0)
+xbrrl rrl_src 0 0 vdd vdd rrl_rst sky130_fd_sc_hd__buf_2
+vfst fst_src 0 pwl(0 {vdd} {narrow} {vdd} {narrow + 1n} 0)
+xbfst fst_src 0 0 vdd vdd rrl_fast sky130_fd_sc_hd__buf_2
+cw_lfp_rst lfp_rst 0 60f
+cw_rrl_rst rrl_rst 0 60f
+cw_rrl_fast rrl_fast 0 60f
 
 * KLU: a third less run time on the extracted core, same waveforms to 20 nV. Not for .noise, which it breaks.
 .options klu
 
 * A 100 ns step limit instead of 50 ns takes 6 to 7% off the run time. The offset moved from 37.91 to 37.85 uV
 * and the ripple from 3.98 to 4.04 uVpp on tt sample 7, and 20.71 to 20.70 uV and 19.486 to 19.483 uVpp on
-* ss_cold sample 8, the worst ripple sample.
+* ss_cold sample 8, the worst ripple sample (whole macro from EN).
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(ready) v(xdut.xcore.outa) v(xdut.xcore.outb)
-tran 20n 145u 0 100n
-wrdata mismatch.txt v(outp) v(outn) v(ready) v(xdut.xcore.outa) v(xdut.xcore.outb)
+
+* The run must start from a true DC point, so ngspice's transient fallback is switched off and a failed
+* operating point stops the run.
+optran 1 1 1 0 1u 0
+
+save v(outp) v(outn) v(xdut.outa) v(xdut.outb)
+tran 20n $&stop 0 100n
+wrdata mismatch.txt v(outp) v(outn) v(xdut.outa) v(xdut.outb)
+let window_us = window_start*1e6
+echo "window_start_us = $&window_us"
 .endc
 .end

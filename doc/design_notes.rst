@@ -995,6 +995,220 @@ READY before settling on a 3-sigma Gm4 offset at code 31
    tell the charge of the switch itself from the fast band's own overshoot, which the narrow band then takes
    out slowly. The same case with ``rrl_fast`` held high would.
 
+Short mismatch bench
+   The mismatch bench simulated the whole macro for 145 us from EN, about 5.5 CPU-minutes a run, 30 runs in CI.
+   The short bench drives ``kolbri_core`` directly: EN rises at 0.1 us from an operating point with EN low, the
+   deck's own sources release ``lfp_rst`` and ``rrl_rst`` on the fifth rising CLK edge (17 us) and drop ``rrl_fast``
+   FAST_CYCLES later, as the sequencer would, and the measure reads the five periods from SETTLE_CYCLES after
+   the release, which the deck prints. ngspice's transient fallback is switched off (``optran``), and a log
+   that shows a transient operating point fails the measure (a copy forced onto the fallback ran to its end
+   and the measure exited with status 1). With EN high at the operating point, gmin and source stepping failed
+   on 4 to 6 of the 10 ss_cold samples, a different set for every solver setting tried, so the operating point
+   is taken in power-down, as in the long deck, where all 60 runs converged. The kit cells draw their mismatch
+   in the order of the deck, so the reset buffers follow the core as in the macro, and the core draws the same
+   sample (with the buffers ahead of it, tt sample 1 read -82 uV instead of 4.3 uV). The two samples whose
+   ripple differs by more than 10% owe their peak to peak to glitches in the 50 ns after a clock edge: the long
+   deck alone, with its step limit at 99 ns instead of 100 ns, reads 5.14 and 4.93 uVpp on them.
+
+   Before it replaced the long deck, both decks ran on all 30 samples of the design of that time (counts 4 and
+   24, ``signoff sim signoff/kolbri.toml mismatch`` at each corner, extracted core). The offset agrees within
+   0.1 uV on every sample. The ripple agrees within 10% on 28 of 30, with the worst offset and worst ripple
+   samples of each corner within 2.2%. tt sample 2 (-12.0%) and ff_hot sample 5 (+13.5%) differ more, both at
+   ripples of 4 to 6 uVpp.
+
+   .. list-table:: Offset (uV) and ripple (uVpp), long deck from EN and short deck
+      :header-rows: 1
+
+      * - Corner
+        - Sample
+        - Offset, long
+        - Offset, short
+        - Ripple, long
+        - Ripple, short
+      * - tt
+        - 1
+        - 4.33
+        - 4.27
+        - 2.52
+        - 2.68
+      * - tt
+        - 2
+        - 113.23
+        - 113.21
+        - 5.68
+        - 5.00
+      * - tt
+        - 3
+        - 69.18
+        - 69.20
+        - 9.70
+        - 9.37
+      * - tt
+        - 4
+        - 116.51
+        - 116.45
+        - 6.80
+        - 6.76
+      * - tt
+        - 5
+        - 86.39
+        - 86.38
+        - 6.47
+        - 6.29
+      * - tt
+        - 6
+        - 70.85
+        - 70.83
+        - 8.70
+        - 7.94
+      * - tt
+        - 7
+        - 37.85
+        - 37.89
+        - 4.04
+        - 3.95
+      * - tt
+        - 8
+        - 12.16
+        - 12.23
+        - 10.29
+        - 10.16
+      * - tt
+        - 9
+        - 98.42
+        - 98.41
+        - 8.80
+        - 8.44
+      * - tt
+        - 10
+        - 19.98
+        - 19.96
+        - 5.00
+        - 5.00
+      * - ss_cold
+        - 1
+        - 5.93
+        - 5.95
+        - 3.65
+        - 3.56
+      * - ss_cold
+        - 2
+        - 116.79
+        - 116.77
+        - 9.17
+        - 9.19
+      * - ss_cold
+        - 3
+        - 65.81
+        - 65.79
+        - 14.53
+        - 14.87
+      * - ss_cold
+        - 4
+        - 111.19
+        - 111.19
+        - 12.51
+        - 12.49
+      * - ss_cold
+        - 5
+        - 92.35
+        - 92.35
+        - 15.36
+        - 15.54
+      * - ss_cold
+        - 6
+        - 74.49
+        - 74.51
+        - 13.70
+        - 13.63
+      * - ss_cold
+        - 7
+        - 38.22
+        - 38.25
+        - 8.76
+        - 8.66
+      * - ss_cold
+        - 8
+        - 20.70
+        - 20.73
+        - 19.48
+        - 19.05
+      * - ss_cold
+        - 9
+        - 96.29
+        - 96.26
+        - 14.81
+        - 14.14
+      * - ss_cold
+        - 10
+        - 14.25
+        - 14.22
+        - 11.47
+        - 11.39
+      * - ff_hot
+        - 1
+        - 17.78
+        - 17.80
+        - 2.22
+        - 2.19
+      * - ff_hot
+        - 2
+        - 134.18
+        - 134.21
+        - 3.96
+        - 3.96
+      * - ff_hot
+        - 3
+        - 50.01
+        - 49.99
+        - 7.11
+        - 7.17
+      * - ff_hot
+        - 4
+        - 133.63
+        - 133.59
+        - 6.66
+        - 6.44
+      * - ff_hot
+        - 5
+        - 74.39
+        - 74.38
+        - 4.23
+        - 4.80
+      * - ff_hot
+        - 6
+        - 47.54
+        - 47.56
+        - 7.10
+        - 7.04
+      * - ff_hot
+        - 7
+        - 55.21
+        - 55.12
+        - 3.55
+        - 3.30
+      * - ff_hot
+        - 8
+        - 8.64
+        - 8.65
+        - 6.84
+        - 7.01
+      * - ff_hot
+        - 9
+        - 70.86
+        - 70.85
+        - 5.81
+        - 5.99
+      * - ff_hot
+        - 10
+        - 15.38
+        - 15.40
+        - 3.67
+        - 3.70
+
+   The short deck saves the bias start-up and the synchronizer, about 17 us of the run. Its length is set by
+   the count: with READY 19 cycles after the release a run is about 113 us.
+
 Sequencer logic
 ---------------
 

@@ -9,7 +9,7 @@
 module sequencer #(
     parameter int HOLD_CYCLES   = 4,
     parameter int FAST_CYCLES   = 6,
-    parameter int SETTLE_CYCLES = 16
+    parameter int SETTLE_CYCLES = 19
 ) (
     input  logic clk,
     input  logic en,

@@ -237,26 +237,65 @@ def test_wakeup_tail_reads_both_files(tmp_path):
         wakeup_tail.read(tmp_path)
 
 
-def mismatch_table(offset, ripple_pp):
+def mismatch_table(first_stage, ripple_pp, second_stage=0.0, start=130e-6):
+    """Input-referred offsets and ripple from start on; before it the first stage sits 1 mV off without ripple."""
     time = np.arange(0, 160e-6, 10e-9)
     triangle = 2 / np.pi * np.arcsin(np.sin(2 * np.pi * time / 4e-6))
-    first_stage = 12 * offset + ripple_pp / 2 * triangle
-    output = 3 * first_stage
+    first = np.where(time >= start, 12 * first_stage + 12 * ripple_pp / 2 * triangle, 12e-3)
+    output = 3 * first + 36 * second_stage
     return {
         "time": time,
         "v(outp)": 0.9 + output / 2,
         "v(outn)": 0.9 - output / 2,
-        "v(ready)": np.where(time >= 130e-6, 1.8, 0.0),
-        "v(xdut.xcore.outa)": 0.6 + first_stage / 2,
-        "v(xdut.xcore.outb)": 0.6 - first_stage / 2,
+        "v(xdut.outa)": 0.6 + first / 2,
+        "v(xdut.outb)": 0.6 - first / 2,
     }
 
 
 @pytest.mark.parametrize("offset", [150e-6, -150e-6])
 def test_mismatch_figures(offset):
-    result = mismatch.figures(mismatch_table(offset, 12 * 20e-6))
+    result = mismatch.figures(mismatch_table(offset, 20e-6), 130e-6)
     assert result["offset_uv"] == pytest.approx(150, rel=0.01)
     assert result["ripple_uvpp"] == pytest.approx(20, rel=0.02)
+
+
+def test_mismatch_offset_keeps_the_second_stage_sign():
+    result = mismatch.figures(mismatch_table(100e-6, 20e-6, second_stage=-40e-6), 130e-6)
+    assert result["offset_uv"] == pytest.approx(60, rel=0.01)
+
+
+def test_mismatch_reads_the_window_it_is_given():
+    table = mismatch_table(150e-6, 20e-6)
+    assert mismatch.figures(table, 105e-6)["offset_uv"] == pytest.approx(1000, rel=0.01)
+    assert mismatch.figures(table, 105e-6)["ripple_uvpp"] < 1
+    with pytest.raises(MeasureError):
+        mismatch.figures(table, 145e-6)
+
+
+def test_mismatch_window_from_the_log():
+    log = (CASES / "mismatch_run.log").read_text()
+    assert mismatch.window_start(log) == pytest.approx(113.003e-6, abs=1e-12)
+
+
+def test_mismatch_refuses_a_transient_operating_point():
+    with pytest.raises(MeasureError, match="fallback"):
+        mismatch.window_start((CASES / "mismatch_fallback.log").read_text())
+
+
+@pytest.mark.parametrize("line", ["", "window_start_us = 1O9.003", "window_start_us = nan",
+                                  "window_start_us = 113.003\nwindow_start_us = 113.003"])
+def test_mismatch_window_missing_or_garbled_fails(line):
+    log = (CASES / "mismatch_run.log").read_text().replace("window_start_us = 113.003", line)
+    with pytest.raises(MeasureError):
+        mismatch.window_start(log)
+
+
+def test_mismatch_without_its_files_fails(tmp_path):
+    with pytest.raises(MeasureError, match="run.log"):
+        mismatch.read(tmp_path)
+    (tmp_path / "run.log").write_text((CASES / "mismatch_run.log").read_text())
+    with pytest.raises(MeasureError, match="mismatch.txt"):
+        mismatch.read(tmp_path)
 
 
 def noise_vectors(white=40e-9, flicker=200e-9, gain=36.0):

@@ -1,5 +1,6 @@
 import json
 import shutil
+import re
 from pathlib import Path
 
 import pytest
@@ -159,3 +160,13 @@ def test_gates_refuses_colliding_node_names():
 def test_supply_bench_checks_the_hold_of_the_rtl():
     deck = (ROOT / "benches/supply.sp").read_text()
     assert f"\nlet hold_cycles = {hold_cycles()}\n" in deck
+
+
+# mismatch bench
+
+def test_mismatch_bench_follows_the_counts_of_the_rtl():
+    rtl = (ROOT / "rtl/sequencer.sv").read_text()
+    deck = (ROOT / "benches/mismatch.sp").read_text()
+    for name in ["FAST_CYCLES", "SETTLE_CYCLES"]:
+        count = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", rtl).group(1)
+        assert re.search(rf"\b{name.lower()}={count}\b", deck), name

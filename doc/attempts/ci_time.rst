@@ -201,3 +201,36 @@ and ``signoff sim signoff/kolbri.toml model --corner tt``, old deck from the clo
 The wakeup run takes half its CPU time. The model's wake-up deck ran to 112 us, before READY, and now runs to
 129 us, so the model bench costs about 35 CPU-seconds more a corner until READY moves. Once READY comes about
 55 us after EN, both decks end near 65 us.
+
+Attempt 7: short mismatch deck
+------------------------------
+
+The mismatch deck now simulates ``kolbri_core`` without the sequencer, from a power-down operating point, with
+the resets released on the fifth CLK edge, and it ends five periods after the point where READY would rise
+(``doc/design_notes.rst``, short mismatch bench). One run of each deck, run side by side with ``/usr/bin/time``
+on the same run folders that ``signoff sim`` wrote, with signoff's ``.spiceinit``, at the counts of that time
+(READY 24 periods after the release):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Long deck (145 us from EN)
+     - Short deck (133 us)
+     - Short deck with 10 settling cycles (77 us)
+   * - tt, sample 1
+     - 261 s
+     - 260 s
+     - 152 s
+   * - ss_cold, sample 8
+     - 257 s
+     - 219 s
+     -
+
+About four fifths of the time points lie within 300 ns after a clock edge, so the CPU time follows the number
+of chopper periods simulated, and the short deck saves only what it saves in simulated time. The 30 runs of
+``signoff sim signoff/kolbri.toml mismatch`` took 116 CPU-minutes for the long deck (``-j 2``) and 143 for the
+short one (``-j 3``), with other work on the machine, so those totals do not compare. The deck's cost follows
+SETTLE_CYCLES: at 10 it would be about 2.5 CPU-minutes a run, 76 for the 30 runs, against the 60 of the plan.
+With SETTLE_CYCLES at 19 a run is about 113 us long.
+

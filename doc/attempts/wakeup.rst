@@ -66,11 +66,16 @@ coupling capacitance switched out 6 cycles after the release. Settling for the t
      - 53.4 us
      - 51.9 deg
 
-R6 of 300 um was kept. With a hold of 3 cycles and SETTLE_CYCLES 10 READY came 59 us after EN. On the extracted
-core the mismatch samples then settled up to 52.8 us after EN at tt (code 14) and up to 65.4 us at ss_cold
-(code 31), so READY came before settling on 9 of the 10 samples at code 31. The 3-sigma case of ``make
-wakeup_tail`` (a 5.47 mV offset at one Gm4 gate, schematic) settled up to 55.6 us at code 14 and 72.3 us at code
-31, at 52% clock duty.
+With R6 of 300 um, a hold of 3 cycles and SETTLE_CYCLES 10, READY came 59 us after EN. On the extracted core
+the mismatch samples then settled up to 52.8 us after EN at tt (code 14) and up to 65.4 us at ss_cold (code
+31), so READY came before settling on 9 of the 10 samples at code 31. The 3-sigma case of ``make wakeup_tail``
+(a 5.47 mV offset at one Gm4 gate, schematic) settled up to 55.6 us at code 14 and 72.3 us at code 31, at 52%
+clock duty. With a hold of 3 cycles the HFP has not settled at the release, and the model's settling time
+disagreed with the extracted core's by 24% at ss_cold, so the hold went back to 4 cycles (SETTLE_CYCLES 16,
+READY 87 us). The extracted core then still overshot by 1.2 mV at ss_cold 10 to 15 us after the release and
+settled 40.2 us after EN, against 30.6 us in the model (23.9%, against the 20% of ``model_agreement``), the
+3-sigma case settled up to 77.1 us at code 31, and the first five mismatch samples at ss_cold up to 66.6 us.
+R6 of 300 um was dropped for the model's row, and the hold capacitors and the two speeds were kept.
 
 Attempt 3: the phase of the ripple loop's steps
 -----------------------------------------------
@@ -93,7 +98,5 @@ Both were worse and were dropped.
 Result
 ------
 
-The hold went back to 4 cycles, because with 3 the HFP has not settled at the release and the model's settling
-time disagreed with the extracted core's by 24% at ss_cold (``doc/design_notes.rst``). The count is set from
-the slowest case with the plan's 12 us of margin: SETTLE_CYCLES 16, READY 87 us after EN.
+RESULT_PLACEHOLDER
 The 60 us target stays open in ``signoff/pending`` with these figures.
