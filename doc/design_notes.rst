@@ -867,7 +867,30 @@ Wake-up in 60 us
 
    With R6 of 300 um and HOLD_CYCLES 3, FAST_CYCLES 6 and SETTLE_CYCLES 10 READY would have come 59 us after
    EN. The counts set are in ``doc/attempts/wakeup.rst``, from ``make wakeup_mismatch`` and ``make wakeup_tail``
-   on the design as built. A 6-sigma current
+   on the design as built. ``make wakeup_mismatch JOBS=6`` on the extracted core (commit ca6dede with the count
+   at 20 for the first 30 runs and at 19 for the last ten, which changes only READY) read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Code and corner
+        - Settling from EN, ten samples
+        - READY margin at 99 us
+      * - 14, tt
+        - 42.2 to 64.6 us
+        - 34.4 us
+      * - 14, ss_cold
+        - 53.3 to 68.6 us (sample 6)
+        - 30.4 us
+      * - 14, ff_hot
+        - 44.3 to 61.4 us
+        - 37.6 us
+      * - 31, ss_cold
+        - 45.2 to 89.5 us (sample 6)
+        - 9.5 us
+
+   READY therefore comes after settling on every sample, but the slowest code-31 sample leaves less than the
+   plan's 12 us. A 6-sigma current
    (0.7 uA floating) steers the Gm8 pair fully at ss_cold: the source of the off side sits on the tail node, and
    the held drive creeps to its final value over 70 us. The plan's Gm8 range line (1.3 times the 3-sigma
    current) is therefore met with little to spare at ss_cold.
@@ -988,6 +1011,13 @@ READY before settling on a 3-sigma Gm4 offset at code 31
    The same deck with the offset at zero (a scratch copy of the configuration, not kept) settled at 57.4 us, a
    margin of 1.5 us at 48% and 1.6 us at 52%. Covering the worst case needs READY 13.3 us later, four more
    chopper periods, and SETTLE_CYCLES stays at 10 until either the count or the loop is changed.
+
+   On the design as built (R6 of 750 um, HOLD_CYCLES 4), ``make wakeup_tail`` (commit ca6dede with the count at
+   20, schematic) settled 61.4 to 62.8 us after EN at code 14 and 61.4 to 84.7 us at code 31, the slowest again
+   at 52% duty and +3 sigma. With SETTLE_CYCLES 19 READY comes 99 us after EN, 14.3 us after that case. The
+   switch step reads 33 to 41 nA, against about 7 nA budgeted. The held drive is still moving when
+   ``rrl_fast`` falls, and the run does not separate the switches' charge from the loop's own motion; the item
+   stands in ``signoff/pending``.
 
    Every switch step is three to four times the 7 nA budget line (1% of the 3-sigma correction). The held drive
    is within 3.6 mV of its final value in the period before the fall, then moves 9.3 to 11.1 mV past it in the

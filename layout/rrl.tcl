@@ -90,13 +90,13 @@ proc draw_rrl {bus ports} {
     resistors XRK 21.5 {{VSS VSS 1} {VSS ka 10} {VSS kd 10} {VSS kb 10} {VSS VSS 1}} VSS
     set y [row_end]
 
-    # Coupling capacitors Cc as units of 22.5 um: the fixed pair in the middle, the switched wide-band
+    # Coupling capacitors Cc as units of 22.5 um: the switched wide-band pair in the middle, the fixed
     # units on either side, then the integrating capacitors C5
     row_begin $y
-    mim XCFA 22.5 22.5 3 1 intp fa
-    mim XCCA 22.5 22.5 1 1 intp ap
-    mim XCCB 22.5 22.5 1 1 intn an
-    mim XCFB 22.5 22.5 3 1 intn fb
+    mim XCFA 22.5 22.5 3 1 intp ap
+    mim XCCA 22.5 22.5 1 1 intp fa
+    mim XCCB 22.5 22.5 1 1 intn fb
+    mim XCFB 22.5 22.5 3 1 intn an
     mim XC5A 27 27 1 1 c7n vp
     mim XC5B 27 27 1 1 c7p vn
     set y [row_end]

@@ -53,21 +53,21 @@ C {lab_pin.sym} 300 420 0 0 {name=l22 lab=enb}
 C {lab_pin.sym} 340 450 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 340 420 0 1 {name=l24 lab=VSS}
 T {power-down clamp} 360 360 0 0 0.25 0.25 {}
-T {Cc, 1 pF each side, always in the loop} 520 80 0 0 0.25 0.25 {}
+T {Cc, 1 pF more each side while rrl_fast is high} 520 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 140 0 0 {name=CCA W=22.5 L=22.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 480 110 0 1 {name=l25 lab=intp}
-C {lab_pin.sym} 480 170 0 1 {name=l26 lab=ap}
+C {lab_pin.sym} 480 170 0 1 {name=l26 lab=fa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 140 0 0 {name=CCB W=22.5 L=22.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 640 110 0 1 {name=l27 lab=intn}
-C {lab_pin.sym} 640 170 0 1 {name=l28 lab=an}
-T {wide-band Cc, 3 pF more each side while rrl_fast is high, four times the integration rate into C5} 520 -280 0 0 0.25 0.25 {}
+C {lab_pin.sym} 640 170 0 1 {name=l28 lab=fb}
+T {Cc, 3 pF each side, always in the loop. The narrow band keeps three quarters of Cc, because the loop settles where the sensed current equals the buffer's branch mismatch, so the residual ripple grows as Cc shrinks} 520 -280 0 0 0.25 0.25 {}
 T {In the narrow band the switched plates float, so C5 and Gm8 keep their state at the switch.} 520 -250 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -160 0 0 {name=CFA W=22.5 L=67.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 480 -190 0 1 {name=f1 lab=intp}
-C {lab_pin.sym} 480 -130 0 1 {name=f2 lab=fa}
+C {lab_pin.sym} 480 -130 0 1 {name=f2 lab=ap}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -160 0 0 {name=CFB W=22.5 L=67.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 640 -190 0 1 {name=f3 lab=intn}
-C {lab_pin.sym} 640 -130 0 1 {name=f4 lab=fb}
+C {lab_pin.sym} 640 -130 0 1 {name=f4 lab=an}
 C {sky130_fd_pr/nfet_01v8.sym} 460 -40 0 0 {name=MFA L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -70 0 1 {name=f5 lab=fa}
 C {lab_pin.sym} 440 -40 0 0 {name=f6 lab=rrl_fast}
