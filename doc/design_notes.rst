@@ -835,11 +835,17 @@ Wake-up in 60 us
    case up to 77.1 us at code 31 (``doc/attempts/wakeup.rst``). A reset hold of 3 cycles, tried with it, leaves
    the HFP unsettled at the release and was dropped for the same reason.
 
-   The ripple loop has two speeds in the integration rate into C5, as planned. Three quarters of each coupling
-   capacitor are switched out of the loop by ``rrl_fast`` 6 cycles after the release. The switched plates then
-   float, so neither C5 nor Gm8 sees the switch except through the switches' charge. Settling is the same with
-   and without the switch (46.8 against 46.7 us for one sign, R6 250 um), and after it the loop runs at a
-   quarter of the rate, with the correction's steps a quarter as large.
+   The ripple loop has two speeds in the integration rate into C5, as planned. Part of each coupling capacitor
+   is switched out of the loop by ``rrl_fast`` 6 cycles after the release. The switched plates then float, so
+   neither C5 nor Gm8 sees the switch except through the switches' charge. With three quarters switched out,
+   settling was the same as without the switch (46.8 against 46.7 us for one sign, R6 250 um), but the ripple
+   after READY was not. The loop settles where the current sensed through Cc equals the current buffer's branch
+   mismatch, so the triangle that stays at the integrator output has a slope of that mismatch over Cc, and a
+   quarter of Cc leaves four times the ripple. In a clean-clone CI run of that design (commit f6aa78b, stopped
+   after its spec check) ss_cold sample 9 read 33.1 uVpp against the 30 uVpp row, steady from 45 us to the end
+   of the run, where the other 29 samples read 19.0 uVpp or less. The narrow band now keeps three quarters of
+   Cc (3 pF, a quarter switched out), so its residual is a third above the one-speed loop's. The wake-up sweeps
+   below were run with the quarter; the wide band, which sets the settling, is the same.
 
    .. list-table:: 3-sigma Gm4 offset at ss_cold, code 14, settling from EN (scratch runs, schematic)
       :header-rows: 1

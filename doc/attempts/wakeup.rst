@@ -35,7 +35,8 @@ Attempt 2: a damped sampled loop and a faster LFP
 -------------------------------------------------
 
 Hold capacitors of 0.3 pF in place of 1 pF, R6 of 200 to 400 um in place of 750 um, and three quarters of the
-coupling capacitance switched out 6 cycles after the release. Settling for the two signs of the offset:
+coupling capacitance switched out 6 cycles after the release (a quarter in the design as built, for the ripple
+after READY). Settling for the two signs of the offset:
 
 .. list-table::
    :header-rows: 1
