@@ -107,8 +107,8 @@ proc draw_rrl {bus ports} {
     mim XCSB0 16 16 1 2 sn VSS
     mim XCSB1 16 16 1 2 sn VSS
     mim XCSA1 16 16 1 2 sp VSS
-    mim XCHA 12 12 1 1 hp VSS
-    mim XCHB 12 12 1 1 hn VSS
+    mim XCHA 22 22 1 1 hp VSS
+    mim XCHB 22 22 1 1 hn VSS
     set y [row_end]
 
     block_end $ports $bus

@@ -409,17 +409,17 @@ C {lab_pin.sym} 4380 390 0 1 {name=q59 lab=sn}
 C {lab_pin.sym} 4340 420 0 0 {name=q60 lab=ph2b}
 C {lab_pin.sym} 4380 450 0 1 {name=q61 lab=hn}
 C {lab_pin.sym} 4380 420 0 1 {name=q62 lab=VDD}
-T {sample 2 pF and hold 0.3 pF capacitors, so each transfer moves the held value most of the way and the loop stays damped} 4600 -60 0 0 0.25 0.25 {}
+T {sample 2 pF and hold 1 pF capacitors. Smaller hold capacitors damp the loop but let the transfer edges kick Gm8, which shows as ripple} 4600 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 0 0 0 {name=CSA W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 4600 -30 0 1 {name=q63 lab=sp}
 C {lab_pin.sym} 4600 30 0 1 {name=q64 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4760 0 0 0 {name=CSB W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 4760 -30 0 1 {name=q65 lab=sn}
 C {lab_pin.sym} 4760 30 0 1 {name=q66 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 140 0 0 {name=CHA W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 140 0 0 {name=CHA W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 4600 110 0 1 {name=q67 lab=hp}
 C {lab_pin.sym} 4600 170 0 1 {name=q68 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4760 140 0 0 {name=CHB W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4760 140 0 0 {name=CHB W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 4760 110 0 1 {name=q69 lab=hn}
 C {lab_pin.sym} 4760 170 0 1 {name=q70 lab=VSS}
 T {wire} 4600 220 0 0 0.25 0.25 {}
