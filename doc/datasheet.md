@@ -3,7 +3,7 @@
 Kolbri is a chopper-stabilized three-op-amp instrumentation amplifier, delivered as an analog hard macro for
 SKY130 (sky130A, 1.8 V devices). It reads a thermistor bridge with 1.2 V excitation and 10 kOhm arms and drives
 +-0.9 V differential into 5 pF. It is meant for a temperature loop that enables it, waits for READY and takes one
-reading, so it wakes and settles within 150 us. A 5-bit code sets the gain from 36 to 60 so that a production
+reading. READY rises 99 us after EN, after the output has settled. A 5-bit code sets the gain from 36 to 60 so that a production
 trim takes out the spread of the thermistor's sensitivity.
 
 ## Ports
@@ -42,21 +42,23 @@ on one 240 kOhm res_high_po string. The second stage adds a gain slightly above 
 | Step | Typical time from EN |
 |---|---|
 | EN rises; the bias and the clock generator start | 0 |
-| Bias currents within 10 % of their final value | 6.6 us at tt (start-up row) |
+| Bias currents within 10 % of their final value | @STARTUP@ us at tt (start-up row) |
 | `bias_ok`, then a two-cycle synchronizer and four cycles with both integrators held in reset | |
-| Integrators released; the low-frequency path removes the offsets | about 25 us |
-| Output within 0.9 mV of its final value | 26.6 us at tt (settling row) |
-| READY rises, 24 cycles after the release | 119 us at tt |
+| Integrators released; the ripple loop starts in its wide band | about 23 us |
+| Ripple loop switched to its narrow band (`rrl_fast` falls), 6 cycles after the release | about 47 us |
+| Output within 0.9 mV of its final value | @SETTLE@ us at tt (settling row) |
+| READY rises, 19 cycles after the release | 99 us |
 
-One reading takes 97.4 nJ from VDD between the EN rise and the READY rise at tt, close to 1.8 V x 456 uA x
-119 us (`wakeup.energy_nj` from `signoff sim signoff/kolbri.toml wakeup --corner tt`, extracted core). The
-bench runs the sequencer in Icarus, so the sequencer's own current is not in the figure. After READY the macro
-draws its active current until EN falls.
+One reading takes @ENERGY@ nJ from VDD between the EN rise and the READY rise at tt (`wakeup.energy_nj`, @RUN@,
+extracted core). The bench runs the sequencer in Icarus, so the sequencer's own current is not in the figure.
+After READY the macro draws its active current until EN falls.
 
 The sequencer restarts from reset whenever EN, `bias_ok` or `clk_ok` falls, so a supply ramp with EN high, a
 failed bias start-up or a stopped clock holds READY low. A reading should be taken only while READY is high.
-The count of 24 settling cycles comes from the wake-up on ten mismatch samples at ss_cold, codes 14 and 31
-(`make wakeup_mismatch`, schematic): the slowest sample settled 81.5 us after EN, at least 37.5 us before READY.
+The count of 19 settling cycles comes from two sweeps at ss_cold. A part with a 3-sigma Gm4 offset settles up to
+84.7 us after EN (`make wakeup_tail`, code 31, 52 % clock duty, schematic), and the slowest of ten mismatch
+samples up to 89.5 us (`make wakeup_mismatch`, code 31, extracted core), 14.3 and 9.5 us before READY. At the
+nominal code the mismatch samples settle by 68.6 us at every corner (`doc/design_notes.rst`).
 
 ## Trim procedure
 
@@ -138,8 +140,8 @@ clean clone with an empty HOME it took 8.0 minutes and 18.4 CPU-minutes on a sha
 ![Wake-up at tt](plots/wakeup_tt.png)
 
 Wake-up at tt from the wakeup bench (transistors, extracted core, code 14, +20 mV): the differential output
-with its settled value, its one-period mean against the 0.9 mV band, EN and READY (`wakeup.py`). Once the
-sequencer drives the ripple loop's speed switch and the bench saves `xdut.rrl_fast`, the script draws it too.
+with its settled value, its one-period mean against the 0.9 mV band, EN, the ripple loop's speed switch
+`rrl_fast` and READY (`wakeup.py`).
 
 ![Input noise at tt](plots/model_noise_tt.png)
 
