@@ -826,9 +826,13 @@ Wake-up in 60 us
 
    Hold capacitors of 0.3 pF take 87% of each transfer, so the loop settles without ringing (1% of its
    correction 22 us after the release at ss_cold, from 42 us). They were dropped again after a clean-clone CI
-   run (commit 7023bdc, stopped after its spec check): ss_cold sample 9 read 32.3 uVpp of ripple against the 30
-   uVpp row, all of it in spikes at the clock edges, 36 ns wide, where the transfer switches' edges reach the
-   Gm8 gates through a third of the capacitance. With 1 pF the same sample read 14.8 uVpp. A Gm6 of twice the
+   run (commit 7023bdc, stopped after its spec check) read 32.3 uVpp of ripple on ss_cold sample 9 against
+   the 30 uVpp row, all of it in spikes at the clock edges, about 36 ns wide, on the guess that the transfer
+   switches' edges reached the Gm8 gates. The guess was wrong: with 1 pF again (commit 6948d1f) the same sample
+   still reads 32.3 uVpp. Its offset also changed, from 96 uV before the ripple loop's switch was added to 143
+   uV, because the two switch transistors shift the order in which ngspice draws the mismatch of every device
+   after them, so sample 9 is now another part. The cause of that part's edge spikes was not found, and the row
+   stands in ``signoff/pending``. A Gm6 of twice the
    transconductance (R6 of 300 um in place of 750 um) took the LFP's share out faster and brought the 3-sigma
    case to 44.9 and 53.4 us (release at 19 us), but it was dropped. The LFP then overshoots after the release:
    on the extracted core the nominal output at ss_cold went 1.2 mV past its final value 10 to 15 us after the
@@ -847,9 +851,9 @@ Wake-up in 60 us
    quarter of Cc leaves four times the ripple. In a clean-clone CI run of that design (commit f6aa78b, stopped
    after its spec check) ss_cold sample 9 read 33.1 uVpp against the 30 uVpp row, steady from 45 us to the end
    of the run, where the other 29 samples read 19.0 uVpp or less. The narrow band now keeps three quarters of
-   Cc (3 pF, a quarter switched out). The run with three quarters (above) showed that the spikes, not the
-   narrow band, made that sample's ripple, so the reasoning stands untested, but the smaller cut costs nothing
-   in settling. The wake-up sweeps below were run with the quarter and the 0.3 pF hold capacitors and were not
+   Cc (3 pF, a quarter switched out). The run with three quarters read the same 32.3 uVpp on that sample, in
+   spikes at the clock edges, so the narrow band did not make that ripple and the reasoning stands untested, but
+   the smaller cut costs nothing in settling. The wake-up sweeps below were run with the quarter and the 0.3 pF hold capacitors and were not
    run again on the design as built.
 
    .. list-table:: 3-sigma Gm4 offset at ss_cold, code 14, settling from EN (scratch runs, schematic)

@@ -234,3 +234,42 @@ short one (``-j 3``), with other work on the machine, so those totals do not com
 SETTLE_CYCLES: at 10 it would be about 2.5 CPU-minutes a run, 76 for the 30 runs, against the 60 of the plan.
 With SETTLE_CYCLES at 19 a run is about 113 us long.
 
+Result of attempts 5 to 7
+-------------------------
+
+A clean-clone ``.ci/run`` with an empty HOME, timed with ``/usr/bin/time -v`` on 8 cores (ci12, commit 6948d1f), took 31.3
+minutes and 150.2 CPU-minutes up to the end of the kolbri sign-off, which failed on the ``ripple`` row, so
+``make check`` stopped before the ``mpamp`` sign-off and the tests (about 3 minutes in ci8). It ran beside ``make plots`` (three simulations) for its first 18 minutes. The
+budget of the plan, bench by bench, against what single timed runs of this design and the attempts above give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Budget (CPU-min)
+     - Estimate from timed runs (CPU-min)
+   * - ``mismatch``, 30 samples of 113 us
+     - 60
+     - about 110 (3.6 CPU-minutes a run at tt beside other work)
+   * - ``supply``, 2
+     - 8
+     - 7.9 (attempt 5)
+   * - ``wakeup``, 3, ending 8 us after READY at 99 us
+     - 12
+     - about 9
+   * - ``model``, 3 corners
+     - 15
+     - about 17 (its wake-up deck follows the wakeup deck)
+   * - ``stability``, ``noise``, ``linearity``, ``startup``
+     - 20
+     - about 20
+   * - faults, the ``mpamp`` configuration, logic, builds and tests
+     - 30
+     - about 30
+   * - Total
+     - 145
+     - 150.2 measured, without the ``mpamp`` sign-off and the tests
+
+The mismatch line is the one over its budget. Its length follows READY: the short deck saves only the bias
+start-up and the synchronizer, and the reading window starts 19 periods after the release. With READY at 60 us,
+as the plan assumed, it would cost about 76 CPU-minutes (attempt 7). The item stays in ``signoff/pending``.

@@ -104,8 +104,9 @@ settles up to 62.8 us after EN at code 14 and up to 84.7 us at code 31 (52% duty
 wakeup_mismatch`` on the extracted core settles up to 68.6 us at code 14 (ss_cold, sample 6, the worst of the
 three corners) and up to 89.5 us at code 31 (ss_cold, sample 6). SETTLE_CYCLES is 19, so READY comes 99 us after
 EN, 14.3 us after the slowest 3-sigma case and 9.5 us after the slowest mismatch sample, which is less than the
-plan's 12 us. The 0.3 pF hold capacitors then went back to 1 pF, because their transfer edges put 32 uVpp of
-ripple on one ss_cold sample (``doc/design_notes.rst``), and the narrow band keeps three quarters of Cc. The
+plan's 12 us. The 0.3 pF hold capacitors then went back to 1 pF, on a wrong guess about 32 uVpp of ripple on
+one ss_cold sample that stayed when they did (``doc/design_notes.rst``), and the narrow band keeps three
+quarters of Cc. The
 sweeps were not run again on that design, whose ripple loop is the first design's apart from the switched
 quarter of Cc. The wake-up is 20 us shorter than the first design's 119 us, and the 60 us target stays open in
 ``signoff/pending`` with these figures.

@@ -3,7 +3,7 @@
 Kolbri is a chopper-stabilized three-op-amp instrumentation amplifier for SKY130 (sky130A, 1.8 V devices). It
 is the hard macro that reads the thermistor bridge of a laser temperature loop: 1.2 V excitation, 10 kOhm arms,
 0.6 V common mode, +-20 mV to +-0.9 V differential into 5 pF. The loop enables it, waits for READY and takes one
-reading. READY rises 59 us after EN, after the output has settled, and a reading costs about 48 nJ at 1.8 V.
+reading. READY rises 99 us after EN, after the output has settled, and a reading costs about 81.1 nJ at 1.8 V.
 A 5-bit code trims the gain from 36 to 60 against thermistor spread. It works from 1.62 to 1.98 V and from -40 to
 95 C.
 
@@ -43,8 +43,10 @@ from its layout (capacitance only), and the bias, clock generator, gain string a
 estimated wire loads. Noise is a .noise estimate with the choppers held in one phase and the Gm4 pairs' 1/f terms
 removed. The model rows come from the Python model (`model/kolbri.py`), whose parameters are transistor runs of the
 same corner. `doc/datasheet.md` gives the same table with the ports, the wake-up and the trim procedure. Open items
-stand in `signoff/pending`: the stretch row `noise_highest_gain` is missed (`doc/datasheet.md`), and the CI time is
-over its aim (below).
+stand in `signoff/pending`. The `ripple` row is missed on one sample (ss_cold sample 9, 32.3 uVpp against 30, in
+spikes at the clock edges whose cause is not found yet), so `signoff run signoff/kolbri.toml` ends SIGNOFF OPEN,
+not PASS. The stretch row `noise_highest_gain` is missed, the wake-up targets beyond the specification (READY in
+60 us, 50 nJ a reading) are not met, and the CI time is over its aim (below).
 
 <!-- figures begin: written by doc/results.py -->
 Figures of the clean-clone CI run ci7 (commit c0e468e, 2 cores, 2026-12-22).
@@ -93,11 +95,12 @@ checks below are from `signoff run signoff/mpamp.toml` in the same CI run:
 
 The plot shows the typical-corner wake-up (extracted core), drawn by `doc/plots/wakeup.py` from the wakeup
 bench's `wakeup.txt` in the run that `make plots` makes, whose commit is in its title. The middle panel holds the
-one-period mean of the output against the 0.9 mV band around its final value. READY rises 119 us after EN, 24
-chopper cycles after the integrators are released, and the wakeup bench ends two cycles later. From EN to READY
-the macro takes 97.4 nJ from VDD at tt (`wakeup.energy_nj`). In that bench the sequencer runs in Icarus, so its
-own current is not in the figure. `doc/datasheet.md` has the model's curves: the gain of every code, the trim
-Monte Carlo and the noise spectrum.
+one-period mean of the output against the 0.9 mV band around its final value, and the lower panel EN, the ripple
+loop's speed switch `rrl_fast` and READY. READY rises 99 us after EN, 19 chopper cycles after the integrators
+are released, and the wakeup bench ends two cycles later. From EN to READY the macro takes 81.1 nJ from VDD at
+tt (`wakeup.energy_nj`, clean-clone CI run ci12). In that bench the sequencer runs in Icarus, so its own
+current is not in the figure. `doc/datasheet.md` has the model's curves: the gain of every code, the trim Monte Carlo and the noise
+spectrum.
 
 ## Layout
 
@@ -129,17 +132,22 @@ make check         # build, layout, both signoff runs, open items, tests
 make plots         # every picture of doc/plots/, from new runs in build/plots
 ```
 
-`.ci/run` checks for the tools below, installs the Python packages and then runs `make check`. Three clean-clone
-runs with an empty HOME were timed with `/usr/bin/time`, each ending in SIGNOFF PASS for `signoff/kolbri.toml`
-and `signoff/mpamp.toml` and 140 tests passed:
+`.ci/run` checks for the tools below, installs the Python packages and then runs `make check`. Clean-clone runs
+with an empty HOME were timed with `/usr/bin/time`. ci6 to ci8 ended in SIGNOFF PASS for `signoff/kolbri.toml` and
+`signoff/mpamp.toml` with 140 tests passed. ci12, of the design as it stands, ended SIGNOFF FAIL for
+`signoff/kolbri.toml` on the `ripple` row, which was then listed in `signoff/pending`. `make check` stops at the first failed sign-off, so ci12 ran neither the `mpamp`
+sign-off nor the tests, which took about 3 minutes in ci8 and ran by hand afterwards:
 
 | Run | Commit | Cores | Wall time | CPU time (user + system) |
 |---|---|---|---|---|
 | ci6 | 4c38397 | 8 | 51.1 min | 235.6 min |
 | ci7 | c0e468e (supply bench 16 % shorter) | 2 (`taskset -c 0,1`, so signoff runs two simulations at a time) | 116.6 min | 223.3 min |
 | ci8 | 5666e73 (same benches as ci7) | 8, alone | 49.4 min | 252.0 min |
+| ci12 | 6948d1f (short supply and mismatch decks, READY at 99 us) | 8, beside `make plots` for its first 18 minutes | 31.3 min to the failed kolbri sign-off | 150.2 min to the same point |
 
-So a 2-core machine finishes within 120 minutes, with little to spare, but the whole run takes over the 30
+ci12 used 150.2 CPU-minutes to the end of the kolbri sign-off against the 145 of the budget, so a 2-core machine
+should finish within 120 minutes; the mismatch runs, which end 20 us after READY at 99 us, are the line over
+budget (`doc/attempts/ci_time.rst`). For ci6 to ci8: a 2-core machine finished within 120 minutes, with little to spare, but the whole run took over the 30
 minutes the specification aims at on 8 cores and over the about 200 CPU-minutes that would leave a 2-core
 machine room. The 30 extracted mismatch runs take about 52 % of the CPU time, and on 8 cores the two supply runs
 come last in signoff's order and set the wall time. The item stays in `signoff/pending`, and the attempts are in
@@ -159,6 +167,7 @@ simulations side by side each run slower than two.
 | OpenROAD, OpenSTA and OpenROAD-flow-scripts (`$FLOW_HOME`) | The sequencer's stock flow on sky130hd (`flow/run.sh`). |
 | Magic 8.3 | Draws the multipath amplifier from `layout/` (`make layout`) with the kit's device generators; signoff extracts it. |
 | Netgen and KLayout | LVS and DRC of the drawn amplifier, run by signoff. |
+| GNU patch | Applies the test-only patch of the 3-sigma wake-up case (`make wakeup_tail`) to a copy of the wakeup deck; a test checks that it applies. |
 | KLayout's Python module (`$PYTHON_EXE`) | Draws the picture of the layout (`doc/plots/layout.py`, run by `make plots`). |
 | sky130A at `$PDK_ROOT` | Device models, the standard cells' Liberty and transistor netlists. |
 | Python 3 with NumPy and pytest | The benches' measurements (`measure/`), the model (`model/`) and their tests. Matplotlib draws the plots; `make plots` installs it. |

@@ -42,14 +42,14 @@ on one 240 kOhm res_high_po string. The second stage adds a gain slightly above 
 | Step | Typical time from EN |
 |---|---|
 | EN rises; the bias and the clock generator start | 0 |
-| Bias currents within 10 % of their final value | @STARTUP@ us at tt (start-up row) |
+| Bias currents within 10 % of their final value | 6.6 us at tt (start-up row) |
 | `bias_ok`, then a two-cycle synchronizer and four cycles with both integrators held in reset | |
 | Integrators released; the ripple loop starts in its wide band | about 23 us |
 | Ripple loop switched to its narrow band (`rrl_fast` falls), 6 cycles after the release | about 47 us |
-| Output within 0.9 mV of its final value | @SETTLE@ us at tt (settling row) |
+| Output within 0.9 mV of its final value | 26.6 us at tt (settling row) |
 | READY rises, 19 cycles after the release | 99 us |
 
-One reading takes @ENERGY@ nJ from VDD between the EN rise and the READY rise at tt (`wakeup.energy_nj`, @RUN@,
+One reading takes 81.1 nJ from VDD between the EN rise and the READY rise at tt (`wakeup.energy_nj`, clean-clone CI run ci12,
 extracted core). The bench runs the sequencer in Icarus, so the sequencer's own current is not in the figure.
 After READY the macro draws its active current until EN falls.
 
