@@ -49,47 +49,48 @@ not PASS. The stretch row `noise_highest_gain` is missed, the wake-up targets be
 60 us, 50 nJ a reading) are not met, and the CI time is over its aim (below).
 
 <!-- figures begin: written by doc/results.py -->
-Figures of the clean-clone CI run ci7 (commit c0e468e, 2 cores, 2026-12-22).
+Figures of the clean-clone CI run ci12 (commit 6948d1f, 8 cores, 2026-12-23); the second table from signoff run signoff/mpamp.toml on the same design in the work tree, which ci12 did not reach.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | Settled differential output at +20 mV input, nominal code, typical corner (transistors) (`function_typical`) | 0.88 to 0.92 V | 0.9088 |  |  | transistors, extracted core | met |
 | Settled differential output at +20 mV input, nominal code, every corner (transistors) (`function_corners`) | 0.88 to 0.92 V | 0.9088 | 0.9088 | 0.9033 | transistors, extracted core | met |
-| Enable to output, averaged over one chopper period, within 0.9 mV of final (transistors) (`settling`) | at most 150 us | 26.62 | 30.28 | 25.34 | transistors, extracted core | met |
+| Enable to output, averaged over one chopper period, within 0.9 mV of final (transistors) (`settling`) | at most 150 us | 26.62 | 30.3 | 25.34 | transistors, extracted core | met |
+| Active supply current (transistors) (`active_current`) | at most 800 uA | 456.2 |  |  | transistors, extracted core, gate-level sequencer | met |
+| Power-down supply current at 95 C and 1.98 V (transistors) (`powerdown_current`) | at most 2 uA |  |  | 0.4585 | transistors, extracted core, gate-level sequencer | met |
+| Gain error after trim over +-25% sensor spread (model, codes set by transistor gains) (`gain_after_trim`) | at most 1.5 % | 0.9945 | 0.983 | 1.475 | model, from transistor runs at the corner | met |
+| Model settling time against the transistor wake-up at the same corner (`model_agreement`) | at most 20 % | 2.467 | 1.832 | 0.5803 | model, from transistor runs at the corner | met |
+| Input offset before trim, lowest-gain code, worst mismatch sample (transistors, extracted core) (`offset`) | at most 300 uV | 143.7 | 143.3 | 154.1 | transistors, extracted core, 10 samples | met |
+| Chopper ripple, input-referred, worst mismatch sample (transistors, extracted core) (`ripple`) | at most 30 uVpp | 13.59 | 32.28 | 8.663 | transistors, extracted core, 10 samples | missed |
 | Input noise over 0.5 to 50 Hz at the lowest-gain code, bridge excluded (.noise estimate, transistors) (`noise_lowest_gain`) | at most 60 nV/rtHz | 50.5 | 46.67 | 58.18 | .noise estimate, transistors, extracted core | met |
 | Input noise over 0.5 to 50 Hz at the highest-gain code, bridge excluded (.noise estimate, transistors) (`noise_highest_gain`) | at most 35 nV/rtHz | 47.58 | 43.78 | 55.42 | .noise estimate, transistors, extracted core | missed (stretch) |
-| Input offset before trim, lowest-gain code, worst mismatch sample (transistors, extracted core) (`offset`) | at most 300 uV | 116.5 | 116.8 | 134.2 | transistors, extracted core, 10 samples | met |
-| Chopper ripple, input-referred, worst mismatch sample (transistors, extracted core) (`ripple`) | at most 30 uVpp | 10.29 | 19.48 | 7.114 | transistors, extracted core, 10 samples | met |
-| Integral nonlinearity over +-20 mV, share of full scale (transistors) (`linearity`) | at most 0.1 % | 0.0004565 | 0.0009746 | 0.01221 | transistors, extracted core | met |
-| Gain error after trim over +-25% sensor spread (model, codes set by transistor gains) (`gain_after_trim`) | at most 1.5 % | 0.9945 | 0.983 | 1.475 | model, from transistor runs at the corner | met |
-| Active supply current (transistors) (`active_current`) | at most 800 uA | 456 |  |  | transistors, extracted core, gate-level sequencer | met |
-| Power-down supply current at 95 C and 1.98 V (transistors) (`powerdown_current`) | at most 2 uA |  |  | 0.4542 | transistors, extracted core, gate-level sequencer | met |
-| Phase margin of each multipath amplifier in the first stage, worst of common and differential mode (transistors) (`stability_input_amplifier`) | at least 45 deg | 52.55 | 55.68 | 50.14 | transistors, extracted core | met |
+| Integral nonlinearity over +-20 mV, share of full scale (transistors) (`linearity`) | at most 0.1 % | 0.0004564 | 0.000976 | 0.01221 | transistors, extracted core | met |
+| Phase margin of each multipath amplifier in the first stage, worst of common and differential mode (transistors) (`stability_input_amplifier`) | at least 45 deg | 52.45 | 55.62 | 50.06 | transistors, extracted core | met |
 | Phase margin of the second stage, differential loop (transistors) (`stability_second_stage`) | at least 45 deg | 85.82 | 92.14 | 75.88 | transistors, extracted core | met |
 | Phase margin of the second stage's common-mode loop (transistors) (`stability_cmfb`) | at least 45 deg | 91.02 | 92.04 | 89.09 | transistors, extracted core | met |
 | Bias current within 10% of final after enable or a supply ramp, worst case (transistors) (`bias_startup`) | at most 20 us | 6.562 | 7.679 | 5.74 | transistors | met |
-| Model settling time against the transistor wake-up at the same corner (`model_agreement`) | at most 20 % | 2.43 | 1.634 | 0.5807 | model, from transistor runs at the corner | met |
 | Self-checking RTL bench around the reference model: failed checks (`logic_bench`) | at most 0 | 0 |  |  | RTL in Icarus | met |
 | Reset test in Icarus: outputs unknown after reset (`logic_reset`) | at most 0 | 0 |  |  | RTL in Icarus | met |
 | Stock OpenROAD flow, detailed-route violations (`logic_routing`) | at most 0 | 0 |  |  | stock OpenROAD flow, sky130hd | met |
 | Worst setup slack at the slow and fast corners with a 5% derate (`logic_setup`) | at least 0 ns | 3197 |  |  | stock OpenROAD flow, sky130hd | met |
-| Worst hold slack at the slow and fast corners with a 5% derate (`logic_hold`) | at least 0 ns | 0.1581 |  |  | stock OpenROAD flow, sky130hd | met |
-| READY time less settling time, from EN (transistors) (`ready_after_settling`) | at least 0 us | 92.38 | 88.72 | 93.66 | transistors, extracted core | met |
+| Worst hold slack at the slow and fast corners with a 5% derate (`logic_hold`) | at least 0 ns | 0.1675 |  |  | stock OpenROAD flow, sky130hd | met |
+| READY time less settling time, from EN (transistors) (`ready_after_settling`) | at least 0 us | 72.38 | 68.7 | 73.66 | transistors, extracted core | met |
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Phase margin of one extracted multipath amplifier as a unity-gain follower for the common mode, with its first-stage load, choppers held and C5 in reset (`stability_drawn_amplifier`) | at least 45 deg | 52.81 | 55.94 | 50.38 | extracted layout | met |
+| Phase margin of one extracted multipath amplifier as a unity-gain follower for the common mode, with its first-stage load, choppers held and C5 in reset (`stability_drawn_amplifier`) | at least 45 deg | 52.7 | 55.88 | 50.3 | extracted layout | met |
 <!-- figures end -->
 
 The drawn amplifier has its own configuration, `signoff/mpamp.toml`. The second table above is its bench; the
-checks below are from `signoff run signoff/mpamp.toml` in the same CI run:
+checks below are from the same `signoff run signoff/mpamp.toml` (SIGNOFF PASS), run in the work tree on the design
+of ci12, which stopped before it:
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's rules (antenna rules not run) | 0 errors |
-| LVS against `build/spice/lvs/mpamp.spice` (Netgen) | match: 189 devices and 82 nets after Netgen's reductions, 16 ports |
+| LVS against `build/spice/lvs/mpamp.spice` (Netgen) | match: 177 devices and 17 ports after Netgen's reductions |
 | Planted layout fault (`tests/faults/dummy_gate_on_input.patch`) | caught |
-| Area, bounding box | 309,654 um^2 (850 x 364 um) |
+| Area, bounding box | 347,673 um^2 |
 
 ![Wake-up at tt](doc/plots/wakeup_tt.png)
 
