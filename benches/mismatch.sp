@@ -5,12 +5,10 @@
 
 * release and reading window
 * The resets fall on a rising CLK edge, 2.7 ns after the edge of the CLK source, as the sequencer's bridge
-* drives them. The ripple loop leaves its wide-band setting fast_cycles periods after the release. The reading
-* starts settle_cycles periods after the release, where READY rises, and lasts five periods. fast_cycles and
-* settle_cycles must equal FAST_CYCLES and SETTLE_CYCLES of rtl/sequencer.sv.
-.param period=4u first_edge=1u release_edge=4 fast_cycles=6 settle_cycles=19
+* drives them. The reading starts settle_cycles periods after the release, where READY rises, and lasts five
+* periods. settle_cycles must equal SETTLE_CYCLES of rtl/sequencer.sv.
+.param period=4u first_edge=1u release_edge=4 settle_cycles=19
 .param release={first_edge + release_edge*period + 2.7n}
-.param narrow={release + fast_cycles*period}
 .param window_start={release + settle_cycles*period}
 .csparam window_start={window_start}
 .csparam stop={window_start + 5*period + 0.1u}
@@ -32,7 +30,7 @@ ven en_src 0 pwl(0 0 0.1u 0 0.103u {vdd})
 xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
 * code 0
-xdut vdd 0 inp inn outp outn clk en 0 0 0 0 0 lfp_rst rrl_rst rrl_fast bias_ok clk_ok kolbri_core
+xdut vdd 0 inp inn outp outn clk en 0 0 0 0 0 lfp_rst rrl_rst bias_ok clk_ok kolbri_core
 cload outp outn 5p
 
 * The kit cells draw mismatch too, in the order of the deck. The reset buffers follow xdut, as the
@@ -41,11 +39,8 @@ vlfp lfp_src 0 pwl(0 {vdd} {release} {vdd} {release + 1n} 0)
 xblfp lfp_src 0 0 vdd vdd lfp_rst sky130_fd_sc_hd__buf_2
 vrrl rrl_src 0 pwl(0 {vdd} {release} {vdd} {release + 1n} 0)
 xbrrl rrl_src 0 0 vdd vdd rrl_rst sky130_fd_sc_hd__buf_2
-vfst fst_src 0 pwl(0 {vdd} {narrow} {vdd} {narrow + 1n} 0)
-xbfst fst_src 0 0 vdd vdd rrl_fast sky130_fd_sc_hd__buf_2
 cw_lfp_rst lfp_rst 0 60f
 cw_rrl_rst rrl_rst 0 60f
-cw_rrl_fast rrl_fast 0 60f
 
 * KLU: a third less run time on the extracted core, same waveforms to 20 nV. Not for .noise, which it breaks.
 .options klu

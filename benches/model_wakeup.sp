@@ -33,8 +33,8 @@ cload outp outn 5p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(ready) v(en) v(xdut.lfp_rst) v(xdut.rrl_fast) v(xdut.xcore.outa) v(xdut.xcore.outb)
+save v(outp) v(outn) v(ready) v(en) v(xdut.lfp_rst) v(xdut.xcore.outa) v(xdut.xcore.outb)
 tran 20n @stop@ 0 50n
-wrdata wakeup.txt v(outp) v(outn) v(ready) v(en) v(xdut.lfp_rst) v(xdut.rrl_fast) v(xdut.xcore.outa) v(xdut.xcore.outb)
+wrdata wakeup.txt v(outp) v(outn) v(ready) v(en) v(xdut.lfp_rst) v(xdut.xcore.outa) v(xdut.xcore.outb)
 .endc
 .end

@@ -7,14 +7,13 @@ vhi hi 0 {vdd}
 
 * Noiseless bridge, one copy for each code. CLK is held high, so the choppers stay in phase 1.
 * The integrators run, and only C5 is held in reset, because C5 has no DC path with the choppers stopped.
-* The ripple loop is in its narrow-band setting (rrl_fast low), as in a reading.
 vexc exc 0 1.2
 rbt_l exc inp_l 10k noisy=0
 rbb_l inp_l 0 10k noisy=0
 rbt_l2 exc inn_l 10k noisy=0
 rbb_l2 inn_l 0 10k noisy=0
 vin_l inp_l inp_l2 dc 0 ac 1
-xlow vdd 0 inp_l2 inn_l outp_l outn_l hi hi 0 0 0 0 0 0 hi 0 bias_ok_l clk_ok_l kolbri_core
+xlow vdd 0 inp_l2 inn_l outp_l outn_l hi hi 0 0 0 0 0 0 hi bias_ok_l clk_ok_l kolbri_core
 cload_l outp_l outn_l 5p
 
 rbt_h exc inp_h 10k noisy=0
@@ -22,7 +21,7 @@ rbb_h inp_h 0 10k noisy=0
 rbt_h2 exc inn_h 10k noisy=0
 rbb_h2 inn_h 0 10k noisy=0
 vin_h inp_h inp_h2 dc 0 ac 1
-xhigh vdd 0 inp_h2 inn_h outp_h outn_h hi hi hi hi hi hi hi 0 hi 0 bias_ok_h clk_ok_h kolbri_core
+xhigh vdd 0 inp_h2 inn_h outp_h outn_h hi hi hi hi hi hi hi 0 hi bias_ok_h clk_ok_h kolbri_core
 cload_h outp_h outn_h 5p
 
 .control

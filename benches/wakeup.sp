@@ -40,13 +40,13 @@ cload outp outn 5p
 
 * READY rises 99 us after EN (the CLK edge at 101 us). The run ends two CLK periods later, so the
 * final value is read after READY even if READY comes one edge late. The stop time follows the sequencer's
-* counts, and the model bench takes it from this line as well. rrl_fast is saved for the wake-up plot.
+* counts, and the model bench takes it from this line as well.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(ready) v(en) i(vdd) v(vdd) v(xdut.rrl_fast)
+save v(outp) v(outn) v(ready) v(en) i(vdd) v(vdd)
 tran 20n 109u 0 50n
-wrdata wakeup.txt v(outp) v(outn) v(ready) v(en) i(vdd) v(vdd) v(xdut.rrl_fast)
+wrdata wakeup.txt v(outp) v(outn) v(ready) v(en) i(vdd) v(vdd)
 .endc
 .end

@@ -17,10 +17,10 @@ cd $out
 # Bus above the blocks, one track per net shared by blocks or leaving the amplifier. Logic and clock
 # tracks are nearest the blocks, so their trunks cross no analog track, and VSS lies between them and
 # the analog tracks.
-set ports {VDD VSS inp inn out ib_hfp ib_lfp ib_rrl en enb ph1 ph1b ph2 ph2b lfp_rst rrl_rst rrl_fast}
+set ports {VDD VSS inp inn out ib_hfp ib_lfp ib_rrl en enb ph1 ph1b ph2 ph2b lfp_rst rrl_rst}
 set bus {}
 set track_y 1.2
-foreach net {en enb lfp_rst rrl_rst rrl_fast ph1 ph1b ph2 ph2b VSS VDD inp inn out x1 o4p o4n intp intn
+foreach net {en enb lfp_rst rrl_rst ph1 ph1b ph2 ph2b VSS VDD inp inn out x1 o4p o4n intp intn
         ib_hfp ib_lfp ib_rrl} {
     dict set bus $net $track_y
     set track_y [expr {$track_y + $::pitch}]
@@ -39,7 +39,7 @@ set hfp_ports [dict merge $common {inp inp inn inn out out x1 x1 ibias ib_hfp}]
 set lfp_ports [dict merge $common {inp inp inn inn x1 x1 o4p o4p o4n o4n intp intp intn intn
     ibias ib_lfp ph1 ph1 ph1b ph1b ph2 ph2 ph2b ph2b lfp_rst lfp_rst}]
 set rrl_ports [dict merge $common {intp intp intn intn o4p o4p o4n o4n ibias ib_rrl
-    ph1 ph1 ph1b ph1b ph2 ph2 ph2b ph2b rrl_rst rrl_rst rrl_fast rrl_fast}]
+    ph1 ph1 ph1b ph1b ph2 ph2 ph2b ph2b rrl_rst rrl_rst}]
 
 # A block on its own, with its bus and port labels, for its own checks
 foreach {name block_ports} [list hfp $hfp_ports lfp $lfp_ports rrl $rrl_ports] {

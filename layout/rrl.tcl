@@ -44,8 +44,6 @@ proc draw_rrl {bus ports} {
     fet XMC3N3 nfet_01v8 1 0.15 1 bn ph2 vp VSS
     fet XMRN1 nfet_01v8 1 0.15 1 c7p rrl_rst c7n VSS
     fet XMRN2 nfet_01v8 1 0.15 1 vp rrl_rst vn VSS
-    fet XMFA nfet_01v8 1 0.15 1 fa rrl_fast ap VSS
-    fet XMFB nfet_01v8 1 0.15 1 fb rrl_fast an VSS
     set y [row_end]
 
     # NMOS: Gm7 with its replica, output followers, Gm8 pair and tails
@@ -90,13 +88,12 @@ proc draw_rrl {bus ports} {
     resistors XRK 21.5 {{VSS VSS 1} {VSS ka 10} {VSS kd 10} {VSS kb 10} {VSS VSS 1}} VSS
     set y [row_end]
 
-    # Coupling capacitors Cc as units of 22.5 um: the switched wide-band pair in the middle, the fixed
-    # units on either side, then the integrating capacitors C5
+    # Coupling capacitors Cc as units of 22.5 um in ABBA order, integrating capacitors C5
     row_begin $y
-    mim XCFA 22.5 22.5 3 1 intp ap
-    mim XCCA 22.5 22.5 1 1 intp fa
-    mim XCCB 22.5 22.5 1 1 intn fb
-    mim XCFB 22.5 22.5 3 1 intn an
+    mim XCCA0 22.5 22.5 1 2 intp ap
+    mim XCCB0 22.5 22.5 1 2 intn an
+    mim XCCB1 22.5 22.5 1 2 intn an
+    mim XCCA1 22.5 22.5 1 2 intp ap
     mim XC5A 27 27 1 1 c7n vp
     mim XC5B 27 27 1 1 c7p vn
     set y [row_end]

@@ -49,6 +49,7 @@ WAKEUP_DECK = ROOT / "benches" / "wakeup.sp"
 WAKEUP_INPUT = 20e-3
 WAKEUP_CODE = 14
 RIPPLE_PERIODS = 5
+RIPPLE_DELAY = 60e-6
 
 # The sequencer's reset synchronizer has two flip-flops.
 SYNC_STAGES = 2
@@ -209,8 +210,8 @@ def run_deck(template, folder, lines, fields=None, stimulus_text=None):
 
 GAIN_COLUMNS = ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(xdut.outa)", "v(xdut.outb)"]
 BIAS_COLUMNS = ["time", "v(vdd)", "v(en)", "v(clk)", "v(bias_ok)", "v(clk_ok)", "i(vam1)", "i(vam2)"]
-WAKEUP_COLUMNS = ["time", "v(outp)", "v(outn)", "v(ready)", "v(en)", "v(xdut.lfp_rst)", "v(xdut.rrl_fast)",
-                  "v(xdut.xcore.outa)", "v(xdut.xcore.outb)"]
+WAKEUP_COLUMNS = ["time", "v(outp)", "v(outn)", "v(ready)", "v(en)", "v(xdut.lfp_rst)", "v(xdut.xcore.outa)",
+                  "v(xdut.xcore.outb)"]
 
 
 def run_all(folder, header, netlist, supply, temperature):
@@ -341,19 +342,24 @@ def startup(table):
     return {"dead_time": dead, "armed": armed - enable, "clock_edges": np.array(edges) - enable}
 
 
+def rtl_parameter(name, source=ROOT / "rtl/sequencer.sv"):
+    """The default of one integer parameter of the sequencer, read from its RTL."""
+    match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", Path(source).read_text())
+    if not match:
+        raise BenchError(f"no {name} parameter in {source}")
+    return int(match.group(1))
+
+
 def hold_cycles(source=ROOT / "rtl/sequencer.sv"):
     """The sequencer's default HOLD_CYCLES, read from its RTL."""
-    match = re.search(r"parameter\s+int\s+HOLD_CYCLES\s*=\s*(\d+)", Path(source).read_text())
-    if not match:
-        raise BenchError(f"no HOLD_CYCLES parameter in {source}")
-    return int(match.group(1))
+    return rtl_parameter("HOLD_CYCLES", source)
 
 
 def wakeup_readings(table):
     """Settling time from EN and final value as the wakeup bench reads them, and the first stage's ripple.
 
-    The ripple is read over the run's last five chopper periods, which must start once the ripple loop is in
-    its narrow-band setting, as in a reading.
+    The ripple is read over the run's last five chopper periods, which must start long enough after the
+    integrators' release for the ripple loop to have settled.
     """
     time = table["time"]
     half = signals.logic_half_level(table)
@@ -361,13 +367,12 @@ def wakeup_readings(table):
     settle, final = signals.settling_time(time, table["v(outp)"] - table["v(outn)"], enable, kolbri.CHOPPER_PERIOD,
                                           kolbri.SETTLING_TOLERANCE)
     release = signals.crossing(time, table["v(xdut.lfp_rst)"], half, "fall", after=enable)
-    narrow = signals.crossing(time, table["v(xdut.rrl_fast)"], half, "fall", after=release)
     periods = int((time[-1] - time[0]) / kolbri.CHOPPER_PERIOD)
     stop = time[0] + periods * kolbri.CHOPPER_PERIOD
     start = stop - RIPPLE_PERIODS * kolbri.CHOPPER_PERIOD
-    if start < narrow:
-        raise MeasureError(f"the ripple window starts {(narrow - start) * 1e6:.1f} us before the ripple loop's "
-                           "narrow-band setting")
+    if start < release + RIPPLE_DELAY:
+        raise MeasureError(f"the ripple window starts {(start - release) * 1e6:.1f} us after the integrators' release, "
+                           f"not {RIPPLE_DELAY * 1e6:.0f}")
     first_stage = table["v(xdut.xcore.outa)"] - table["v(xdut.xcore.outb)"]
     return {"settle_us": settle * 1e6, "vout_v": final, "release_us": (release - enable) * 1e6,
             "ripple_vpp": signals.ripple(time, first_stage, start, stop, kolbri.CHOPPER_PERIOD)}

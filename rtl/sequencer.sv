@@ -2,13 +2,11 @@
 // The sequencer is held in reset while EN, bias_ok or clk_ok is low, so a supply ramp, a failed bias start-up
 // or a stopped chopper clock all restart the wake-up. Reset is released through a two-stage synchronizer on CLK.
 // It then holds the LFP integrator and the ripple loop in reset for HOLD_CYCLES, releases both together, and
-// raises ready SETTLE_CYCLES later. The ripple loop runs in its wide-band setting (rrl_fast high) through reset
-// and for FAST_CYCLES after the release, then in its narrow-band setting until the next reset.
+// raises ready SETTLE_CYCLES later.
 `timescale 1ns / 1ps
 
 module sequencer #(
     parameter int HOLD_CYCLES   = 4,
-    parameter int FAST_CYCLES   = 6,
     parameter int SETTLE_CYCLES = 19
 ) (
     input  logic clk,
@@ -17,7 +15,6 @@ module sequencer #(
     input  logic clk_ok,
     output logic lfp_rst,
     output logic rrl_rst,
-    output logic rrl_fast,
     output logic ready
 );
 
@@ -40,8 +37,7 @@ module sequencer #(
     assign run = sync[1];
 
     // cycles since release of reset, saturating at LAST
-    // Each output is registered, so it changes on the edge that ends cycle HOLD_CYCLES, HOLD_CYCLES +
-    // FAST_CYCLES or LAST.
+    // Each output is registered, so it changes on the edge that ends cycle HOLD_CYCLES or LAST.
     always_ff @(posedge clk or negedge arm_n) begin
         if (!arm_n)                       count <= '0;
         else if (run && count != LAST[WIDTH-1:0]) count <= count + 1'b1;
@@ -49,15 +45,13 @@ module sequencer #(
 
     always_ff @(posedge clk or negedge arm_n) begin
         if (!arm_n) begin
-            lfp_rst  <= 1'b1;
-            rrl_rst  <= 1'b1;
-            rrl_fast <= 1'b1;
-            ready    <= 1'b0;
+            lfp_rst <= 1'b1;
+            rrl_rst <= 1'b1;
+            ready   <= 1'b0;
         end else begin
-            lfp_rst  <= !(run && count >= HOLD_CYCLES - 1);
-            rrl_rst  <= !(run && count >= HOLD_CYCLES - 1);
-            rrl_fast <= !(run && count >= HOLD_CYCLES + FAST_CYCLES - 1);
-            ready    <= run && count >= LAST - 1;
+            lfp_rst <= !(run && count >= HOLD_CYCLES - 1);
+            rrl_rst <= !(run && count >= HOLD_CYCLES - 1);
+            ready   <= run && count >= LAST - 1;
         end
     end
 

@@ -3,7 +3,6 @@
 
 module sequencer_model #(
     parameter int HOLD_CYCLES   = 4,
-    parameter int FAST_CYCLES   = 6,
     parameter int SETTLE_CYCLES = 24
 ) (
     input  logic clk,
@@ -12,20 +11,12 @@ module sequencer_model #(
     input  logic clk_ok,
     output logic lfp_rst,
     output logic rrl_rst,
-    output logic rrl_fast,
     output logic ready
 );
 
     localparam int SYNC_STAGES   = 2;
     localparam int RELEASE_EDGES = SYNC_STAGES + HOLD_CYCLES;
-    localparam int FAST_EDGES    = RELEASE_EDGES + FAST_CYCLES;
     localparam int READY_EDGES   = RELEASE_EDGES + SETTLE_CYCLES;
-
-    // The count saturates at READY_EDGES, so a fast window longer than the settle time would never end.
-    initial begin
-        if (FAST_CYCLES < 0 || FAST_CYCLES > SETTLE_CYCLES)
-            $fatal(1, "sequencer_model: FAST_CYCLES %0d outside 0 to SETTLE_CYCLES %0d", FAST_CYCLES, SETTLE_CYCLES);
-    end
 
     // An unknown enable counts as low, so the model never follows an X into the count.
     logic armed;
@@ -38,9 +29,8 @@ module sequencer_model #(
         else if (edges < READY_EDGES)  edges <= edges + 1;
     end
 
-    assign lfp_rst  = edges < RELEASE_EDGES;
-    assign rrl_rst  = edges < RELEASE_EDGES;
-    assign rrl_fast = edges < FAST_EDGES;
-    assign ready    = edges >= READY_EDGES;
+    assign lfp_rst = edges < RELEASE_EDGES;
+    assign rrl_rst = edges < RELEASE_EDGES;
+    assign ready   = edges >= READY_EDGES;
 
 endmodule

@@ -3,7 +3,6 @@
 
 module sequencer_reset_check #(
     parameter int HOLD_CYCLES   = 4,
-    parameter int FAST_CYCLES   = 6,
     parameter int SETTLE_CYCLES = 24,
     parameter bit RTL_DEFAULTS  = 0
 ) (
@@ -16,7 +15,7 @@ module sequencer_reset_check #(
 
     // Every input starts unknown, as the analog blocks do before the supply is up.
     logic clk, en, bias_ok, clk_ok;
-    logic lfp_rst, rrl_rst, rrl_fast, ready;
+    logic lfp_rst, rrl_rst, ready;
     bit   clock_running = 1'b0;
     int   samples = 0;
     string tag;
@@ -27,26 +26,26 @@ module sequencer_reset_check #(
     if (RTL_DEFAULTS) begin : rtl
         sequencer dut (
             .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok),
-            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .rrl_fast(rrl_fast), .ready(ready)
+            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .ready(ready)
         );
     end else begin : rtl
-        sequencer #(.HOLD_CYCLES(HOLD_CYCLES), .FAST_CYCLES(FAST_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES)) dut (
+        sequencer #(.HOLD_CYCLES(HOLD_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES)) dut (
             .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok),
-            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .rrl_fast(rrl_fast), .ready(ready)
+            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .ready(ready)
         );
     end
 
     // Counts each unknown output bit of one sample.
     task automatic sample(input string where);
-        logic [3:0] outputs;
-        outputs = {lfp_rst, rrl_rst, rrl_fast, ready};
+        logic [2:0] outputs;
+        outputs = {lfp_rst, rrl_rst, ready};
         samples++;
-        for (int bit_index = 0; bit_index < 4; bit_index++) begin
+        for (int bit_index = 0; bit_index < 3; bit_index++) begin
             if ($isunknown(outputs[bit_index])) begin
                 unknown_outputs++;
                 if (unknown_outputs <= 10)
-                    $display("%s at %0t ns: %s, lfp_rst %b rrl_rst %b rrl_fast %b ready %b",
-                             tag, $time, where, lfp_rst, rrl_rst, rrl_fast, ready);
+                    $display("%s at %0t ns: %s, lfp_rst %b rrl_rst %b ready %b",
+                             tag, $time, where, lfp_rst, rrl_rst, ready);
             end
         end
     endtask
@@ -61,7 +60,7 @@ module sequencer_reset_check #(
     endtask
 
     initial begin
-        tag = $sformatf("HOLD_CYCLES %0d FAST_CYCLES %0d SETTLE_CYCLES %0d", HOLD_CYCLES, FAST_CYCLES, SETTLE_CYCLES);
+        tag = $sformatf("HOLD_CYCLES %0d SETTLE_CYCLES %0d", HOLD_CYCLES, SETTLE_CYCLES);
         if (RTL_DEFAULTS) tag = {tag, " (RTL defaults)"};
         unknown_outputs = 0;
         done = 1'b0;
@@ -117,13 +116,13 @@ module sequencer_reset_quiet (
     logic en = 1'b0;
     logic bias_ok = 1'b0;
     logic clk_ok = 1'b0;
-    logic lfp_rst, rrl_rst, rrl_fast, ready;
+    logic lfp_rst, rrl_rst, ready;
 
     always #(PERIOD_NS / 2) clk = ~clk;
 
     sequencer dut (
         .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok),
-        .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .rrl_fast(rrl_fast), .ready(ready)
+        .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .ready(ready)
     );
 
     initial begin
@@ -132,7 +131,7 @@ module sequencer_reset_quiet (
         @(posedge clk);
         repeat (8) begin
             #(PERIOD_NS / 4);
-            unknown_outputs += $isunknown(lfp_rst) + $isunknown(rrl_rst) + $isunknown(rrl_fast) + $isunknown(ready);
+            unknown_outputs += $isunknown(lfp_rst) + $isunknown(rrl_rst) + $isunknown(ready);
         end
         $display("enables low from time zero: %0d unknown outputs after the first CLK edge", unknown_outputs);
         done = 1'b1;
@@ -142,31 +141,27 @@ endmodule
 
 module sequencer_reset_tb #(
     parameter int RTL_HOLD_CYCLES   = -1,
-    parameter int RTL_FAST_CYCLES   = -1,
     parameter int RTL_SETTLE_CYCLES = -1
 );
 
-    int unknown_default, unknown_present, unknown_planned, unknown_short, unknown_quiet;
-    bit done_default, done_present, done_planned, done_short, done_quiet;
+    int unknown_default, unknown_long, unknown_short, unknown_quiet;
+    bit done_default, done_long, done_short, done_quiet;
 
     // The RTL's own defaults come from tb/sequencer_rtl.sh, which reads them from the elaborated module.
-    if (RTL_HOLD_CYCLES >= 0 && RTL_FAST_CYCLES >= 0 && RTL_SETTLE_CYCLES >= 0) begin : defaults
-        sequencer_reset_check #(.HOLD_CYCLES(RTL_HOLD_CYCLES), .FAST_CYCLES(RTL_FAST_CYCLES),
-                                .SETTLE_CYCLES(RTL_SETTLE_CYCLES), .RTL_DEFAULTS(1)) check (
+    if (RTL_HOLD_CYCLES >= 0 && RTL_SETTLE_CYCLES >= 0) begin : defaults
+        sequencer_reset_check #(.HOLD_CYCLES(RTL_HOLD_CYCLES), .SETTLE_CYCLES(RTL_SETTLE_CYCLES),
+                                .RTL_DEFAULTS(1)) check (
             .unknown_outputs(unknown_default), .done(done_default)
         );
     end else begin : defaults
         initial $fatal(1, "sequencer_reset_tb: the RTL defaults were not given (-P sequencer_reset_tb.RTL_...)");
     end
 
-    // the present and the planned defaults, and one more short set
-    sequencer_reset_check #(.HOLD_CYCLES(4), .FAST_CYCLES(6), .SETTLE_CYCLES(24)) present (
-        .unknown_outputs(unknown_present), .done(done_present)
+    // READY long after the release, and a short set
+    sequencer_reset_check #(.HOLD_CYCLES(4), .SETTLE_CYCLES(24)) long_settle (
+        .unknown_outputs(unknown_long), .done(done_long)
     );
-    sequencer_reset_check #(.HOLD_CYCLES(3), .FAST_CYCLES(6), .SETTLE_CYCLES(10)) planned (
-        .unknown_outputs(unknown_planned), .done(done_planned)
-    );
-    sequencer_reset_check #(.HOLD_CYCLES(2), .FAST_CYCLES(5), .SETTLE_CYCLES(9)) short_count (
+    sequencer_reset_check #(.HOLD_CYCLES(2), .SETTLE_CYCLES(9)) short_count (
         .unknown_outputs(unknown_short), .done(done_short)
     );
     sequencer_reset_quiet quiet (
@@ -174,9 +169,8 @@ module sequencer_reset_tb #(
     );
 
     initial begin
-        wait (done_default && done_present && done_planned && done_short && done_quiet);
-        $display("unknown_outputs = %0d",
-                 unknown_default + unknown_present + unknown_planned + unknown_short + unknown_quiet);
+        wait (done_default && done_long && done_short && done_quiet);
+        $display("unknown_outputs = %0d", unknown_default + unknown_long + unknown_short + unknown_quiet);
         $finish;
     end
 

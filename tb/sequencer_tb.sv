@@ -3,7 +3,6 @@
 
 module sequencer_check #(
     parameter int HOLD_CYCLES   = 4,
-    parameter int FAST_CYCLES   = 6,
     parameter int SETTLE_CYCLES = 24,
     parameter bit RTL_DEFAULTS  = 0,
     parameter int SEED          = 1
@@ -14,22 +13,20 @@ module sequencer_check #(
 
     localparam int PERIOD_NS     = 4000;
     localparam int RELEASE_EDGES = 2 + HOLD_CYCLES;
-    localparam int FAST_EDGES    = RELEASE_EDGES + FAST_CYCLES;
     localparam int READY_EDGES   = RELEASE_EDGES + SETTLE_CYCLES;
     localparam int RANDOM_STEPS  = 400;
 
     // The enables start unknown and fall at the first step, as at power-up.
     logic clk = 1'b0;
     logic en, bias_ok, clk_ok;
-    logic lfp_rst, rrl_rst, rrl_fast, ready;
-    logic model_lfp_rst, model_rrl_rst, model_rrl_fast, model_ready;
+    logic lfp_rst, rrl_rst, ready;
+    logic model_lfp_rst, model_rrl_rst, model_ready;
 
     string tag;
     string cases        = "";
     int    comparisons  = 0;
     int    case_start   = 0;
     int    release_edge = -1;
-    int    fast_edge    = -1;
     int    ready_edge   = -1;
     int    seed         = SEED;
     int    offset_index = 0;
@@ -40,37 +37,35 @@ module sequencer_check #(
     if (RTL_DEFAULTS) begin : rtl
         sequencer dut (
             .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok),
-            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .rrl_fast(rrl_fast), .ready(ready)
+            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .ready(ready)
         );
     end else begin : rtl
-        sequencer #(.HOLD_CYCLES(HOLD_CYCLES), .FAST_CYCLES(FAST_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES)) dut (
+        sequencer #(.HOLD_CYCLES(HOLD_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES)) dut (
             .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok),
-            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .rrl_fast(rrl_fast), .ready(ready)
+            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .ready(ready)
         );
     end
 
-    sequencer_model #(.HOLD_CYCLES(HOLD_CYCLES), .FAST_CYCLES(FAST_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES)) model (
+    sequencer_model #(.HOLD_CYCLES(HOLD_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES)) model (
         .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok),
-        .lfp_rst(model_lfp_rst), .rrl_rst(model_rrl_rst), .rrl_fast(model_rrl_fast), .ready(model_ready)
+        .lfp_rst(model_lfp_rst), .rrl_rst(model_rrl_rst), .ready(model_ready)
     );
 
     // checks
     task automatic fail(input string what);
         failures++;
         if (failures <= 10)
-            $display("%s at %0t ns: %s (lfp_rst %b rrl_rst %b rrl_fast %b ready %b)",
-                     tag, $time, what, lfp_rst, rrl_rst, rrl_fast, ready);
+            $display("%s at %0t ns: %s (lfp_rst %b rrl_rst %b ready %b)", tag, $time, what, lfp_rst, rrl_rst, ready);
     endtask
 
     task automatic compare(input string where);
         comparisons++;
-        if ({lfp_rst, rrl_rst, rrl_fast, ready} !== {model_lfp_rst, model_rrl_rst, model_rrl_fast, model_ready})
-            fail($sformatf("%s, model gives %b %b %b %b", where, model_lfp_rst, model_rrl_rst, model_rrl_fast,
-                           model_ready));
+        if ({lfp_rst, rrl_rst, ready} !== {model_lfp_rst, model_rrl_rst, model_ready})
+            fail($sformatf("%s, model gives %b %b %b", where, model_lfp_rst, model_rrl_rst, model_ready));
     endtask
 
     task automatic expect_reset(input string where);
-        if ({lfp_rst, rrl_rst, rrl_fast, ready} !== 4'b1110)
+        if ({lfp_rst, rrl_rst, ready} !== 3'b110)
             fail($sformatf("%s, outputs not in reset", where));
     endtask
 
@@ -154,27 +149,21 @@ module sequencer_check #(
 
         release_edge = -1;
         rrl_edge     = -1;
-        fast_edge    = -1;
         ready_edge   = -1;
         for (edge_count = 1; edge_count <= READY_EDGES + 4; edge_count++) begin
             @(posedge clk);
             #1;
             if (release_edge < 0 && lfp_rst === 1'b0) release_edge = edge_count;
             if (rrl_edge < 0 && rrl_rst === 1'b0)     rrl_edge = edge_count;
-            if (fast_edge < 0 && rrl_fast === 1'b0)   fast_edge = edge_count;
             if (ready_edge < 0 && ready === 1'b1)      ready_edge = edge_count;
             if (ready === 1'b1 && lfp_rst !== 1'b0)
                 fail($sformatf("%s, READY high while lfp_rst is asserted", what));
-            if (ready === 1'b1 && rrl_fast !== 1'b0)
-                fail($sformatf("%s, READY high while rrl_fast is high", what));
         end
 
         if (release_edge != RELEASE_EDGES)
             fail($sformatf("%s, lfp_rst released on edge %0d, expected %0d", what, release_edge, RELEASE_EDGES));
         if (rrl_edge != RELEASE_EDGES)
             fail($sformatf("%s, rrl_rst released on edge %0d, expected %0d", what, rrl_edge, RELEASE_EDGES));
-        if (fast_edge != FAST_EDGES)
-            fail($sformatf("%s, rrl_fast fell on edge %0d, expected %0d", what, fast_edge, FAST_EDGES));
         if (ready_edge != READY_EDGES)
             fail($sformatf("%s, READY raised on edge %0d, expected %0d", what, ready_edge, READY_EDGES));
         into_cycle_after_edge();
@@ -184,14 +173,10 @@ module sequencer_check #(
         int which;
         int count;
         int step;
-        int phase;
-        int target;
         int ready_count;
         int release_count;
-        int fast_count;
-        string moment;
 
-        tag = $sformatf("HOLD_CYCLES %0d FAST_CYCLES %0d SETTLE_CYCLES %0d", HOLD_CYCLES, FAST_CYCLES, SETTLE_CYCLES);
+        tag = $sformatf("HOLD_CYCLES %0d SETTLE_CYCLES %0d", HOLD_CYCLES, SETTLE_CYCLES);
         if (RTL_DEFAULTS) tag = {tag, " (RTL defaults)"};
 
         failures = 0;
@@ -205,7 +190,6 @@ module sequencer_check #(
         start_case();
         wake_and_count("first wake-up");
         release_count = release_edge;
-        fast_count    = fast_edge;
         ready_count   = ready_edge;
         end_case("first wake-up");
 
@@ -214,7 +198,7 @@ module sequencer_check #(
         repeat (2 * READY_EDGES + 8) begin
             @(posedge clk);
             #1;
-            if ({lfp_rst, rrl_rst, rrl_fast, ready} !== 4'b0001) fail("READY lost while enabled");
+            if ({lfp_rst, rrl_rst, ready} !== 3'b001) fail("READY lost while enabled");
         end
         end_case("saturated count");
 
@@ -235,49 +219,6 @@ module sequencer_check #(
             end
         end
         end_case("each enable falling at every count value");
-
-        // rrl_fast switch interrupted
-        // Each enable falls inside the fast window, a sixteenth of a cycle before the edge where rrl_fast falls,
-        // on that edge, and a sixteenth of a cycle after it. On the edge itself the asynchronous reset wins
-        // whatever order the simulator takes, so this drop does not race.
-        start_case();
-        for (which = 0; which < 3; which++) begin
-            for (phase = 0; phase < 4; phase++) begin
-                arm_after_edge();
-                case (phase)
-                    0: begin
-                        moment = "inside the fast window";
-                        target = RELEASE_EDGES + FAST_CYCLES / 2;
-                        repeat (target) @(posedge clk);
-                        #(PERIOD_NS / 4);
-                    end
-                    1, 2: begin
-                        moment = phase == 1 ? "just before the rrl_fast fall" : "on the rrl_fast fall edge";
-                        target = FAST_EDGES - 1;
-                        repeat (target) @(posedge clk);
-                        #(PERIOD_NS - PERIOD_NS / 16);
-                    end
-                    default: begin
-                        moment = "just after the rrl_fast fall";
-                        target = FAST_EDGES;
-                        repeat (target) @(posedge clk);
-                        #(PERIOD_NS / 16);
-                    end
-                endcase
-                if (model.edges != target)
-                    fail($sformatf("%s %s: %0d edges, not %0d", enable_name(which), moment, model.edges, target));
-                if (rrl_rst !== (target < RELEASE_EDGES) || rrl_fast !== (target < FAST_EDGES))
-                    fail($sformatf("%s %s: rrl_rst and rrl_fast not as expected after %0d edges",
-                                   enable_name(which), moment, target));
-                if (phase == 2) @(posedge clk);
-                drop(which);
-                expect_reset($sformatf("%s low %s", enable_name(which), moment));
-                wait_edges(1);
-                expect_reset($sformatf("%s held low after falling %s", enable_name(which), moment));
-                wake_and_count($sformatf("restart after %s fell %s", enable_name(which), moment));
-            end
-        end
-        end_case("rrl_fast switch interrupted by each enable");
 
         // one-cycle EN pulse from power-down
         start_case();
@@ -334,8 +275,8 @@ module sequencer_check #(
         end_case("random toggling of the enables");
 
         $write("%s", cases);
-        $display("%s: resets released on edge %0d, rrl_fast low on edge %0d, READY on edge %0d,", tag,
-                 release_count, fast_count, ready_count, " %0d comparisons, %0d failures", comparisons, failures);
+        $display("%s: resets released on edge %0d, READY on edge %0d, %0d comparisons, %0d failures", tag,
+                 release_count, ready_count, comparisons, failures);
         done = 1'b1;
     end
 
@@ -343,45 +284,39 @@ endmodule
 
 module sequencer_tb #(
     parameter int RTL_HOLD_CYCLES   = -1,
-    parameter int RTL_FAST_CYCLES   = -1,
     parameter int RTL_SETTLE_CYCLES = -1
 );
 
-    int failures_default, failures_present, failures_planned, failures_short, failures_full, failures_single;
-    bit done_default, done_present, done_planned, done_short, done_full, done_single;
+    int failures_default, failures_long, failures_short, failures_full, failures_single;
+    bit done_default, done_long, done_short, done_full, done_single;
 
     // The RTL's own defaults come from tb/sequencer_rtl.sh, which reads them from the elaborated module.
-    if (RTL_HOLD_CYCLES >= 0 && RTL_FAST_CYCLES >= 0 && RTL_SETTLE_CYCLES >= 0) begin : defaults
-        sequencer_check #(.HOLD_CYCLES(RTL_HOLD_CYCLES), .FAST_CYCLES(RTL_FAST_CYCLES),
-                          .SETTLE_CYCLES(RTL_SETTLE_CYCLES), .RTL_DEFAULTS(1), .SEED(11)) check (
+    if (RTL_HOLD_CYCLES >= 0 && RTL_SETTLE_CYCLES >= 0) begin : defaults
+        sequencer_check #(.HOLD_CYCLES(RTL_HOLD_CYCLES), .SETTLE_CYCLES(RTL_SETTLE_CYCLES), .RTL_DEFAULTS(1),
+                          .SEED(11)) check (
             .failures(failures_default), .done(done_default)
         );
     end else begin : defaults
         initial $fatal(1, "sequencer_tb: the RTL defaults were not given (-P sequencer_tb.RTL_HOLD_CYCLES=...)");
     end
 
-    // The present and the planned defaults, one more short set, a count that saturates at all ones with
-    // rrl_fast and READY on one edge, and the shortest set
-    sequencer_check #(.HOLD_CYCLES(4), .FAST_CYCLES(6), .SETTLE_CYCLES(24), .SEED(12)) present (
-        .failures(failures_present), .done(done_present)
+    // READY long after the release, a short set, a count that saturates at all ones, and the shortest set
+    sequencer_check #(.HOLD_CYCLES(4), .SETTLE_CYCLES(24), .SEED(12)) long_settle (
+        .failures(failures_long), .done(done_long)
     );
-    sequencer_check #(.HOLD_CYCLES(3), .FAST_CYCLES(6), .SETTLE_CYCLES(10), .SEED(13)) planned (
-        .failures(failures_planned), .done(done_planned)
-    );
-    sequencer_check #(.HOLD_CYCLES(2), .FAST_CYCLES(5), .SETTLE_CYCLES(9), .SEED(14)) short_count (
+    sequencer_check #(.HOLD_CYCLES(2), .SETTLE_CYCLES(9), .SEED(13)) short_count (
         .failures(failures_short), .done(done_short)
     );
-    sequencer_check #(.HOLD_CYCLES(3), .FAST_CYCLES(12), .SETTLE_CYCLES(12), .SEED(15)) full_count (
+    sequencer_check #(.HOLD_CYCLES(3), .SETTLE_CYCLES(12), .SEED(14)) full_count (
         .failures(failures_full), .done(done_full)
     );
-    sequencer_check #(.HOLD_CYCLES(1), .FAST_CYCLES(1), .SETTLE_CYCLES(1), .SEED(16)) single_cycles (
+    sequencer_check #(.HOLD_CYCLES(1), .SETTLE_CYCLES(1), .SEED(15)) single_cycles (
         .failures(failures_single), .done(done_single)
     );
 
     initial begin
-        wait (done_default && done_present && done_planned && done_short && done_full && done_single);
-        $display("failures = %0d", failures_default + failures_present + failures_planned + failures_short
-                 + failures_full + failures_single);
+        wait (done_default && done_long && done_short && done_full && done_single);
+        $display("failures = %0d", failures_default + failures_long + failures_short + failures_full + failures_single);
         $finish;
     end
 

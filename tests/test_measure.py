@@ -167,14 +167,13 @@ def test_wakeup_without_supply_current_fails():
     with pytest.raises(MeasureError, match=r"no column i\(vdd\)"):
         read_table(CASES / "wakeup_no_supply.txt", wakeup.COLUMNS)
 
-def tail_table(step=2e-3, gm8=2.5e-6, drive=0.35, fall=45e-6, period=4e-6):
-    """Wake-up table with the ripple loop of A1A: the held drive settles by the fall of rrl_fast and moves by
-    step at the first transfer after it. Both the drive and the correction carry a chopper-rate square."""
+def tail_table(gm8=2.5e-6, drive=0.35, period=4e-6):
+    """Wake-up table with the ripple loop of A1A: the held drive settles to drive. Both the drive and the
+    correction carry a chopper-rate square."""
     table = wakeup_table()
     time = table["time"]
     square = np.where(time % period < period / 2, 1.0, -1.0)
-    held = drive * (1 - np.exp(-np.clip(time - 20e-6, 0, None) / 2e-6)) + step * (time >= fall + period / 2)
-    table[wakeup_tail.FAST] = np.where(time < fall, 1.8, 0.0)
+    held = drive * (1 - np.exp(-np.clip(time - 20e-6, 0, None) / 2e-6))
     table[wakeup_tail.HELD_P] = 0.9 + held / 2 + 0.5e-3 * square
     table[wakeup_tail.HELD_N] = 0.9 - held / 2
     table[wakeup_tail.GM8_A] = 1e-6 + gm8 * held / 2 + 3e-9 * square
@@ -183,40 +182,23 @@ def tail_table(step=2e-3, gm8=2.5e-6, drive=0.35, fall=45e-6, period=4e-6):
     return table
 
 
-@pytest.mark.parametrize("step", [2e-3, -3e-3])
-def test_wakeup_tail_step_keeps_its_sign(step):
-    result = wakeup_tail.figures(tail_table(step=step))
-    assert result["switch_step_na"] == pytest.approx(2.5e-6 * step * 1e9, rel=0.01)
+@pytest.mark.parametrize("drive", [0.35, -0.2])
+def test_wakeup_tail_reads_gm8_and_the_correction(drive):
+    result = wakeup_tail.figures(tail_table(drive=drive))
     assert result["gm8_us"] == pytest.approx(2.5, rel=0.01)
-    assert result["correction_na"] == pytest.approx(2.5e-6 * (0.35 + step) * 1e9, rel=0.01)
+    assert result["correction_na"] == pytest.approx(2.5e-6 * drive * 1e9, rel=0.01)
     assert result["gm4_us"] == pytest.approx(150)
     assert result["ready_us"] == pytest.approx(128, abs=0.05)
 
 
-def test_wakeup_tail_step_after_a_late_fall():
-    assert wakeup_tail.figures(tail_table(fall=97e-6))["switch_step_na"] == pytest.approx(5, rel=0.01)
-
-
-def test_wakeup_tail_without_fall_fails():
-    table = tail_table()
-    table[wakeup_tail.FAST] = np.full(len(table["time"]), 1.8)
-    with pytest.raises(MeasureError, match="no fall"):
-        wakeup_tail.figures(table)
-
-
 def test_wakeup_tail_without_drive_fails():
     with pytest.raises(MeasureError, match="too small"):
-        wakeup_tail.figures(tail_table(drive=0.0, step=1e-3))
+        wakeup_tail.figures(tail_table(drive=0.0))
 
 
 def test_wakeup_tail_with_current_against_drive_fails():
     with pytest.raises(MeasureError, match="against"):
         wakeup_tail.figures(tail_table(gm8=-2.5e-6))
-
-
-def test_wakeup_tail_fall_at_the_end_fails():
-    with pytest.raises(MeasureError, match="too soon"):
-        wakeup_tail.figures(tail_table(fall=390e-6))
 
 
 def write_table(path, names, rows):
@@ -227,9 +209,9 @@ def test_wakeup_tail_reads_both_files(tmp_path):
     times = [0.0, 1e-6, 2e-6]
     filler = [0] * (len(wakeup.COLUMNS) - 2)
     write_table(tmp_path / "wakeup.txt", wakeup.COLUMNS, [[time, 1, *filler] for time in times])
-    write_table(tmp_path / "tail.txt", wakeup_tail.COLUMNS, [[time, 1, 2, 3, 4, 5, 6] for time in times])
-    assert list(wakeup_tail.read(tmp_path)[wakeup_tail.GM4_A]) == [6, 6, 6]
-    write_table(tmp_path / "tail.txt", wakeup_tail.COLUMNS, [[time * 2, 1, 2, 3, 4, 5, 6] for time in times])
+    write_table(tmp_path / "tail.txt", wakeup_tail.COLUMNS, [[time, 1, 2, 3, 4, 5] for time in times])
+    assert list(wakeup_tail.read(tmp_path)[wakeup_tail.GM4_A]) == [5, 5, 5]
+    write_table(tmp_path / "tail.txt", wakeup_tail.COLUMNS, [[time * 2, 1, 2, 3, 4, 5] for time in times])
     with pytest.raises(MeasureError, match="time axes"):
         wakeup_tail.read(tmp_path)
     (tmp_path / "tail.txt").unlink()

@@ -353,14 +353,13 @@ def test_read_gain_refuses_a_cut_run():
 
 # wake-up readings
 
-def synthetic_wakeup(release_at=25e-6, narrow_at=49e-6, stop=112e-6):
+def synthetic_wakeup(release_at=25e-6, stop=112e-6):
     time = np.arange(0, stop + 1e-9, 10e-9)
     enable = 2e-6
     wave = 0.9 * (1 - np.exp(-np.clip(time - enable - 0.5e-6, 0, None) / 3e-6))
     chopper = 30e-6 * np.sign(np.sin(2 * np.pi * time / 4e-6))
     return {"time": time, "v(outp)": 0.9 + wave / 2, "v(outn)": 0.9 - wave / 2, "v(ready)": np.zeros_like(time),
             "v(en)": np.where(time > enable, 1.8, 0.0), "v(xdut.lfp_rst)": np.where(time < release_at, 1.8, 0.0),
-            "v(xdut.rrl_fast)": np.where(time < narrow_at, 1.8, 0.0),
             "v(xdut.xcore.outa)": 0.6 + (wave / 3 + chopper) / 2, "v(xdut.xcore.outb)": 0.6 - (wave / 3 + chopper) / 2}
 
 
@@ -373,13 +372,9 @@ def test_wakeup_readings_of_a_known_wave():
     assert found["ripple_vpp"] == pytest.approx(60e-6, rel=0.02)
 
 
-def test_wakeup_readings_refuse_a_window_in_the_wide_band():
+def test_wakeup_readings_refuse_a_window_soon_after_the_release():
     with pytest.raises(MeasureError):
-        bench.wakeup_readings(synthetic_wakeup(narrow_at=95e-6))
-    table = synthetic_wakeup()
-    table["v(xdut.rrl_fast)"] = np.full_like(table["time"], 1.8)
-    with pytest.raises(MeasureError):
-        bench.wakeup_readings(table)
+        bench.wakeup_readings(synthetic_wakeup(release_at=40e-6))
     table = synthetic_wakeup()
     table["v(xdut.lfp_rst)"] = np.full_like(table["time"], 1.8)
     with pytest.raises(MeasureError):

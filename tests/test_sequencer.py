@@ -7,7 +7,7 @@ import pytest
 
 from measure.sequencer_flow import figures
 from measure.table import MeasureError
-from model.bench import ROOT, hold_cycles
+from model.bench import ROOT, hold_cycles, rtl_parameter
 from synth.gates_to_spice import NetlistError, convert
 
 CASES = Path(__file__).parent / "cases"
@@ -164,9 +164,6 @@ def test_supply_bench_checks_the_hold_of_the_rtl():
 
 # mismatch bench
 
-def test_mismatch_bench_follows_the_counts_of_the_rtl():
-    rtl = (ROOT / "rtl/sequencer.sv").read_text()
+def test_mismatch_bench_follows_the_settle_count_of_the_rtl():
     deck = (ROOT / "benches/mismatch.sp").read_text()
-    for name in ["FAST_CYCLES", "SETTLE_CYCLES"]:
-        count = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", rtl).group(1)
-        assert re.search(rf"\b{name.lower()}={count}\b", deck), name
+    assert re.search(rf"\bsettle_cycles={rtl_parameter('SETTLE_CYCLES')}\b", deck)

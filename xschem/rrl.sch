@@ -18,7 +18,6 @@ C {devices/ipin.sym} -400 -200 0 0 {name=p11 lab=ph1b}
 C {devices/ipin.sym} -400 -180 0 0 {name=p12 lab=ph2}
 C {devices/ipin.sym} -400 -160 0 0 {name=p13 lab=ph2b}
 C {devices/ipin.sym} -400 -140 0 0 {name=p14 lab=rrl_rst}
-C {devices/ipin.sym} -400 -120 0 0 {name=p15 lab=rrl_fast}
 T {reference diode, 5 uA} 40 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPB L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=ibias}
@@ -53,31 +52,13 @@ C {lab_pin.sym} 300 420 0 0 {name=l22 lab=enb}
 C {lab_pin.sym} 340 450 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 340 420 0 1 {name=l24 lab=VSS}
 T {power-down clamp} 360 360 0 0 0.25 0.25 {}
-T {Cc, 1 pF more each side while rrl_fast is high} 520 80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 140 0 0 {name=CCA W=22.5 L=22.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {Cc, 4 pF each side} 520 80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 140 0 0 {name=CCA W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 480 110 0 1 {name=l25 lab=intp}
-C {lab_pin.sym} 480 170 0 1 {name=l26 lab=fa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 140 0 0 {name=CCB W=22.5 L=22.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 480 170 0 1 {name=l26 lab=ap}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 140 0 0 {name=CCB W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 640 110 0 1 {name=l27 lab=intn}
-C {lab_pin.sym} 640 170 0 1 {name=l28 lab=fb}
-T {Cc, 3 pF each side, always in the loop. The narrow band keeps three quarters of Cc, because the loop settles where the sensed current equals the buffer's branch mismatch, so the residual ripple grows as Cc shrinks} 520 -280 0 0 0.25 0.25 {}
-T {In the narrow band the switched plates float, so C5 and Gm8 keep their state at the switch.} 520 -250 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -160 0 0 {name=CFA W=22.5 L=67.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 480 -190 0 1 {name=f1 lab=intp}
-C {lab_pin.sym} 480 -130 0 1 {name=f2 lab=ap}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -160 0 0 {name=CFB W=22.5 L=67.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 640 -190 0 1 {name=f3 lab=intn}
-C {lab_pin.sym} 640 -130 0 1 {name=f4 lab=an}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -40 0 0 {name=MFA L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 -70 0 1 {name=f5 lab=fa}
-C {lab_pin.sym} 440 -40 0 0 {name=f6 lab=rrl_fast}
-C {lab_pin.sym} 480 -10 0 1 {name=f7 lab=ap}
-C {lab_pin.sym} 480 -40 0 1 {name=f8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -40 0 0 {name=MFB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 -70 0 1 {name=f9 lab=fb}
-C {lab_pin.sym} 600 -40 0 0 {name=f10 lab=rrl_fast}
-C {lab_pin.sym} 640 -10 0 1 {name=f11 lab=an}
-C {lab_pin.sym} 640 -40 0 1 {name=f12 lab=VSS}
+C {lab_pin.sym} 640 170 0 1 {name=l28 lab=an}
 T {current sources, 1 uA, set by the CMFB, degenerated for matching} 840 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MQA L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l29 lab=bp}
@@ -409,7 +390,7 @@ C {lab_pin.sym} 4380 390 0 1 {name=q59 lab=sn}
 C {lab_pin.sym} 4340 420 0 0 {name=q60 lab=ph2b}
 C {lab_pin.sym} 4380 450 0 1 {name=q61 lab=hn}
 C {lab_pin.sym} 4380 420 0 1 {name=q62 lab=VDD}
-T {sample 2 pF and hold 1 pF capacitors. Smaller hold capacitors damp the loop but let the transfer edges kick Gm8, which shows as ripple} 4600 -60 0 0 0.25 0.25 {}
+T {sample 2 pF and hold 1 pF capacitors. With 0.3 pF hold capacitors the loop settled faster at ss_cold, and the worst ripple sample read the same 32.3 uVpp} 4600 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 0 0 0 {name=CSA W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 4600 -30 0 1 {name=q63 lab=sp}
 C {lab_pin.sym} 4600 30 0 1 {name=q64 lab=VSS}

@@ -16,21 +16,11 @@ from measure.signals import crossing, logic_half_level, moving_mean  # noqa: E40
 from measure.table import MeasureError, read_table  # noqa: E402
 from measure.wakeup import CHOPPER_PERIOD, COLUMNS, TOLERANCE, figures  # noqa: E402
 
-# Sequencer outputs drawn when the run saved them
-LOGIC = {"v(xdut.rrl_fast)": "rrl_fast"}
-
-
-def saved_columns(path):
-    with open(path) as table:
-        return table.readline().lower().split()
-
-
 def main(folder, output, caption):
     path = Path(folder) / "wakeup.txt"
     if not path.is_file():
         raise MeasureError(f"{path} was not written")
-    logic = [name for name in LOGIC if name in saved_columns(path)]
-    table = read_table(path, COLUMNS + logic)
+    table = read_table(path, COLUMNS)
     result = figures(table)
     time = table["time"] * 1e6
     differential = table["v(outp)"] - table["v(outn)"]
@@ -58,8 +48,6 @@ def main(folder, output, caption):
 
     bottom.plot(time, table["v(en)"], label="EN", linewidth=0.8)
     bottom.plot(time, table["v(ready)"], label=f"READY ({result['ready_us']:.1f} us)", linewidth=0.8)
-    for name in logic:
-        bottom.plot(time, table[name], label=LOGIC[name], linewidth=0.8)
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("V")
     bottom.legend(loc="center right", fontsize=7)
