@@ -16,7 +16,7 @@ set ::vertical_width 0.3
 
 # Net classes
 set ::clock_nets {ph1 ph1b ph2 ph2b}
-set ::logic_nets {en enb lfp_rst rrl_rst rrl_fast rstb}
+set ::logic_nets {en enb lfp_rst rrl_rst rstb}
 
 proc switching {net} {
     expr {$net in $::clock_nets || $net in $::logic_nets}
@@ -278,11 +278,21 @@ proc mos {instance model w l nf options} {
         set pin_x [lindex $columns $column]
         set xmin $pin_x
         set xmax $pin_x
+        set previous ""
         for {set strip 0} {$strip <= $nf} {incr strip} {
             if {[lindex $strips $strip] ne $net} { continue }
             lassign [lindex $strip_rects $strip] sx1 sy1 sx2 sy2
             set strip_x [expr {$x + ($sx1 + $sx2) / 2.0}]
             via via1 $strip_x $strap_y
+
+            # Short-channel strips of one net (a shorted dummy) are closer than the via pads allow, so the pads
+            # are joined into one metal1 bar.
+            if {$previous ne "" && $previous == $strip - 1 && $strip_x - $previous_x < 1.0} {
+                rect metal1 [expr {$previous_x - 0.16}] [expr {$strap_y - 0.16}] [expr {$strip_x + 0.16}] \
+                    [expr {$strap_y + 0.16}]
+            }
+            set previous $strip
+            set previous_x $strip_x
             set xmin [expr {min($xmin, $strip_x)}]
             set xmax [expr {max($xmax, $strip_x)}]
         }

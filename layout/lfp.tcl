@@ -21,12 +21,6 @@ proc draw_lfp {bus ports} {
     row_begin $y
     pair XM4 pfet_01v8_lvt 5 2 o4n g4p o4p g4n s4
 
-    # Input chopper CH1, PMOS halves
-    fet XMC1P0 pfet_01v8 3 0.15 1 inp ph1b g4p VDD
-    fet XMC1P1 pfet_01v8 3 0.15 1 inn ph1b g4n VDD
-    fet XMC1P2 pfet_01v8 3 0.15 1 inp ph2b g4n VDD
-    fet XMC1P3 pfet_01v8 3 0.15 1 inn ph2b g4p VDD
-
     # Gm4 output common-mode sense
     fet XMSA pfet_01v8_lvt 8 1 1 VSS o4p sc4 sc4
     fet XMSB pfet_01v8_lvt 8 1 1 VSS o4n sc4 sc4
@@ -56,12 +50,16 @@ proc draw_lfp {bus ports} {
     resistors XR6 25 {{s6b s6a 30}} VSS
     set y [row_end]
 
-    # NMOS: chopper halves, Gm5 loads and bias, Gm6 mirror, resets, power-down switches
+    # NMOS: input chopper and its dummies, output chopper halves, Gm5 loads and bias, Gm6 mirror, resets, power-down switches
     row_begin $y
     fet XMC1N0 nfet_01v8 3 0.15 1 inp ph1 g4p VSS
     fet XMC1N1 nfet_01v8 3 0.15 1 inn ph1 g4n VSS
     fet XMC1N2 nfet_01v8 3 0.15 1 inp ph2 g4n VSS
     fet XMC1N3 nfet_01v8 3 0.15 1 inn ph2 g4p VSS
+    fet XMC1D0 nfet_01v8 2 0.15 1 inp ph1b inp VSS
+    fet XMC1D1 nfet_01v8 2 0.15 1 inn ph1b inn VSS
+    fet XMC1D2 nfet_01v8 2 0.15 1 inp ph2b inp VSS
+    fet XMC1D3 nfet_01v8 2 0.15 1 inn ph2b inn VSS
     fet XMC2N0 nfet_01v8 1 0.15 1 o4p ph1 vgp VSS
     fet XMC2N1 nfet_01v8 1 0.15 1 o4n ph1 vgn VSS
     fet XMC2N2 nfet_01v8 1 0.15 1 o4p ph2 vgn VSS

@@ -5,6 +5,8 @@ at the end of a long run. The deck has no sequencer, so it prints the window's s
 the release. Offset is the magnitude of the output averaged over whole chopper periods, referred to the input
 through the nominal total gain. Ripple is the first stage's differential output, peak to peak after a straight
 line through the period means takes out the last of the settling, referred through the nominal first-stage gain.
+The same reading of the macro's output, referred through the total gain, is printed beside it for the datasheet,
+where the second stage has taken out what the two amplifiers share.
 """
 
 import math
@@ -49,6 +51,7 @@ def figures(table, start):
     return {
         "offset_uv": abs(window_mean(time, output, start, stop)) / TOTAL_GAIN * 1e6,
         "ripple_uvpp": ripple(time, first_stage, start, stop, CHOPPER_PERIOD) / FIRST_STAGE_GAIN * 1e6,
+        "ripple_output_uvpp": ripple(time, output, start, stop, CHOPPER_PERIOD) / TOTAL_GAIN * 1e6,
     }
 
 

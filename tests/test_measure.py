@@ -219,12 +219,14 @@ def test_wakeup_tail_reads_both_files(tmp_path):
         wakeup_tail.read(tmp_path)
 
 
-def mismatch_table(first_stage, ripple_pp, second_stage=0.0, start=130e-6):
-    """Input-referred offsets and ripple from start on; before it the first stage sits 1 mV off without ripple."""
+def mismatch_table(first_stage, ripple_pp, second_stage=0.0, start=130e-6, output_ripple_pp=0.0):
+    """Input-referred offsets and ripple from start on; before it the first stage sits 1 mV off without ripple.
+    output_ripple_pp adds a square wave, input-referred, at the output alone."""
     time = np.arange(0, 160e-6, 10e-9)
     triangle = 2 / np.pi * np.arcsin(np.sin(2 * np.pi * time / 4e-6))
+    square = np.where(time % 4e-6 < 2e-6, 0.5, -0.5)
     first = np.where(time >= start, 12 * first_stage + 12 * ripple_pp / 2 * triangle, 12e-3)
-    output = 3 * first + 36 * second_stage
+    output = 3 * first + 36 * second_stage + 36 * output_ripple_pp * square
     return {
         "time": time,
         "v(outp)": 0.9 + output / 2,
@@ -239,6 +241,14 @@ def test_mismatch_figures(offset):
     result = mismatch.figures(mismatch_table(offset, 20e-6), 130e-6)
     assert result["offset_uv"] == pytest.approx(150, rel=0.01)
     assert result["ripple_uvpp"] == pytest.approx(20, rel=0.02)
+
+
+def test_mismatch_output_ripple_is_read_at_the_output():
+    result = mismatch.figures(mismatch_table(150e-6, 20e-6), 130e-6)
+    assert result["ripple_output_uvpp"] == pytest.approx(20, rel=0.02)
+    result = mismatch.figures(mismatch_table(150e-6, 0.0, output_ripple_pp=8e-6), 130e-6)
+    assert result["ripple_output_uvpp"] == pytest.approx(8, rel=0.02)
+    assert result["ripple_uvpp"] < 0.1
 
 
 def test_mismatch_offset_keeps_the_second_stage_sign():

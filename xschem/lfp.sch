@@ -74,47 +74,48 @@ C {lab_pin.sym} 3500 0 0 0 {name=l34 lab=ibias}
 C {lab_pin.sym} 3540 -30 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 3540 0 0 1 {name=l36 lab=VDD}
 T {reference branch, 2 uA} 3560 -60 0 0 0.25 0.25 {}
-T {CH1, NMOS half alone 1.4 kOhm at ss_cold} 40 360 0 0 0.25 0.25 {}
+T {CH1, NMOS only, 1.4 kOhm at ss_cold. A PMOS half would not conduct at 0.6 V and only loads the inputs} 40 360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 560 0 0 {name=MC1N0 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l37 lab=inp}
 C {lab_pin.sym} -20 560 0 0 {name=l38 lab=ph1}
 C {lab_pin.sym} 20 590 0 1 {name=l39 lab=g4p}
 C {lab_pin.sym} 20 560 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 160 560 0 0 {name=MC1P0 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 590 0 1 {name=l41 lab=inp}
-C {lab_pin.sym} 140 560 0 0 {name=l42 lab=ph1b}
-C {lab_pin.sym} 180 530 0 1 {name=l43 lab=g4p}
-C {lab_pin.sym} 180 560 0 1 {name=l44 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 840 0 0 {name=MC1N1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 810 0 1 {name=l45 lab=inn}
 C {lab_pin.sym} -20 840 0 0 {name=l46 lab=ph1}
 C {lab_pin.sym} 20 870 0 1 {name=l47 lab=g4n}
 C {lab_pin.sym} 20 840 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 160 840 0 0 {name=MC1P1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 870 0 1 {name=l49 lab=inn}
-C {lab_pin.sym} 140 840 0 0 {name=l50 lab=ph1b}
-C {lab_pin.sym} 180 810 0 1 {name=l51 lab=g4n}
-C {lab_pin.sym} 180 840 0 1 {name=l52 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=MC1N2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1090 0 1 {name=l53 lab=inp}
 C {lab_pin.sym} -20 1120 0 0 {name=l54 lab=ph2}
 C {lab_pin.sym} 20 1150 0 1 {name=l55 lab=g4n}
 C {lab_pin.sym} 20 1120 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 160 1120 0 0 {name=MC1P2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 1150 0 1 {name=l57 lab=inp}
-C {lab_pin.sym} 140 1120 0 0 {name=l58 lab=ph2b}
-C {lab_pin.sym} 180 1090 0 1 {name=l59 lab=g4n}
-C {lab_pin.sym} 180 1120 0 1 {name=l60 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MC1N3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l61 lab=inn}
 C {lab_pin.sym} -20 1400 0 0 {name=l62 lab=ph2}
 C {lab_pin.sym} 20 1430 0 1 {name=l63 lab=g4p}
 C {lab_pin.sym} 20 1400 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 160 1400 0 0 {name=MC1P3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 1430 0 1 {name=l65 lab=inn}
-C {lab_pin.sym} 140 1400 0 0 {name=l66 lab=ph2b}
-C {lab_pin.sym} 180 1370 0 1 {name=l67 lab=g4p}
-C {lab_pin.sym} 180 1400 0 1 {name=l68 lab=VDD}
+T {CH1 dummies, shorted, clocked in antiphase, take back the charge that each switch leaves on the amplifier side. W from a sweep on the worst ripple sample} 240 380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 560 0 0 {name=MC1D0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 530 0 1 {name=ld1 lab=inp}
+C {lab_pin.sym} 300 560 0 0 {name=ld2 lab=ph1b}
+C {lab_pin.sym} 340 590 0 1 {name=ld3 lab=inp}
+C {lab_pin.sym} 340 560 0 1 {name=ld4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 320 840 0 0 {name=MC1D1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 810 0 1 {name=ld5 lab=inn}
+C {lab_pin.sym} 300 840 0 0 {name=ld6 lab=ph1b}
+C {lab_pin.sym} 340 870 0 1 {name=ld7 lab=inn}
+C {lab_pin.sym} 340 840 0 1 {name=ld8 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1120 0 0 {name=MC1D2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 1090 0 1 {name=ld9 lab=inp}
+C {lab_pin.sym} 300 1120 0 0 {name=ld10 lab=ph2b}
+C {lab_pin.sym} 340 1150 0 1 {name=ld11 lab=inp}
+C {lab_pin.sym} 340 1120 0 1 {name=ld12 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1400 0 0 {name=MC1D3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 1370 0 1 {name=ld13 lab=inn}
+C {lab_pin.sym} 300 1400 0 0 {name=ld14 lab=ph2b}
+C {lab_pin.sym} 340 1430 0 1 {name=ld15 lab=inn}
+C {lab_pin.sym} 340 1400 0 1 {name=ld16 lab=VSS}
 C {devices/capa.sym} 0 1680 0 0 {name=CW1 value=15f lvs_ignore=open}
 C {lab_pin.sym} 0 1650 0 1 {name=l69 lab=g4p}
 C {lab_pin.sym} 0 1710 0 1 {name=l70 lab=VSS}
