@@ -11,10 +11,10 @@ rbb1 inp 0 10.6897k
 rbt2 exc inn 10k
 rbb2 inn 0 10k
 
-* 250 kHz clock that stops low after 27 cycles (107 us, READY is up at about 101 us) and runs again from 123 us.
+* 250 kHz clock that stops low after 28 cycles (111 us, READY is up at about 105 us) and runs again from 127 us.
 * The two pulse sources are in series, so each one adds nothing while the other one runs.
-vclk clk_first 0 pulse(0 {vdd} 1u 3n 3n 1.997u 4u 27)
-vclk_again clk_src clk_first pulse(0 {vdd} 123u 3n 3n 1.997u 4u)
+vclk clk_first 0 pulse(0 {vdd} 1u 3n 3n 1.997u 4u 28)
+vclk_again clk_src clk_first pulse(0 {vdd} 127u 3n 3n 1.997u 4u)
 xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 ven en_src 0 pwl(0 0 2u 0 2.003u {vdd})
 xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2

@@ -38,7 +38,7 @@ cload outp outn 5p
 * KLU: a third less run time on the extracted core, same waveforms to 20 nV. Not for .noise, which it breaks.
 .options klu
 
-* READY rises 99 us after EN (the CLK edge at 101 us). The run ends two CLK periods later, so the
+* READY rises 103 us after EN (the CLK edge at 105 us). The run ends two CLK periods later, so the
 * final value is read after READY even if READY comes one edge late. The stop time follows the sequencer's
 * counts, and the model bench takes it from this line as well.
 .control
@@ -46,7 +46,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(ready) v(en) i(vdd) v(vdd)
-tran 20n 109u 0 50n
+tran 20n 113u 0 50n
 wrdata wakeup.txt v(outp) v(outn) v(ready) v(en) i(vdd) v(vdd)
 .endc
 .end

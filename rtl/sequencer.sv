@@ -7,7 +7,7 @@
 
 module sequencer #(
     parameter int HOLD_CYCLES   = 4,
-    parameter int SETTLE_CYCLES = 19
+    parameter int SETTLE_CYCLES = 20
 ) (
     input  logic clk,
     input  logic en,

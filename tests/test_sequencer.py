@@ -167,3 +167,22 @@ def test_supply_bench_checks_the_hold_of_the_rtl():
 def test_mismatch_bench_follows_the_settle_count_of_the_rtl():
     deck = (ROOT / "benches/mismatch.sp").read_text()
     assert re.search(rf"\bsettle_cycles={rtl_parameter('SETTLE_CYCLES')}\b", deck)
+
+
+# stop times of the decks with the sequencer, on the CLK of the benches (rising edges at 1 us + k 4 us)
+
+def ready_edge_us():
+    """Time of the CLK edge where READY rises: two synchronizer edges, then the hold and settle counts."""
+    return 1 + 4 * (2 + rtl_parameter("HOLD_CYCLES") + rtl_parameter("SETTLE_CYCLES"))
+
+
+def test_wakeup_deck_stops_two_periods_after_ready():
+    deck = (ROOT / "benches/wakeup.sp").read_text()
+    assert re.search(rf"(?m)^tran 20n {ready_edge_us() + 8}u ", deck)
+
+
+def test_clock_stop_deck_stops_the_clock_after_ready():
+    deck = (ROOT / "benches/clock_stop.sp").read_text()
+    cycles = (ready_edge_us() - 1) // 4 + 2
+    assert re.search(rf"(?m)^vclk clk_first 0 pulse\(0 {{vdd}} 1u 3n 3n 1\.997u 4u {cycles}\)$", deck)
+    assert re.search(rf"(?m)^vclk_again clk_src clk_first pulse\(0 {{vdd}} {ready_edge_us() + 22}u ", deck)
