@@ -432,6 +432,80 @@ LFP (Gm5's offset divided by gm4 Rout, charge injection of CH1 and CH2) and sits
 uV budget line. The as-built figures are the same as signoff's own samples of that seed. The worst ripple
 samples are seed 7 at tt (10.8 uVpp), seed 3 at ss_cold (13.3 uVpp) and seed 5 at ff_hot (9.7 uVpp).
 
+Edge spikes in the ripple figure
+--------------------------------
+
+With the ripple loop's speed switch in place, ss_cold sample 9 read 32.3 uVpp against the 30 uVpp row, and
+4.6 uVpp once the 150 ns after each clock edge was left out. The sample was rerun from its own run deck (the
+mismatch bench of that corner and seed in ``signoff sim``) as scratch copies read with signoff's
+``.spiceinit``, with the amplifier inputs, the taps, the clock phases and the HFP's inner nodes saved. The
+copies change only device widths, or add devices after every other instance, so every other device keeps its
+mismatch draw. The dummies of the table sit at the deck's top level on the four amplifier inputs.
+
+.. list-table:: ss_cold sample 9 of commit a84abff, first-stage ripple input-referred (scratch copies of the run deck)
+   :header-rows: 1
+
+   * - Copy
+     - Ripple (uVpp)
+     - Without 150 ns after each edge
+   * - as built
+     - 32.3
+     - 4.6
+   * - ripple loop held in reset
+     - 36.3
+     - 14.8
+   * - both loops held in reset (HFP alone)
+     - 43.2
+     - 8.7
+   * - CH1 PMOS halves at W = 0.42 um
+     - 38.6
+     - 4.6
+   * - CH1 NMOS halves at W = 1.5 um
+     - 12.3
+     - 4.5
+   * - NMOS dummies of W = 1.5 um
+     - 7.6
+     -
+   * - PMOS halves at W = 0.42 um, NMOS dummies of W = 1.5 um
+     - 12.8
+     -
+   * - PMOS halves at W = 0.42 um, NMOS dummies of W = 2 um
+     - 8.4
+     -
+   * - PMOS halves at W = 0.42 um, NMOS dummies of W = 2.5 um
+     - 14.1
+     -
+   * - PMOS halves at W = 0.42 um, NMOS dummies of W = 3 um
+     - 22.9
+     -
+
+The spikes stay with either loop held in reset, so they are the HFP's answer to its inputs. At each clock edge
+the NMOS switch of CH1 that turns off pushes its channel charge into both inputs of each amplifier. Within 4
+ns the bridge inputs fall 2.5 mV and the taps 2.2 mV, at the rising and at the falling CLK edge alike. The
+bridge side comes back within 10% in 11 ns through its 5 kOhm, the tap side in 30 to 35 ns through the string
+and the Gm1 gate, which is longer than the 26 to 30 ns between the phases. Halving the NMOS width halves the
+dip. The PMOS halves hardly conduct at 0.6 V, but their overlap charge cancels part of the NMOS charge, so
+shrinking them made the spikes worse.
+
+The two amplifiers see the same dip to within 1%, and their outputs first move alike (-365 and -387 uV at 3
+ns). After that A1B swings further, +415 uV at 50 ns against +297 uV in A1A. The difference starts at y1, the
+high-impedance output of the Gm1 stage (+206 against +319 uV), while x1, the diode side of its mirror, agrees
+within 1%. So the mismatch of the two Gm1 stages turns the common input dip into different output pulses, and
+the second stage rejects only their common part.
+
+The first fix kept the PMOS halves and added NMOS dummies of W = 1.5 um. It brought the worst of the 30
+samples to 8.5 uVpp (ss_cold sample 6), but the dummies' capacitance on the taps took the first-stage phase
+margin at ff_hot from 50.1 to 49.9 deg. Without the dummies, and with the speed switch removed, the margin was
+50.1 deg. CH1 is now NMOS only, because the PMOS halves only loaded the inputs, and each amplifier-side node
+of each switch carries a shorted NMOS dummy of W = 2 um, L = 0.15 um, clocked by the complementary phase, so
+it takes back the charge at the edge where the switch releases it. The width is the minimum of the sweep above.
+The dummies carry no signal current and add no noise. Halving the switches instead would have cost switch noise
+at ff_hot, where the noise row has the least margin.
+
+With the dummies and the one-speed ripple loop, the worst of the 30 samples read 7.6 uVpp (ss_cold sample 4) and
+106 uV (tt sample 9) on the extracted core, against 32.3 uVpp and 154 uV before (``doc/attempts/offset_ripple.rst``,
+attempt 6). At the macro's output, referred through the total gain, the same samples read at most 7.3 uVpp.
+
 Noise by device group
 ---------------------
 
@@ -731,13 +805,14 @@ Run time of the extracted core
 Wake-up sequence
 ----------------
 
-The sequencer raises READY a fixed count after the integrators are released (HOLD_CYCLES 4, SETTLE_CYCLES 16),
-so READY is at 87 us from EN on every sample and corner. ``make wakeup_mismatch`` checks that count. It runs
+The sequencer raises READY a fixed count after the integrators are released (HOLD_CYCLES 4, SETTLE_CYCLES 20),
+so READY is at 103 us from EN on every sample and corner. ``make wakeup_mismatch`` checks that count. It runs
 the wakeup deck on the ten fixed-seed mismatch samples through ``sweeps/wakeup_mismatch.toml``, with the drawn
 amplifier extracted: at the nominal code 14 at every corner, and at code 31 at ss_cold (ss, -40 C, 1.62 V,
 passives high). At code 31 the +20 mV bridge drives the output to about 1.2 V, past the 0.9 V full scale, which
 the second stage still follows. The entries below up to "Wake-up in 60 us" describe the earlier counts (4 and
-24, READY at 119 us) and the schematic.
+24, READY at 119 us) and the schematic, and the entry "One-speed ripple loop and the counts" gives the counts of
+the design as built.
 
 READY before settling on a mismatch sample
    With the first ripple loop, ``make wakeup_mismatch`` (48 minutes with ``JOBS=2``) found READY early on one
@@ -1040,6 +1115,17 @@ READY before settling on a 3-sigma Gm4 offset at code 31
    tell the charge of the switch itself from the fast band's own overshoot, which the narrow band then takes
    out slowly. The same case with ``rrl_fast`` held high would.
 
+One-speed ripple loop and the counts
+   ``make wakeup_tail`` on the two-speed design (commit a84abff) and on a scratch copy whose sequencer held
+   ``rrl_fast`` high settled the slowest 3-sigma case in 87.9 and 87.0 us, so the switch did not shorten
+   READY, and its step at the switch read 42.6 to 47.2 nA against the 7 nA line. The switch, its switched
+   quarters of Cc and the sequencer's ``rrl_fast`` output were removed, and Cc is 4 pF a side again, drawn in
+   ABBA order. The tail deck now writes only the held drive and the Gm8 and Gm4 device figures, and its
+   measure gives Gm8 and the settled correction. On the design as built (with the NMOS-only CH1) the slowest
+   case is code 31 sample 2 of ``make wakeup_mismatch`` at ss_cold, 87.6 us after EN, and the slowest
+   3-sigma case settles at 87.0 us. SETTLE_CYCLES is therefore 20, which puts READY 103 us after EN, 15.4 us
+   after that sample (``doc/attempts/wakeup.rst``, counts on the design as built).
+
 Short mismatch bench
    The mismatch bench simulated the whole macro for 145 us from EN, about 5.5 CPU-minutes a run, 30 runs in CI.
    The short bench drives ``kolbri_core`` directly: EN rises at 0.1 us from an operating point with EN low, the
@@ -1264,18 +1350,14 @@ The model (``tb/sequencer_model.sv``) is written apart from the RTL: it counts C
 clk_ok were last all high, saturating at 2 + HOLD_CYCLES + SETTLE_CYCLES, and derives every output from that
 count. The testbench drops each enable at every count value, toggles the enables at random with a fixed seed,
 and gives EN one-cycle pulses. It runs at the RTL defaults, which ``tb/sequencer_rtl.sh`` reads from the
-elaborated RTL, and at five fixed sets of HOLD_CYCLES, FAST_CYCLES and SETTLE_CYCLES: (4, 6, 24), (3, 6, 10),
-(2, 5, 9), (3, 12, 12) and (1, 1, 1). ``sequencer_flow`` (``flow/run.sh``) takes the RTL through the stock
-OpenROAD flow on sky130hd at the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty corners with a
+elaborated RTL, and at four fixed pairs of HOLD_CYCLES and SETTLE_CYCLES: (4, 24), where the release and READY
+lie far apart, (2, 9), (3, 12), whose count saturates at all ones, and (1, 1). ``sequencer_flow``
+(``flow/run.sh``) takes the RTL through the stock OpenROAD flow on sky130hd at the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty corners with a
 5% derate, and reads the figures from the flow's own reports (``measure/sequencer_flow.py``).
 
-``rrl_fast`` holds the ripple loop in its wide-band setting through reset and for FAST_CYCLES CLK cycles after
-lfp_rst and rrl_rst are released, so it falls on edge 2 + HOLD_CYCLES + FAST_CYCLES after the sequencer is armed
-(edge 12 at the defaults) and stays low until the next reset. The testbench compares it wherever it compares
-the other outputs and counts the edge where it falls, and one case drops each enable inside the fast window, a
-sixteenth of a cycle before the falling edge, on that edge and a sixteenth after it, then requires every output
-back in reset and a correct count on the next wake-up. FAST_CYCLES must not exceed SETTLE_CYCLES, since the
-model's count stops at READY.
+An earlier design had a third output, ``rrl_fast``, which held the ripple loop in a wide-band setting for
+FAST_CYCLES after the release. It was removed with the loop's speed switch (wake-up sequence, above), and the
+testbench case that dropped each enable around its edge went with it.
 
 The figures below come from ``signoff sim signoff/kolbri.toml sequencer_rtl`` and ``signoff sim
 signoff/kolbri.toml sequencer_flow``, and the fault's from the RTL bench on a patched copy of the project:
@@ -1286,8 +1368,7 @@ signoff/kolbri.toml sequencer_flow``, and the fault's from the RTL bench on a pa
    * - Figure
      - Result
    * - ``sequencer_rtl.failures``
-     - 0 (resets released on edge 6, rrl_fast low on edge 12 and READY on edge 22 at the defaults, 19,437
-       comparisons)
+     - 0 (resets released on edge 6 and READY on edge 26 at the defaults, 22,457 comparisons)
    * - ``sequencer_rtl.unknown_outputs``
      - 0
    * - ``sequencer_flow.route_violations``
@@ -1297,16 +1378,17 @@ signoff/kolbri.toml sequencer_flow``, and the fault's from the RTL bench on a pa
    * - ``sequencer_flow.hold_slack_ns``
      - 0.161 ns (fast corner)
    * - Planted fault ``ready_one_count_early``
-     - 1,828 failures, caught by ``logic_bench``
+     - 1,249 failures, caught by ``logic_bench``
 
 Two runs of the flow took 74 and 70 s of CPU time (78 and 70 s wall, one thread) and gave the same figures. The
 routed block has 94 instances, 10 of them flip-flops.
 
 Both gate netlists were also run through the checker at the RTL defaults in Icarus on the kit's functional cell
-models (``sky130_fd_sc_hd.v`` with FUNCTIONAL defined), the Yosys netlist of ``make sequencer_gates`` (35 cells)
-and the flow's routed netlist, and neither failed a check. Alone in ngspice at tt with reltol=1e-4, the SPICE
-netlist dropped rrl_fast 6.00 CLK periods after it released the resets, and raised READY 24.00 periods after the
-release (counts of 4, 6 and 24 at the time). Neither run is kept in the project.
+models (``sky130_fd_sc_hd.v`` with FUNCTIONAL defined), the Yosys netlist of ``make sequencer_gates`` (35 cells
+then) and the flow's routed netlist, and neither failed a check. Alone in ngspice at tt with reltol=1e-4, the
+SPICE netlist raised READY 24.00 periods after the release (counts of 4 and 24 at the time, with the
+``rrl_fast`` output of then). Neither run is kept in the project. Without ``rrl_fast`` the Yosys netlist has 29
+cells, and it passed the checker on the functional models at the defaults of that time (4 and 19).
 
 The supply bench runs the sequencer as a gate-level netlist on the kit's transistor netlists (``make
 sequencer_gates``: Yosys onto sky130_fd_sc_hd at the typical Liberty, then ``synth/gates_to_spice.py``), so

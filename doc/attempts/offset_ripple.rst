@@ -116,3 +116,66 @@ shorter RR2. The noise at ff_hot fell to 55.1 nV/rtHz (scratch copy of the noise
 The figures are from ``signoff sim signoff/kolbri.toml mismatch --corner tt,ss_cold,ff_hot`` on the
 schematic. Both rows are met at the three corners. Noise, stability, wake-up and supply current stay met, and
 the design notes give their figures and the decomposition of the worst samples.
+
+Attempt 5: CH1 dummies beside the PMOS halves
+---------------------------------------------
+
+With the ripple loop's speed switch, ss_cold sample 9 read 32.3 uVpp on the extracted core, all of the excess in
+spikes at the clock edges (``doc/design_notes.rst``, edge spikes in the ripple figure). Each amplifier-side node
+of the four CH1 NMOS switches got a shorted NMOS dummy of W = 1.5 um, clocked by the complementary phase, and
+the speed switch was removed. ``signoff sim signoff/kolbri.toml mismatch --corner tt,ss_cold,ff_hot`` on the
+extracted core read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset, worst of seeds 1 to 10 (uV)
+     - Ripple, worst of seeds 1 to 10 (uVpp)
+   * - tt
+     - 114.5
+     - 6.2
+   * - ss_cold
+     - 117.9
+     - 8.5 (sample 6)
+   * - ff_hot
+     - 125.6
+     - 5.9
+
+Both rows were met with room, but the stability bench read a first-stage phase margin of 52.3, 55.4 and 49.9
+deg against 52.5, 55.6 and 50.1 deg before, because the dummies load the taps. The same design without the
+dummies read 50.1 deg at ff_hot (scratch copy of the project, ``signoff sim`` stability at ff_hot), so the
+dummies cost 0.25 deg there. This design was not kept.
+
+Attempt 6: NMOS-only CH1 with its dummies
+-----------------------------------------
+
+The PMOS halves of CH1 do not conduct at the 0.6 V input common mode at any corner and only load the inputs, so
+they were removed. Their overlap charge had cancelled part of the NMOS switches' charge, so the dummy width was
+taken again from scratch copies of ss_cold sample 9's run deck with the PMOS halves at the smallest width: 12.8
+uVpp with dummies of 1.5 um, 8.4 with 2 um, 14.1 with 2.5 um and 22.9 with 3 um. The dummies are 2 um. With them
+the first-stage phase margin was 53.0, 55.9 and 50.5 deg and the noise at ff_hot 58.18 nV/rtHz, as before
+(``signoff sim`` stability and noise at the three corners). ``signoff sim signoff/kolbri.toml mismatch --corner
+tt,ss_cold,ff_hot`` on the extracted core, at SETTLE_CYCLES 19, read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset, worst of seeds 1 to 10 (uV)
+     - Ripple, worst of seeds 1 to 10 (uVpp)
+     - Ripple at the output, referred through the total gain (uVpp)
+   * - tt
+     - 106.2 (sample 9)
+     - 6.5 (sample 4)
+     - 5.2 (sample 4)
+   * - ss_cold
+     - 100.1
+     - 7.6 (sample 4)
+     - 7.3 (sample 4)
+   * - ff_hot
+     - 97.8
+     - 6.7
+     - 5.9
+
+This is the design that stands. The rows' figures after the counts were taken again are those of the README.

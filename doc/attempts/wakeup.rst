@@ -110,3 +110,85 @@ quarters of Cc. The
 sweeps were not run again on that design, whose ripple loop is the first design's apart from the switched
 quarter of Cc. The wake-up is 20 us shorter than the first design's 119 us, and the 60 us target stays open in
 ``signoff/pending`` with these figures.
+
+The speed switch on the design as built
+---------------------------------------
+
+``make wakeup_tail`` was run on the design of commit a84abff (1 pF hold capacitors, a quarter of Cc switched out
+6 cycles after the release, SETTLE_CYCLES 19), once as it is and once from a scratch copy whose sequencer keeps
+``rrl_fast`` high through the whole run, so the loop stays in its wide band with all of Cc. The copy's measure
+left out the step at the switch, which it has no fall to read. Settling from EN, 3-sigma Gm4 offset in A1A,
+ss_cold, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code, CLK duty, sign
+     - Switch working
+     - ``rrl_fast`` held high
+   * - 14, 48%, +
+     - 63.8 us
+     - 63.3 us
+   * - 14, 48%, -
+     - 63.4 us
+     - 62.9 us
+   * - 14, 52%, +
+     - 79.7 us
+     - 78.7 us
+   * - 14, 52%, -
+     - 79.8 us
+     - 78.7 us
+   * - 31, 48%, +
+     - 81.5 us
+     - 83.7 us
+   * - 31, 48%, -
+     - 62.9 us
+     - 79.7 us
+   * - 31, 52%, +
+     - 87.9 us
+     - 87.0 us
+   * - 31, 52%, -
+     - 87.1 us
+     - 86.1 us
+
+The slowest case settles 0.9 us sooner without the switch, so the switch does not shorten READY. Its step in
+Gm8's correction current at the fall of ``rrl_fast`` read 42.6 to 47.2 nA in the same run, against the 7 nA
+line. The switch, its switched quarters of Cc and the sequencer's ``rrl_fast`` output were removed, and Cc went
+back to 4 pF a side in ABBA order.
+
+Counts on the design as built
+-----------------------------
+
+With the one-speed ripple loop and the NMOS-only CH1 with its dummies (commit b7608c6, SETTLE_CYCLES 19, READY
+99 us after EN), ``make wakeup_tail JOBS=2`` on the schematic and ``make wakeup_mismatch`` on the extracted core
+read the settling times below. The wakeup_mismatch runs were made as ``signoff sim sweeps/wakeup_mismatch.toml
+wakeup``, for tt by the make target and for ss_cold and ff_hot by one call each with ``--corner``, so that more
+of them ran side by side. The ff_hot call also started code-31 runs at ff_hot, which the target does not hold,
+and they were stopped before they ended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Settling from EN
+     - READY margin at 99 us
+   * - ``wakeup_mismatch``, code 14, tt
+     - 46.5 to 70.4 us (sample 2)
+     - 28.6 us
+   * - ``wakeup_mismatch``, code 14, ss_cold
+     - 40.6 to 77.6 us (sample 10)
+     - 21.4 us
+   * - ``wakeup_mismatch``, code 14, ff_hot
+     - 45.5 to 63.8 us (sample 2)
+     - 35.2 us
+   * - ``wakeup_mismatch``, code 31, ss_cold
+     - 63.1 to 87.6 us (sample 2)
+     - 11.4 us
+   * - ``wakeup_tail``, ss_cold, both codes, duties and signs
+     - 62.9 to 87.0 us (code 31, 52%, +3 sigma)
+     - 12.0 us
+
+The slowest case, code 31 sample 2 at ss_cold, left 11.4 us where the plan asks 12, so SETTLE_CYCLES went from
+19 to 20 (HOLD_CYCLES stays 4). READY now rises 103 us after EN, 15.4 us after that sample and 16.0 us after the
+slowest 3-sigma case. The count moves only READY, not the settling, so those margins are the runs' plus 4 us.
+The 60 us target stays open, and a reading takes more energy than before, because READY is 4 us later.

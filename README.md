@@ -12,8 +12,8 @@ input and a Monticelli class-AB output carries the signal at high frequency. A c
 into a Gm5-C3 integrator, then Gm6) takes over below about 20 kHz and removes offset and 1/f noise, and an
 AC-coupled ripple-reduction loop cancels Gm4's offset current ahead of the output chopper. A sample-and-hold
 between the loop's integrator and Gm8 keeps the integrator's chopper-rate triangle out of the correction. The
-loop runs with its full coupling capacitance for the first six chopper cycles after the release, and with three
-quarters of it after that.
+input chopper is NMOS only, with a shorted dummy on the amplifier side of each switch that takes back the
+switch's charge at the clock edges.
 
 ## Block diagram
 
@@ -27,11 +27,11 @@ quarters of it after that.
   INN ---> A1B (mpamp) ---------+-------- outb --------+
 
   mpamp     hfp: Gm1 -> Gm2 -> class-AB Gm3, nested Miller C1, C2
-            lfp: CH1 -> Gm4 -> CH2 -> Gm5 with C3 -> Gm6 into the hfp's x1
-            rrl: Cc (4 pF wide band, 3 pF narrow) -> CH3 -> Gm7 with C5 -> sample-and-hold -> Gm8 into the Gm4 outputs
+            lfp: CH1 (NMOS, with dummies) -> Gm4 -> CH2 -> Gm5 with C3 -> Gm6 into the hfp's x1
+            rrl: Cc (4 pF) -> CH3 -> Gm7 with C5 -> sample-and-hold -> Gm8 into the Gm4 outputs
   bias      5 uA references to every block, bias_ok
   clkgen    CLK -> non-overlapping ph1, ph2 for CH1, CH2, CH3, clk_ok
-  sequencer EN, bias_ok, clk_ok, CLK -> lfp_rst, rrl_rst, rrl_fast, READY
+  sequencer EN, bias_ok, clk_ok, CLK -> lfp_rst, rrl_rst, READY
 ```
 
 ## Results

@@ -3,7 +3,7 @@
 Kolbri is a chopper-stabilized three-op-amp instrumentation amplifier, delivered as an analog hard macro for
 SKY130 (sky130A, 1.8 V devices). It reads a thermistor bridge with 1.2 V excitation and 10 kOhm arms and drives
 +-0.9 V differential into 5 pF. It is meant for a temperature loop that enables it, waits for READY and takes one
-reading. READY rises 99 us after EN, after the output has settled. A 5-bit code sets the gain from 36 to 60 so that a production
+reading. READY rises 103 us after EN, after the output has settled. A 5-bit code sets the gain from 36 to 60 so that a production
 trim takes out the spread of the thermistor's sensitivity.
 
 ## Ports
@@ -44,10 +44,9 @@ on one 240 kOhm res_high_po string. The second stage adds a gain slightly above 
 | EN rises; the bias and the clock generator start | 0 |
 | Bias currents within 10 % of their final value | 6.6 us at tt (start-up row) |
 | `bias_ok`, then a two-cycle synchronizer and four cycles with both integrators held in reset | |
-| Integrators released; the ripple loop starts in its wide band | about 23 us |
-| Ripple loop switched to its narrow band (`rrl_fast` falls), 6 cycles after the release | about 47 us |
+| Integrators and ripple loop released | about 23 us |
 | Output within 0.9 mV of its final value | 26.6 us at tt (settling row) |
-| READY rises, 19 cycles after the release | 99 us |
+| READY rises, 20 cycles after the release | 103 us |
 
 One reading takes 81.1 nJ from VDD between the EN rise and the READY rise at tt (`wakeup.energy_nj`, clean-clone CI run ci12,
 extracted core). The bench runs the sequencer in Icarus, so the sequencer's own current is not in the figure.
@@ -55,10 +54,11 @@ After READY the macro draws its active current until EN falls.
 
 The sequencer restarts from reset whenever EN, `bias_ok` or `clk_ok` falls, so a supply ramp with EN high, a
 failed bias start-up or a stopped clock holds READY low. A reading should be taken only while READY is high.
-The count of 19 settling cycles comes from two sweeps at ss_cold. A part with a 3-sigma Gm4 offset settles up to
-84.7 us after EN (`make wakeup_tail`, code 31, 52 % clock duty, schematic), and the slowest of ten mismatch
-samples up to 89.5 us (`make wakeup_mismatch`, code 31, extracted core), 14.3 and 9.5 us before READY. At the
-nominal code the mismatch samples settle by 68.6 us at every corner (`doc/design_notes.rst`).
+The count of 20 settling cycles comes from two sweeps at ss_cold on the design as built. A part with a 3-sigma
+Gm4 offset settles up to 87.0 us after EN (`make wakeup_tail`, code 31, 52 % clock duty, schematic), and the
+slowest of ten mismatch samples up to 87.6 us (`make wakeup_mismatch`, code 31, extracted core), 16.0 and 15.4
+us before READY. At the nominal code the mismatch samples settle by 77.6 us at every corner
+(`doc/attempts/wakeup.rst`).
 
 ## Trim procedure
 
@@ -134,14 +134,14 @@ Figures of the clean-clone CI run ci12 (commit 6948d1f, 8 cores, 2026-12-23); th
 
 The plots are drawn by the scripts beside them in `doc/plots/`. `make plots` installs Matplotlib, runs the
 wakeup bench at tt and the model bench at tt and ff_hot into `build/plots`, draws every plot from those runs and
-the layout picture from `make layout`, and names the commit, bench and corner in each picture's title. From a
-clean clone with an empty HOME it took 8.0 minutes and 18.4 CPU-minutes on a shared 8-core machine.
+the layout picture from `make layout`, and names the commit, bench and corner in each picture's title. The
+pictures here were drawn from a clean clone of commit a48a44b with an empty HOME, which took 8.7 minutes and
+19.0 CPU-minutes on an 8-core machine shared with other simulations.
 
 ![Wake-up at tt](plots/wakeup_tt.png)
 
 Wake-up at tt from the wakeup bench (transistors, extracted core, code 14, +20 mV): the differential output
-with its settled value, its one-period mean against the 0.9 mV band, EN, the ripple loop's speed switch
-`rrl_fast` and READY (`wakeup.py`).
+with its settled value, its one-period mean against the 0.9 mV band, EN and READY (`wakeup.py`).
 
 ![Input noise at tt](plots/model_noise_tt.png)
 
