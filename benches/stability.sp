@@ -66,8 +66,10 @@ iz_a2ci_n 0 j_a2ci_n dc 0 ac 0.5
 set num_threads=1
 set filetype=ascii
 * With the choppers held, gmin and source stepping fail on the extracted core at ss_cold, and ngspice's
-* default 10 us transient fallback stops while C3 still charges. A 200 us transient settles it.
-optran 0 1 1 1u 200u 0
+* default 10 us transient fallback stops while C3 still charges. A 200 us transient settles it. The supplies
+* ramp over its first 20 us, because from a step a second stage with its Miller capacitor on the wrong output
+* stopped the transient at ss_cold with too small a time step, and no figure came out.
+optran 0 1 1 1u 200u 20u
 ac dec 20 10 1g
 write stability.raw v(dp_a1dv) v(dn_a1dv) v(lp_a1dv) v(ln_a1dv) i(vmd_a1di_p) i(vmd_a1di_n) i(vml_a1di_p) i(vml_a1di_n) v(dp_a1cv) v(dn_a1cv) v(lp_a1cv) v(ln_a1cv) i(vmd_a1ci_p) i(vmd_a1ci_n) i(vml_a1ci_p) i(vml_a1ci_n) v(dp_a2dv) v(dn_a2dv) v(lp_a2dv) v(ln_a2dv) i(vmd_a2di_p) i(vmd_a2di_n) i(vml_a2di_p) i(vml_a2di_n) v(dp_a2cv) v(dn_a2cv) v(lp_a2cv) v(ln_a2cv) i(vmd_a2ci_p) i(vmd_a2ci_n) i(vml_a2ci_p) i(vml_a2ci_n)
 .endc

@@ -5,13 +5,13 @@ The CI corners put slow transistors with high passives at -40 C and 1.62 V (``ss
 transistors with low passives at 95 C and 1.98 V (``ff_hot``). The specification's ranges allow other
 combinations, so ``make crossings`` runs the shortest bench of each block once at four more of them. It then
 runs the wake-up with CLK at the two ends of its duty range and with the clock stopped after READY. The target
-is outside CI. On the current design it took 40.2 minutes with ``JOBS=3`` on an 8-core machine shared with
-other runs.
+is outside CI. On the current design it took 12.3 minutes and 56.5 CPU-minutes with ``JOBS=6`` on an 8-core
+machine, beside ``make plots`` for most of that time.
 
 Every figure on this page comes from one ``make crossings`` run through ``sweeps/crossings.toml`` on the
-schematic of the current design (the ripple loop with its sample-and-hold and the wider Gm5, estimated wire
-loads, no extraction), except the hand reruns that are named as such where they appear and the noise rerun at
-the two slow, cold crossings under Findings. Its limits are the
+schematic of the current design (commit a48a44b: the one-speed ripple loop with its sample-and-hold, the
+NMOS-only CH1 with its dummies, SETTLE_CYCLES 20, estimated wire loads, no extraction), except the hand reruns
+that are named as such where they appear, which were made on earlier designs. Its limits are the
 specification's, except for the clock-stop rows, whose bounds are given below.
 
 Corners
@@ -98,9 +98,9 @@ Results at the crossings
      - 6.66
    * - Phase margin, first stage (``pm_a1_deg``)
      - at least 45 deg
-     - 58.5
+     - 56.9
      - 53.6
-     - 56.8
+     - 55.2
      - 56.8
    * - Phase margin, second stage (``pm_a2_deg``)
      - at least 45 deg
@@ -116,34 +116,34 @@ Results at the crossings
      - 92.0
    * - Input noise, code 0 (``vn_lowgain_nv``)
      - at most 60 nV/rtHz
-     - 8782 (false operating point)
+     - 47.2
      - 56.6
-     - 186 (false operating point)
+     - 47.7
      - 55.4
    * - Input noise, code 31 (``vn_highgain_nv``, stretch)
      - at most 35 nV/rtHz
-     - 8428 (false operating point)
+     - 44.5
      - 53.8
      - 45.2
      - 52.2
    * - Settled output (``vout_v``)
      - 0.88 to 0.92 V
      - 0.9088
-     - 0.9068
+     - 0.9067
      - 0.9088
      - 0.9066
    * - Settling from EN (``settle_us``)
      - at most 150 us
-     - 25.6
-     - 29.8
-     - 20.3
+     - 25.8
+     - 29.7
+     - 20.4
      - 31.6
    * - READY after settling (``ready_margin_us``)
      - at least 0 us
-     - 93.4
-     - 89.2
-     - 98.7
-     - 87.4
+     - 77.2
+     - 73.3
+     - 82.6
+     - 71.4
 
 Noise is a .noise estimate with the choppers held in one phase and the Gm4 pairs' 1/f terms removed. Every
 other figure is from a transient or an .ac run on transistors.
@@ -166,41 +166,41 @@ The wakeup deck takes the clock's high time as the parameter ``duty`` (0.5 by de
      - 48 %
      - 0.9088
      - 25.8
-     - 93.2
+     - 77.2
    * - ``tt``
      - 52 %
      - 0.9088
-     - 25.8
-     - 93.2
+     - 25.7
+     - 77.3
    * - ``ss_cold``
      - 48 %
      - 0.9088
-     - 29.6
-     - 89.4
+     - 29.7
+     - 73.3
    * - ``ss_cold``
      - 52 %
      - 0.9088
-     - 29.6
-     - 89.4
+     - 29.7
+     - 73.3
    * - ``ff_hot``
      - 48 %
      - 0.9033
-     - 24.2
-     - 94.8
+     - 24.1
+     - 78.9
    * - ``ff_hot``
      - 52 %
      - 0.9033
-     - 24.2
-     - 94.8
+     - 24.1
+     - 78.9
 
-Every figure equals the one at 50 % to the printed digits (``signoff sim signoff/kolbri.toml wakeup`` on the same
-schematic reads 0.9088 V and 25.8 us at tt, see ``doc/design_notes.rst``). This is expected on the nominal
+At each corner the two duties give the same reading to 0.01 mV and the same settling to 0.06 us. This is expected on the nominal
 circuit, which has no mismatch. A duty error leaves a share of Gm4's offset in the baseband until the ripple
 loop has cancelled it, and the nominal Gm4 has no offset to leave, so these cases only show that the clock
 generator, ``clk_ok`` and the sequencer work at both ends of the range.
 
-On a mismatch sample the duty can matter, so the worst wake-up of the ``make wakeup_mismatch`` run (ss_cold,
-code 14, sample 6) was rerun from its run deck with only the duty changed. These two reruns are edited copies
+On a mismatch sample the duty can matter, so the worst wake-up of an earlier ``make wakeup_mismatch`` run (ss_cold,
+code 14, sample 6, on the design before the ripple loop's speed switch) was rerun from its run deck with only the
+duty changed. The 3-sigma case of ``make wakeup_tail`` runs at 48 % and 52 % on every design. These two reruns are edited copies
 of that deck, read with signoff's own .spiceinit, on the schematic, and are not part of either target.
 
 .. list-table::
@@ -237,7 +237,7 @@ Stopped clock
 -------------
 
 ``benches/clock_stop.sp`` is the wake-up with code 14 and the bridge at +20 mV, whose clock stops low after its
-edge at 127 us, about 6 us after READY, and runs again from 143 us. ``measure/clock_stop.py`` finds the stop as
+edge at 111 us, about 6 us after READY, and runs again from 127 us. ``measure/clock_stop.py`` finds the stop as
 the longest pause between clock edges and prints:
 
 .. list-table::
@@ -276,34 +276,34 @@ the 0.9 mV band at all.
      - ``reading_shift_mv``
    * - ``tt``
      - 4.80
-     - 120.0
+     - 104.0
      - 4.0
-     - 116.0
+     - 100.0
      - -0.0001
    * - ``ss_cold``
      - 6.13
-     - 120.0
+     - 104.0
      - 4.0
-     - 116.0
-     - 0.00002
+     - 100.0
+     - -0.0005
    * - ``ff_hot``
      - 3.36
-     - 120.0
+     - 104.0
      - 4.0
-     - 116.0
-     - 0.000003
+     - 100.0
+     - -0.0005
 
 READY falls 3.4 to 6.1 us after the last clock edge, once the ``clk_ok`` timer has tripped and reset the
-sequencer. When the clock returns, the sequencer runs its whole count again, so READY rises 30 cycles
-(120 us) after the first new edge, as at wake-up. With the clock stopped the integrators are held in reset, and
-in the run's recorded waveforms the output moves by at most 0.19 mV at tt, 0.20 mV at ss_cold and 0.64 mV at
-ff_hot, inside the 0.9 mV band. The reading after the restart equals the one before the stop to within 0.1 uV.
+sequencer. When the clock returns, the sequencer runs its whole count again, so READY rises 26 cycles
+(104 us) after the first new edge, as at wake-up. With the clock stopped the integrators are held in reset, and
+the reading after the restart equals the one before the stop to within 0.6 uV.
 
 Findings
 --------
 
 Every block works at every crossing, and every row is met. The noise row at the two slow, cold crossings was
-first missed through a false operating point of the bench, which the bench now avoids.
+first missed through a false operating point of the bench, which the bench now avoids, and in this run the
+bench read 47.2 and 47.7 nV/rtHz there directly.
 
 Noise bench at the two ss, -40 C crossings
    The noise bench prints 8782 nV/rtHz at code 0 at ``ss_cold_typical_passives``, of which the switch group
@@ -400,13 +400,13 @@ Noise bench at the two ss, -40 C crossings
    200 us transient operating point (``optran 0 0 0 1u 200u 0``), because the extracted amplifier met the same
    failure at ``ss_cold`` itself (``doc/design_notes.rst``). With that deck, ``signoff sim sweeps/crossings.toml
    noise --corner ss_cold_typical_passives,ss_cold_low_passives`` reads 47.2 and 47.7 nV/rtHz at code 0 (switch
-   group 9.4 at both) and 44.5 and 45.2 at code 31, on the schematic. The rest of the table above is from the
-   ``make crossings`` run before that change, and was not run again with it.
+   group 9.4 at both) and 44.5 and 45.2 at code 31, on the schematic. The run of this page gives the same
+   figures.
 
 Margins at the crossings
-   The first-stage phase margin is lowest at ``ff_hot_low_supply`` (53.6 deg), against 52.8 deg at ``ff_hot``
-   in ``signoff sim`` on the same schematic (``doc/design_notes.rst``), so the low supply costs nothing there.
-   The noise at ``ff_hot_low_supply`` is 56.6 nV/rtHz against 55.1 at ``ff_hot``, and the margin to 60 stays
-   small. At ff, 95 C and 1.62 V the second-stage margin is 76.7 deg and settling takes 29.8 us (24.2 at
+   The first-stage phase margin is lowest at ``ff_hot_low_supply`` (53.6 deg), against 50.5 deg at ``ff_hot``
+   in ``signoff sim`` on the extracted core, so the low supply costs nothing there. The noise at
+   ``ff_hot_low_supply`` is 56.6 nV/rtHz against 58.2 at ``ff_hot`` on the extracted core, and the margin to 60
+   stays small. At ff, 95 C and 1.62 V the second-stage margin is 76.7 deg and settling takes 29.8 us (24.2 at
    ``ff_hot``). Every figure there keeps a margin, so no row of ``signoff/kolbri.toml`` needs an
    ``at = {vdd = 1.62}`` at ``ff_hot``.

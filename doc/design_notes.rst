@@ -1758,3 +1758,14 @@ False bias overshoot from trapezoidal integration
    voltage already settled, and the error vanished at the next breakpoint of an unrelated source. It was a
    standing error of the trapezoidal rule, not a circuit effect. Every run uses Gear integration
    (``method=gear`` in ``signoff/kolbri.toml``), and the start-up time at tt fell from 10.0 to 6.6 us.
+
+Stability bench's operating point with a faulty second stage
+   In the clean-clone run ci13 the planted fault ``stage2_miller_crossed`` was not caught: at ss_cold the
+   stability bench on the faulty copy gave no figure, because its 200 us transient operating point stopped
+   with too small a time step, while tt and ff_hot read 24.3 and 18.7 deg. A scratch copy of that run deck
+   with the supplies ramped over the transient's first 20 us (``optran 0 1 1 1u 200u 20u``) read 33.1 deg
+   there, and so did one with 1e12 Ohm shunts on every node, while a finer step (0.1 and 0.2 us), a longer
+   transient (400 us), a shorter one (50 us), gmin stepping first and trapezoidal integration all stopped the
+   same way. The bench now ramps the supplies. On the design it reads 52.95, 55.94 and 50.55 deg for the first
+   stage and 85.82, 92.14 and 75.88 deg for the second, the same to every printed digit as before, and the
+   faulty copy reads 24.3, 33.1 and 18.7 deg (``signoff sim signoff/kolbri.toml stability`` on each).
