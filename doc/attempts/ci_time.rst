@@ -273,3 +273,35 @@ budget of the plan, bench by bench, against what single timed runs of this desig
 The mismatch line is the one over its budget. Its length follows READY: the short deck saves only the bias
 start-up and the synchronizer, and the reading window starts 19 periods after the release. With READY at 60 us,
 as the plan assumed, it would cost about 76 CPU-minutes (attempt 7). The item stays in ``signoff/pending``.
+
+The one-speed design
+--------------------
+
+The design with the one-speed ripple loop, the NMOS-only CH1 and READY 103 us after EN was run twice from a
+clean clone with an empty HOME on 8 cores, alone on the machine, with ``/usr/bin/time -v``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+     - Wall time
+     - CPU time
+   * - ci13, commit ee96300
+     - kolbri SIGNOFF FAIL on the fault ``stage2_miller_crossed`` (no figure at ss_cold)
+     - 38.7 min to that point
+     - 216.6 min to that point
+   * - ci14, commit 8a27525
+     - both configurations SIGNOFF PASS, 174 tests passed
+     - 45.6 min
+     - 240.7 min
+
+In ci14 the kolbri spec check took 28.3 minutes and its faults 14.5 minutes. Summed wall times of the runs,
+with eight side by side: mismatch 139 minutes for 30 runs, wakeup 13.9, supply 10.5, stability 8.7, noise 5.7,
+linearity 2.6, and the model bench about 7 minutes a corner, with the same again in the fault
+``gain_taps_exchanged``. The mismatch line is about twice its budget of 80 and the run as a whole 66% over the 145
+CPU-minutes. The design of a84abff read 135.0 CPU-minutes in the review's clean-clone run, and this design
+reads the mismatch window 4 us later (SETTLE_CYCLES 20 against 19), which accounts for a few percent, not for
+the difference. Where the rest comes from was not traced. From the ci7 and ci8 pair a 2-core run would take about
+107 minutes, inside CI's 120 with little room; no 2-core run was made. ``ci_time`` stays in ``signoff/pending``.
+

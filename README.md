@@ -3,7 +3,7 @@
 Kolbri is a chopper-stabilized three-op-amp instrumentation amplifier for SKY130 (sky130A, 1.8 V devices). It
 is the hard macro that reads the thermistor bridge of a laser temperature loop: 1.2 V excitation, 10 kOhm arms,
 0.6 V common mode, +-20 mV to +-0.9 V differential into 5 pF. The loop enables it, waits for READY and takes one
-reading. READY rises 99 us after EN, after the output has settled, and a reading costs about 81.1 nJ at 1.8 V.
+reading. READY rises 103 us after EN, after the output has settled, and a reading costs about 84.3 nJ at 1.8 V.
 A 5-bit code trims the gain from 36 to 60 against thermistor spread. It works from 1.62 to 1.98 V and from -40 to
 95 C.
 
@@ -43,29 +43,30 @@ from its layout (capacitance only), and the bias, clock generator, gain string a
 estimated wire loads. Noise is a .noise estimate with the choppers held in one phase and the Gm4 pairs' 1/f terms
 removed. The model rows come from the Python model (`model/kolbri.py`), whose parameters are transistor runs of the
 same corner. `doc/datasheet.md` gives the same table with the ports, the wake-up and the trim procedure. Open items
-stand in `signoff/pending`. The `ripple` row is missed on one sample (ss_cold sample 9, 32.3 uVpp against 30, in
-spikes at the clock edges whose cause is not found yet), so `signoff run signoff/kolbri.toml` ends SIGNOFF OPEN,
-not PASS. The stretch row `noise_highest_gain` is missed, the wake-up targets beyond the specification (READY in
-60 us, 50 nJ a reading) are not met, and the CI time is over its aim (below).
+stand in `signoff/pending`. Every row of the specification is met, and both `signoff run signoff/kolbri.toml`
+and `signoff run signoff/mpamp.toml` end SIGNOFF PASS. The stretch row `noise_highest_gain` is missed, the wake-up
+targets beyond the specification (READY in 60 us, 50 nJ a reading) are not met, and the CI time is over its aim
+(below). The mismatch bench also reads the ripple at the macro's output, referred through the total gain, where
+the second stage has taken out what the two amplifiers share: at most 7.2 uVpp on the 30 samples of ci14.
 
 <!-- figures begin: written by doc/results.py -->
-Figures of the clean-clone CI run ci12 (commit 6948d1f, 8 cores, 2026-12-23); the second table from signoff run signoff/mpamp.toml on the same design in the work tree, which ci12 did not reach.
+Figures of the clean-clone CI run ci14 (commit 8a27525, 8 cores, 2026-12-23); the second table from the signoff/mpamp.toml run of the same CI run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | Settled differential output at +20 mV input, nominal code, typical corner (transistors) (`function_typical`) | 0.88 to 0.92 V | 0.9088 |  |  | transistors, extracted core | met |
 | Settled differential output at +20 mV input, nominal code, every corner (transistors) (`function_corners`) | 0.88 to 0.92 V | 0.9088 | 0.9088 | 0.9033 | transistors, extracted core | met |
-| Enable to output, averaged over one chopper period, within 0.9 mV of final (transistors) (`settling`) | at most 150 us | 26.62 | 30.3 | 25.34 | transistors, extracted core | met |
-| Active supply current (transistors) (`active_current`) | at most 800 uA | 456.2 |  |  | transistors, extracted core, gate-level sequencer | met |
-| Power-down supply current at 95 C and 1.98 V (transistors) (`powerdown_current`) | at most 2 uA |  |  | 0.4585 | transistors, extracted core, gate-level sequencer | met |
+| Enable to output, averaged over one chopper period, within 0.9 mV of final (transistors) (`settling`) | at most 150 us | 26.58 | 30.32 | 25.26 | transistors, extracted core | met |
+| Active supply current (transistors) (`active_current`) | at most 800 uA | 456.1 |  |  | transistors, extracted core, gate-level sequencer | met |
+| Power-down supply current at 95 C and 1.98 V (transistors) (`powerdown_current`) | at most 2 uA |  |  | 0.4561 | transistors, extracted core, gate-level sequencer | met |
 | Gain error after trim over +-25% sensor spread (model, codes set by transistor gains) (`gain_after_trim`) | at most 1.5 % | 0.9945 | 0.983 | 1.475 | model, from transistor runs at the corner | met |
-| Model settling time against the transistor wake-up at the same corner (`model_agreement`) | at most 20 % | 2.467 | 1.832 | 0.5803 | model, from transistor runs at the corner | met |
-| Input offset before trim, lowest-gain code, worst mismatch sample (transistors, extracted core) (`offset`) | at most 300 uV | 143.7 | 143.3 | 154.1 | transistors, extracted core, 10 samples | met |
-| Chopper ripple, input-referred, worst mismatch sample (transistors, extracted core) (`ripple`) | at most 30 uVpp | 13.59 | 32.28 | 8.663 | transistors, extracted core, 10 samples | missed |
+| Model settling time against the transistor wake-up at the same corner (`model_agreement`) | at most 20 % | 2.21 | 1.764 | 0.2657 | model, from transistor runs at the corner | met |
+| Input offset before trim, lowest-gain code, worst mismatch sample (transistors, extracted core) (`offset`) | at most 300 uV | 106.2 | 100 | 97.8 | transistors, extracted core, 10 samples | met |
+| Chopper ripple, input-referred, worst mismatch sample (transistors, extracted core) (`ripple`) | at most 30 uVpp | 6.544 | 7.458 | 6.712 | transistors, extracted core, 10 samples | met |
 | Input noise over 0.5 to 50 Hz at the lowest-gain code, bridge excluded (.noise estimate, transistors) (`noise_lowest_gain`) | at most 60 nV/rtHz | 50.5 | 46.67 | 58.18 | .noise estimate, transistors, extracted core | met |
 | Input noise over 0.5 to 50 Hz at the highest-gain code, bridge excluded (.noise estimate, transistors) (`noise_highest_gain`) | at most 35 nV/rtHz | 47.58 | 43.78 | 55.42 | .noise estimate, transistors, extracted core | missed (stretch) |
-| Integral nonlinearity over +-20 mV, share of full scale (transistors) (`linearity`) | at most 0.1 % | 0.0004564 | 0.000976 | 0.01221 | transistors, extracted core | met |
-| Phase margin of each multipath amplifier in the first stage, worst of common and differential mode (transistors) (`stability_input_amplifier`) | at least 45 deg | 52.45 | 55.62 | 50.06 | transistors, extracted core | met |
+| Integral nonlinearity over +-20 mV, share of full scale (transistors) (`linearity`) | at most 0.1 % | 0.0004566 | 0.0009758 | 0.01221 | transistors, extracted core | met |
+| Phase margin of each multipath amplifier in the first stage, worst of common and differential mode (transistors) (`stability_input_amplifier`) | at least 45 deg | 52.95 | 55.94 | 50.55 | transistors, extracted core | met |
 | Phase margin of the second stage, differential loop (transistors) (`stability_second_stage`) | at least 45 deg | 85.82 | 92.14 | 75.88 | transistors, extracted core | met |
 | Phase margin of the second stage's common-mode loop (transistors) (`stability_cmfb`) | at least 45 deg | 91.02 | 92.04 | 89.09 | transistors, extracted core | met |
 | Bias current within 10% of final after enable or a supply ramp, worst case (transistors) (`bias_startup`) | at most 20 us | 6.562 | 7.679 | 5.74 | transistors | met |
@@ -73,33 +74,32 @@ Figures of the clean-clone CI run ci12 (commit 6948d1f, 8 cores, 2026-12-23); th
 | Reset test in Icarus: outputs unknown after reset (`logic_reset`) | at most 0 | 0 |  |  | RTL in Icarus | met |
 | Stock OpenROAD flow, detailed-route violations (`logic_routing`) | at most 0 | 0 |  |  | stock OpenROAD flow, sky130hd | met |
 | Worst setup slack at the slow and fast corners with a 5% derate (`logic_setup`) | at least 0 ns | 3197 |  |  | stock OpenROAD flow, sky130hd | met |
-| Worst hold slack at the slow and fast corners with a 5% derate (`logic_hold`) | at least 0 ns | 0.1675 |  |  | stock OpenROAD flow, sky130hd | met |
-| READY time less settling time, from EN (transistors) (`ready_after_settling`) | at least 0 us | 72.38 | 68.7 | 73.66 | transistors, extracted core | met |
+| Worst hold slack at the slow and fast corners with a 5% derate (`logic_hold`) | at least 0 ns | 0.1668 |  |  | stock OpenROAD flow, sky130hd | met |
+| READY time less settling time, from EN (transistors) (`ready_after_settling`) | at least 0 us | 76.42 | 72.68 | 77.74 | transistors, extracted core | met |
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Phase margin of one extracted multipath amplifier as a unity-gain follower for the common mode, with its first-stage load, choppers held and C5 in reset (`stability_drawn_amplifier`) | at least 45 deg | 52.7 | 55.88 | 50.3 | extracted layout | met |
+| Phase margin of one extracted multipath amplifier as a unity-gain follower for the common mode, with its first-stage load, choppers held and C5 in reset (`stability_drawn_amplifier`) | at least 45 deg | 53.21 | 56.2 | 50.8 | extracted layout | met |
 <!-- figures end -->
 
 The drawn amplifier has its own configuration, `signoff/mpamp.toml`. The second table above is its bench; the
-checks below are from the same `signoff run signoff/mpamp.toml` (SIGNOFF PASS), run in the work tree on the design
-of ci12, which stopped before it:
+checks below are from the same `signoff run signoff/mpamp.toml` in ci14 (SIGNOFF PASS):
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's rules (antenna rules not run) | 0 errors |
-| LVS against `build/spice/lvs/mpamp.spice` (Netgen) | match: 177 devices and 17 ports after Netgen's reductions |
+| LVS against `build/spice/lvs/mpamp.spice` (Netgen) | match: 173 devices and 16 ports after Netgen's reductions |
 | Planted layout fault (`tests/faults/dummy_gate_on_input.patch`) | caught |
-| Area, bounding box | 347,673 um^2 |
+| Area, bounding box | 306,935 um^2 |
 
 ![Wake-up at tt](doc/plots/wakeup_tt.png)
 
 The plot shows the typical-corner wake-up (extracted core), drawn by `doc/plots/wakeup.py` from the wakeup
 bench's `wakeup.txt` in the run that `make plots` makes, whose commit is in its title. The middle panel holds the
-one-period mean of the output against the 0.9 mV band around its final value, and the lower panel EN, the ripple
-loop's speed switch `rrl_fast` and READY. READY rises 99 us after EN, 19 chopper cycles after the integrators
-are released, and the wakeup bench ends two cycles later. From EN to READY the macro takes 81.1 nJ from VDD at
-tt (`wakeup.energy_nj`, clean-clone CI run ci12). In that bench the sequencer runs in Icarus, so its own
+one-period mean of the output against the 0.9 mV band around its final value, and the lower panel EN and READY.
+READY rises 103 us after EN, 20 chopper cycles after the integrators are released, and the wakeup bench ends two
+cycles later. From EN to READY the macro takes 84.3 nJ from VDD at tt (`wakeup.energy_nj`, clean-clone CI run
+ci14). In that bench the sequencer runs in Icarus, so its own
 current is not in the figure. `doc/datasheet.md` has the model's curves: the gain of every code, the trim Monte Carlo and the noise
 spectrum.
 
@@ -134,10 +134,11 @@ make plots         # every picture of doc/plots/, from new runs in build/plots
 ```
 
 `.ci/run` checks for the tools below, installs the Python packages and then runs `make check`. Clean-clone runs
-with an empty HOME were timed with `/usr/bin/time`. ci6 to ci8 ended in SIGNOFF PASS for `signoff/kolbri.toml` and
-`signoff/mpamp.toml` with 140 tests passed. ci12, of the design as it stands, ended SIGNOFF FAIL for
-`signoff/kolbri.toml` on the `ripple` row, which was then listed in `signoff/pending`. `make check` stops at the first failed sign-off, so ci12 ran neither the `mpamp`
-sign-off nor the tests, which took about 3 minutes in ci8 and ran by hand afterwards:
+with an empty HOME were timed with `/usr/bin/time`. ci6 to ci8 and ci14 ended in SIGNOFF PASS for
+`signoff/kolbri.toml` and `signoff/mpamp.toml`, with 140 tests passed in ci6 to ci8 and 174 in ci14. ci12 and ci13
+ended SIGNOFF FAIL for `signoff/kolbri.toml` (ci12 on the `ripple` row, ci13 on the planted fault
+`stage2_miller_crossed`, which gave no figure at ss_cold), and `make check` stops at the first failed sign-off, so
+neither reached the `mpamp` sign-off or the tests.
 
 | Run | Commit | Cores | Wall time | CPU time (user + system) |
 |---|---|---|---|---|
@@ -145,16 +146,16 @@ sign-off nor the tests, which took about 3 minutes in ci8 and ran by hand afterw
 | ci7 | c0e468e (supply bench 16 % shorter) | 2 (`taskset -c 0,1`, so signoff runs two simulations at a time) | 116.6 min | 223.3 min |
 | ci8 | 5666e73 (same benches as ci7) | 8, alone | 49.4 min | 252.0 min |
 | ci12 | 6948d1f (short supply and mismatch decks, READY at 99 us) | 8, beside `make plots` for its first 18 minutes | 31.3 min to the failed kolbri sign-off | 150.2 min to the same point |
+| ci13 | ee96300 (one-speed ripple loop, READY at 103 us) | 8, alone | 38.7 min to the failed kolbri sign-off | 216.6 min to the same point |
+| ci14 | 8a27525 (ci13 with the stability bench's supply ramp) | 8, alone | 45.6 min | 240.7 min |
 
-ci12 used 150.2 CPU-minutes to the end of the kolbri sign-off against the 145 of the budget, so a 2-core machine
-should finish within 120 minutes; the mismatch runs, which end 20 us after READY at 99 us, are the line over
-budget (`doc/attempts/ci_time.rst`). For ci6 to ci8: a 2-core machine finished within 120 minutes, with little to spare, but the whole run took over the 30
-minutes the specification aims at on 8 cores and over the about 200 CPU-minutes that would leave a 2-core
-machine room. The 30 extracted mismatch runs take about 52 % of the CPU time, and on 8 cores the two supply runs
-come last in signoff's order and set the wall time. The item stays in `signoff/pending`, and the attempts are in
-`doc/attempts/ci_time.rst`. During most of ci6 one or two hand simulations ran beside it on the same machine;
-ci7 and ci8 ran alone. ci8 gave the same figures as ci7 to the last digit; its CPU time is higher because eight
-simulations side by side each run slower than two.
+ci14 is over the specification's aim of 30 minutes and over the 145 CPU-minutes budgeted on 8 cores. Its
+kolbri spec check took 28.3 minutes, in which the wall times of the 30 mismatch runs summed to 139 minutes, and
+its faults 14.5 minutes, most of it the model bench run again at three corners for `gain_taps_exchanged`. On
+2 cores a run uses less CPU time than on 8 (ci7 and ci8, the same design, 223.3 against 252.0 minutes), so ci14
+would take about 240.7 x 223.3 / 252.0 / 2, about 107 minutes, on a 2-core machine, inside CI's 120 minutes with
+little room. That figure is an estimate, not a 2-core run. `ci_time` stays in `signoff/pending`, and the
+record is in `doc/attempts/ci_time.rst`.
 
 ## Tools
 
