@@ -50,7 +50,8 @@ proc draw_lfp {bus ports} {
     resistors XR6 25 {{s6b s6a 30}} VSS
     set y [row_end]
 
-    # NMOS: input chopper and its dummies, output chopper halves, Gm5 loads and bias, Gm6 mirror, resets, power-down switches
+    # NMOS: input chopper and its dummies, output chopper halves, Gm5 loads and bias, Gm6 mirror, resets,
+    # power-down switches
     row_begin $y
     fet XMC1N0 nfet_01v8 3 0.15 1 inp ph1 g4p VSS
     fet XMC1N1 nfet_01v8 3 0.15 1 inn ph1 g4n VSS

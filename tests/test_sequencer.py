@@ -7,7 +7,7 @@ import pytest
 
 from measure.sequencer_flow import figures
 from measure.table import MeasureError
-from model.bench import ROOT, hold_cycles, rtl_parameter
+from model.bench import ROOT, SYNC_STAGES, hold_cycles, rtl_parameter
 from synth.gates_to_spice import NetlistError, convert
 
 CASES = Path(__file__).parent / "cases"
@@ -173,7 +173,7 @@ def test_mismatch_bench_follows_the_settle_count_of_the_rtl():
 
 def ready_edge_us():
     """Time of the CLK edge where READY rises: two synchronizer edges, then the hold and settle counts."""
-    return 1 + 4 * (2 + rtl_parameter("HOLD_CYCLES") + rtl_parameter("SETTLE_CYCLES"))
+    return 1 + 4 * (SYNC_STAGES + rtl_parameter("HOLD_CYCLES") + rtl_parameter("SETTLE_CYCLES"))
 
 
 def test_wakeup_deck_stops_two_periods_after_ready():
