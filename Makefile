@@ -14,7 +14,7 @@ SWEEPS := build/sweeps
 
 all: netlists build/sequencer.vvp sequencer_gates
 
-netlists: $(NETLISTS) $(LVS_NETLISTS)
+netlists: $(NETLISTS) $(LVS_NETLISTS) build/spice/code_decoder.spice
 
 # xschem leaves the top cell's .subckt lines commented; signoff restores them
 build/spice/%.spice: xschem/%.sch
@@ -27,8 +27,14 @@ build/spice/%.spice: xschem/%.sch
 build/spice/lvs/%.spice: xschem/%.sch
 	@mkdir -p build/spice/lvs/raw "$(HOME)/.xschem"
 	$(XSCHEM) --tcl 'set undo_type memory; set lvs_ignore 1' -o build/spice/lvs/raw $<
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/spice/lvs/raw/$*.spice > $@
+	awk '/^\*\*\.subckt/ { sub(/^\*\*/, ""); ports = 1; print; next } \
+		ports && /^\*\+/ { sub(/^\*/, ""); print; next } \
+		{ ports = 0 } /^\*\*\.ends/ { sub(/^\*\*/, "") } !/^\.end$$/' build/spice/lvs/raw/$*.spice > $@
 	@grep -q '^\.subckt $* ' $@
+
+# Benches that set the gain code on pins stand in for the logic's decoder with this one.
+build/spice/code_decoder.spice: spice/code_decoder.py
+	PYTHONDONTWRITEBYTECODE=1 python3 -m spice.code_decoder $@
 
 build/spice/lvs/mpamp.spice: build/spice/lvs/hfp.spice build/spice/lvs/lfp.spice build/spice/lvs/rrl.spice spice/mpamp.spice
 	cat $^ > $@

@@ -11,7 +11,7 @@ rbt2 exc inn 10k
 rbb2 inn VSS 10k
 xa1a VDD VSS inp lp outa ib_hfpa ib_lfpa ib_rrla VDD enb ph1 ph1b ph2 ph2b VSS VDD mpamp
 xa1b VDD VSS inn ln outb ib_hfpb ib_lfpb ib_rrlb VDD enb ph1 ph1b ph2 ph2b VSS VDD mpamp
-xr1 VDD VSS outa outb dp dn VSS VSS VSS VSS VSS VDD enb gainstring
+xr1 VDD VSS outa outb dp dn VSS VSS VSS VSS VSS VDD gainstring_code
 xa2 VDD VSS outa outb outp outn outp outn ib_st2 VDD enb stage2
 cload outp outn 5p
 cw_outa outa VSS 40f

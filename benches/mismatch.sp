@@ -1,6 +1,7 @@
 * kolbri offset and ripple of one mismatch sample, loops released without the sequencer, lowest gain code
 .include $ROOT/spice/mpamp.spice
 .include $ROOT/spice/kolbri.spice
+.include $ROOT/build/spice/code_decoder.spice
 .param mc_mm_switch=1
 
 * release and reading window
@@ -30,7 +31,7 @@ ven en_src 0 pwl(0 0 0.1u 0 0.103u {vdd})
 xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
 * code 0
-xdut vdd 0 inp inn outp outn clk en 0 0 0 0 0 lfp_rst rrl_rst bias_ok clk_ok kolbri_core
+xdut vdd 0 inp inn outp outn clk en 0 0 0 0 0 lfp_rst rrl_rst bias_ok clk_ok kolbri_core_code
 cload outp outn 5p
 
 * The kit cells draw mismatch too, in the order of the deck. The reset buffers follow xdut, as the
@@ -45,9 +46,9 @@ cw_rrl_rst rrl_rst 0 60f
 * KLU: a third less run time on the extracted core, same waveforms to 20 nV. Not for .noise, which it breaks.
 .options klu
 
-* A 100 ns step limit instead of 50 ns takes 6 to 7% off the run time. The offset moved from 37.91 to 37.85 uV
-* and the ripple from 3.98 to 4.04 uVpp on tt sample 7, and 20.71 to 20.70 uV and 19.486 to 19.483 uVpp on
-* ss_cold sample 8, the worst ripple sample (whole macro from EN).
+* A 200 ns step limit takes about 14% off the run time against 100 ns, since most time points fall within
+* 300 ns of a clock edge anyway. On ss_cold sample 4, tt sample 9 and ff_hot sample 4 of the extracted core
+* the offset moved by at most 0.07 uV and the ripple by at most 0.5%.
 
 .control
 set num_threads=1
@@ -58,9 +59,9 @@ set wr_vecnames
 * operating point stops the run.
 optran 1 1 1 0 1u 0
 
-save v(outp) v(outn) v(xdut.outa) v(xdut.outb)
-tran 20n $&stop 0 100n
-wrdata mismatch.txt v(outp) v(outn) v(xdut.outa) v(xdut.outb)
+save v(outp) v(outn) v(xdut.xcore.outa) v(xdut.xcore.outb)
+tran 20n $&stop 0 200n
+wrdata mismatch.txt v(outp) v(outn) v(xdut.xcore.outa) v(xdut.xcore.outb)
 let window_us = window_start*1e6
 echo "window_start_us = $&window_us"
 .endc

@@ -17,7 +17,7 @@ rbb2 inn 0 10k
 ven en_src 0 pwl(0 0 1u 0 1.003u {vdd})
 xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xblfp lfp_src 0 0 vdd vdd lfp_rst sky130_fd_sc_hd__buf_2
-xdut vdd 0 inp inn outp outn hi en code4 code3 code2 code1 code0 lfp_rst hi bias_ok clk_ok kolbri_core
+xdut vdd 0 inp inn outp outn hi en code4 code3 code2 code1 code0 lfp_rst hi bias_ok clk_ok kolbri_core_code
 cload outp outn 5p
 
 * KLU: a third less run time on the extracted core. Not for .noise, which it breaks.
@@ -27,8 +27,8 @@ cload outp outn 5p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(inp) v(inn) v(xdut.outa) v(xdut.outb)
+save v(outp) v(outn) v(inp) v(inn) v(xdut.xcore.outa) v(xdut.xcore.outb)
 tran 200n @stop@ 0 2u
-wrdata gain.txt v(outp) v(outn) v(inp) v(inn) v(xdut.outa) v(xdut.outb)
+wrdata gain.txt v(outp) v(outn) v(inp) v(inn) v(xdut.xcore.outa) v(xdut.xcore.outb)
 .endc
 .end

@@ -12,7 +12,7 @@ rbb1 inp 0 10k noisy=0
 rbt2 exc inn 10k noisy=0
 rbb2 inn 0 10k noisy=0
 vin inp inp_dut dc 0 ac 1
-xlow vdd 0 inp_dut inn outp outn hi hi 0 0 0 0 0 0 hi bias_ok clk_ok kolbri_core
+xlow vdd 0 inp_dut inn outp outn hi hi 0 0 0 0 0 0 hi bias_ok clk_ok kolbri_core_code
 cload outp outn 5p
 
 .control

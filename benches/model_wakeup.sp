@@ -27,14 +27,13 @@ cload outp outn 5p
 * KLU: a third less run time on the extracted core. Not for .noise, which it breaks.
 .options klu
 
-* The run stops where the wakeup bench's does (model/bench.py fills in its stop time), so the settling time
-* is read against the same final value. The ripple is read over its last five chopper periods.
+* model/bench.py fills in the stop time, well after the output has settled.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(ready) v(en) v(xdut.lfp_rst) v(xdut.xcore.outa) v(xdut.xcore.outb)
-tran 20n @stop@ 0 50n
-wrdata wakeup.txt v(outp) v(outn) v(ready) v(en) v(xdut.lfp_rst) v(xdut.xcore.outa) v(xdut.xcore.outb)
+save v(outp) v(outn) v(ready) v(en) v(xdut.lfp_rst)
+tran 20n @stop@ 0 200n
+wrdata wakeup.txt v(outp) v(outn) v(ready) v(en) v(xdut.lfp_rst)
 .endc
 .end

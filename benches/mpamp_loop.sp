@@ -5,6 +5,7 @@
 .include $ROOT/build/spice/lvs/clkgen.spice
 .include $ROOT/build/spice/lvs/gainstring.spice
 .include $ROOT/build/spice/lvs/stage2.spice
+.include $ROOT/build/spice/code_decoder.spice
 .include $ROOT/benches/first_stage_probe.inc
 
 vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 * kolbri input noise, choppers held, lowest and highest gain code
 .include $ROOT/spice/mpamp.spice
 .include $ROOT/spice/kolbri.spice
+.include $ROOT/build/spice/code_decoder.spice
 
 vdd vdd 0 {vdd}
 vhi hi 0 {vdd}
@@ -13,7 +14,7 @@ rbb_l inp_l 0 10k noisy=0
 rbt_l2 exc inn_l 10k noisy=0
 rbb_l2 inn_l 0 10k noisy=0
 vin_l inp_l inp_l2 dc 0 ac 1
-xlow vdd 0 inp_l2 inn_l outp_l outn_l hi hi 0 0 0 0 0 0 hi bias_ok_l clk_ok_l kolbri_core
+xlow vdd 0 inp_l2 inn_l outp_l outn_l hi hi 0 0 0 0 0 0 hi bias_ok_l clk_ok_l kolbri_core_code
 cload_l outp_l outn_l 5p
 
 rbt_h exc inp_h 10k noisy=0
@@ -21,7 +22,7 @@ rbb_h inp_h 0 10k noisy=0
 rbt_h2 exc inn_h 10k noisy=0
 rbb_h2 inn_h 0 10k noisy=0
 vin_h inp_h inp_h2 dc 0 ac 1
-xhigh vdd 0 inp_h2 inn_h outp_h outn_h hi hi hi hi hi hi hi 0 hi bias_ok_h clk_ok_h kolbri_core
+xhigh vdd 0 inp_h2 inn_h outp_h outn_h hi hi hi hi hi hi hi 0 hi bias_ok_h clk_ok_h kolbri_core_code
 cload_h outp_h outn_h 5p
 
 .control

@@ -4,6 +4,7 @@
 vdd vdd 0 {vdd}
 vexc exc 0 1.2
 
+.include $ROOT/build/spice/code_decoder.spice
 .include $ROOT/benches/first_stage_probe.inc
 
 * Second stage driven at the first stage's output common mode, broken between each output (driver side)

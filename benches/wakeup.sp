@@ -40,13 +40,14 @@ cload outp outn 5p
 
 * READY rises 103 us after EN (the CLK edge at 105 us). The run ends two CLK periods later, so the
 * final value is read after READY even if READY comes one edge late. The stop time follows the sequencer's
-* counts, and the model bench takes it from this line as well.
+* counts. A 200 ns step limit against 50 ns takes about a fifth off the run and moves the settling time at tt
+* by 0.02 us, one step of the output grid.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(ready) v(en) i(vdd) v(vdd)
-tran 20n 113u 0 50n
+tran 20n 113u 0 200n
 wrdata wakeup.txt v(outp) v(outn) v(ready) v(en) i(vdd) v(vdd)
 .endc
 .end

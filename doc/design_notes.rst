@@ -1769,3 +1769,43 @@ Stability bench's operating point with a faulty second stage
    same way. The bench now ramps the supplies. On the design it reads 52.95, 55.94 and 50.55 deg for the first
    stage and 85.82, 92.14 and 75.88 deg for the second, the same to every printed digit as before, and the
    faulty copy reads 24.3, 33.1 and 18.7 deg (``signoff sim signoff/kolbri.toml stability`` on each).
+
+Run time of the macro's transients
+   A scratch copy of the tt sample 1 mismatch deck of ci14, run for 40 us, spent 68 of its 90 s loading the
+   devices, with about five Newton iterations a time point. With the gain string's 81 decoder cells replaced by
+   fixed sources the same copy took 65 s instead of 95 s, although the decoder holds only about a sixth of the
+   transistors, and its inputs are static in every bench. The decoder was therefore moved into the synthesized
+   logic (``rtl/sequencer.sv``), combinational on CODE and EN, with sel and selb as 64 ports of the string. The
+   macro runs it in Icarus with the sequencer, the supply bench in its gate-level netlist (112 cells, against 29
+   without it), and the benches that run the analog core alone take ``build/spice/code_decoder.spice``, a
+   behavioural stand-in of the same function written by ``spice/code_decoder.py``. With it, and a 200 ns step
+   limit, two tt mismatch samples took 146 CPU-seconds each against about 265 before (``signoff sim
+   signoff/kolbri.toml mismatch --corner tt --samples 2``). The wakeup deck also runs with a 200 ns step limit,
+   162 against 207 CPU-seconds at tt, with the settling time 26.54 against 26.56 us and the energy unchanged.
+   In the supply deck the same change saved only 3 % (253 against 262 CPU-seconds at tt), so it keeps 50 ns.
+
+Trapezoidal integration in the mismatch deck
+   Trapezoidal integration took about 40 % off a mismatch run, but it read the ripple of tt sample 9 at 2.80
+   uVpp, where Gear with the default tolerance read 3.24 and Gear with ``reltol=1e-4``, the reference, 3.40
+   (trapezoidal with ``reltol=1e-4`` 3.43). The offsets agreed within 0.7 uV. The deck keeps Gear.
+
+Bus ports of the gain string
+   The string's select lines were first drawn as two bus pins, ``sel[31:0]`` and ``selb[31:0]``. xschem writes a
+   bus pin's bits with commas between them, and ngspice connected only the first three entries of such a list
+   (checked on a small deck of 32 resistors), so the other tap gates floated and the operating point failed.
+   The string has one pin a bit.
+
+Clamped select sources
+   The first stand-in decoder clamped each input to a fraction of the supply with ``min`` and ``max``. EN sits at
+   a rail in every bench, exactly where the clamp has its kinks, and the Newton iterations chattered there: the
+   model's gain deck lost its operating point and a tt mismatch sample stopped at the release with too small a
+   time step. Each select line is now a plain product of the node voltages scaled by ``vdd``. The operating
+   points of the decks with EN low now need dynamic gmin stepping, which completes (they needed none with the
+   decoder cells), and the mismatch deck still refuses the transient fallback.
+
+Model wake-up deck
+   The model's transistor wake-up used to run as long as the wakeup bench, to 113 us, only to read the first
+   stage's ripple after the loops had settled. That ripple is read by the mismatch bench on every sample, so
+   the model no longer reads it, and its deck stops at 74 us. On the runs of ci14 the settling time read at 70
+   us agreed with the one read at 113 us within 0.02 us at every corner, while a stop at 60 us moved it by
+   0.22 us at ss_cold. The model's measure refuses a run that ends less than 36 us after settling.

@@ -16,7 +16,9 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 # The met4 and met5 straps are 27 um apart, so the core is made large enough for two of each.
 export DIE_AREA  = 0 0 70 70
 export CORE_AREA = 5 5 65 65
-export PLACE_DENSITY = 0.35
+# The tap decoder and the buffers the flow puts on all 76 pins fill about half of that core, so the placer
+# needs a density above 0.53.
+export PLACE_DENSITY = 0.6
 
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0

@@ -47,7 +47,7 @@ def figures(table, start):
     time = table["time"]
     stop = start + PERIODS * CHOPPER_PERIOD
     output = table["v(outp)"] - table["v(outn)"]
-    first_stage = table["v(xdut.outa)"] - table["v(xdut.outb)"]
+    first_stage = table["v(xdut.xcore.outa)"] - table["v(xdut.xcore.outb)"]
     return {
         "offset_uv": abs(window_mean(time, output, start, stop)) / TOTAL_GAIN * 1e6,
         "ripple_uvpp": ripple(time, first_stage, start, stop, CHOPPER_PERIOD) / FIRST_STAGE_GAIN * 1e6,
@@ -55,7 +55,7 @@ def figures(table, start):
     }
 
 
-COLUMNS = ["time", "v(outp)", "v(outn)", "v(xdut.outa)", "v(xdut.outb)"]
+COLUMNS = ["time", "v(outp)", "v(outn)", "v(xdut.xcore.outa)", "v(xdut.xcore.outb)"]
 
 
 def read(folder):

@@ -75,7 +75,7 @@ def drawn_groups(netlist):
 
 def chopped_terms(vectors, instance, pairs=SCHEMATIC["gm4_pairs"]):
     """The 1/f terms of the Gm4 pair devices of both amplifiers of one bench instance."""
-    pattern = re.compile(rf"^onoise\.m\.{instance}\.xa1[ab]\.{pairs}\.m[^.]*\.1overf$", re.IGNORECASE)
+    pattern = re.compile(rf"^onoise\.m\.{re.escape(instance)}\.xa1[ab]\.{pairs}\.m[^.]*\.1overf$", re.IGNORECASE)
     return [name for name in vectors if pattern.match(name)]
 
 
@@ -127,7 +127,7 @@ def group_noise(vectors, instance, amplifier=SCHEMATIC):
     frequency = np.real(vectors["frequency"])
     output = np.real(vectors["onoise_spectrum"])
     gain = output / np.real(vectors["inoise_spectrum"])
-    device = re.compile(rf"^onoise(?:\.m|_r)\.{instance}\.(.+?)(?:\.msky130_fd_pr__\w+|\.rbody|\.rhead)$", re.IGNORECASE)
+    device = re.compile(rf"^onoise(?:\.m|_r)\.{re.escape(instance)}\.(.+?)(?:\.msky130_fd_pr__\w+|\.rbody|\.rhead)$", re.IGNORECASE)
     patterns = group_patterns(amplifier)
     power = {name: np.zeros_like(frequency) for name in GROUP_NAMES + ["rest"]}
     for vector, values in vectors.items():
@@ -144,6 +144,11 @@ def group_noise(vectors, instance, amplifier=SCHEMATIC):
     return {name: float(np.sqrt(max(band_mean(frequency, density / gain ** 2), 0.0))) for name, density in power.items()}
 
 
+# the analog core inside each bench instance, beside the bench's stand-in for the logic's decoder
+LOW_CORE = "xlow.xcore"
+HIGH_CORE = "xhigh.xcore"
+
+
 def figures(folder):
     # the run's deck holds the levels it includes, cells.spice the cells that signoff supplies
     netlists = [folder / "run.sp", folder / "cells.spice"]
@@ -152,10 +157,10 @@ def figures(folder):
     drawn = drawn_groups("\n".join(path.read_text() for path in netlists))
     amplifier, pair_devices = drawn if drawn else (SCHEMATIC, 2)
     vectors_low = read_raw(folder / "noise_low.raw")
-    low, terms_low = band_noise(vectors_low, "xlow", amplifier, pair_devices)
-    high, terms_high = band_noise(read_raw(folder / "noise_high.raw"), "xhigh", amplifier, pair_devices)
+    low, terms_low = band_noise(vectors_low, LOW_CORE, amplifier, pair_devices)
+    high, terms_high = band_noise(read_raw(folder / "noise_high.raw"), HIGH_CORE, amplifier, pair_devices)
     print(f"note: .noise estimate with choppers held; {terms_low} and {terms_high} Gm4 1/f terms removed")
-    groups = group_noise(vectors_low, "xlow", amplifier)
+    groups = group_noise(vectors_low, LOW_CORE, amplifier)
     figures = {"vn_lowgain_nv": low * 1e9, "vn_highgain_nv": high * 1e9}
     figures.update({f"vn_lowgain_{name}_nv": value * 1e9 for name, value in groups.items()})
     return figures

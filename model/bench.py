@@ -44,12 +44,12 @@ RELEASE_STEP = 80e-6
 ARM_EDGE = 100e-9
 LINEARITY_LEVELS = [15e-3, 10e-3, 5e-3, 0.0, -5e-3, -10e-3, -15e-3]
 
-# Wake-up deck. It stops where the wakeup bench stops, soon after READY.
-WAKEUP_DECK = ROOT / "benches" / "wakeup.sp"
+# Wake-up deck. It stops well after the output has settled, but not at READY: the final value read at 74 us
+# is the one read after READY to a few tens of uV at every corner.
 WAKEUP_INPUT = 20e-3
 WAKEUP_CODE = 14
-RIPPLE_PERIODS = 5
-RIPPLE_DELAY = 60e-6
+WAKEUP_STOP = 74e-6
+SETTLED_TAIL = 36e-6
 
 # The sequencer's reset synchronizer has two flip-flops.
 SYNC_STAGES = 2
@@ -142,24 +142,6 @@ def step_start(plateaus):
 
 # Decks and runs
 
-SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
-    if not match:
-        raise BenchError(f"{text} is not a SPICE number")
-    return float(match.group(1)) * SPICE_SCALES.get(match.group(2), 1.0)
-
-
-def stop_time(deck):
-    """Stop time of the one transient in a deck."""
-    stops = re.findall(r"(?im)^\s*tran\s+\S+\s+(\S+)", Path(deck).read_text())
-    if len(stops) != 1:
-        raise BenchError(f"{deck} has {len(stops)} tran lines, not one")
-    return spice_number(stops[0])
-
-
 def kit_buffers(netlist):
     """The kit's buffer cells that the decks use and the signoff netlist does not hold."""
     library = KIT_CELLS.read_text()
@@ -180,7 +162,8 @@ def conditions(header, netlist, folder, temperature=None, supply=None):
     if temperature is not None:
         # A later .temp and .param replace the header's own.
         lines += [f".temp {temperature}", f".param vdd={supply}"]
-    lines += [f".include {netlist}", f".include {folder / 'kit_cells.spice'}", f".include {folder / 'kolbri.spice'}"]
+    lines += [f".include {netlist}", f".include {folder / 'kit_cells.spice'}", f".include {folder / 'kolbri.spice'}",
+              f".include {folder / 'code_decoder.spice'}"]
     return "\n".join(lines) + "\n"
 
 
@@ -208,10 +191,9 @@ def run_deck(template, folder, lines, fields=None, stimulus_text=None):
     return text
 
 
-GAIN_COLUMNS = ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(xdut.outa)", "v(xdut.outb)"]
+GAIN_COLUMNS = ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(xdut.xcore.outa)", "v(xdut.xcore.outb)"]
 BIAS_COLUMNS = ["time", "v(vdd)", "v(en)", "v(clk)", "v(bias_ok)", "v(clk_ok)", "i(vam1)", "i(vam2)"]
-WAKEUP_COLUMNS = ["time", "v(outp)", "v(outn)", "v(ready)", "v(en)", "v(xdut.lfp_rst)", "v(xdut.xcore.outa)",
-                  "v(xdut.xcore.outb)"]
+WAKEUP_COLUMNS = ["time", "v(outp)", "v(outn)", "v(ready)", "v(en)", "v(xdut.lfp_rst)"]
 
 
 def run_all(folder, header, netlist, supply, temperature):
@@ -228,6 +210,7 @@ def run_all(folder, header, netlist, supply, temperature):
     if "$ROOT" in macro:
         raise BenchError("spice/kolbri.spice names a file under $ROOT other than the sequencer image")
     (folder / "kolbri.spice").write_text(macro)
+    shutil.copy(ROOT / "build/spice/code_decoder.spice", folder / "code_decoder.spice")
     lines = conditions(header, netlist, folder)
     plateaus = sweep(corner=True)
     run_deck("model_gain.sp", folder / "gain_corner", lines, {"stop": f"{plateaus[-1].end:.9g}"},
@@ -239,7 +222,7 @@ def run_all(folder, header, netlist, supply, temperature):
                  stimulus(plateaus, TRIM_SUPPLY))
     run_deck("model_noise.sp", folder / "noise", lines)
     run_deck("model_bias.sp", folder / "bias", lines)
-    run_deck("model_wakeup.sp", folder / "wakeup", lines, {"stop": f"{stop_time(WAKEUP_DECK):.9g}"})
+    run_deck("model_wakeup.sp", folder / "wakeup", lines, {"stop": f"{WAKEUP_STOP:.9g}"})
 
 
 def read_runs(folder, netlist=None):
@@ -278,7 +261,7 @@ def gain_parameters(plateaus, table, resolved_step=False):
     output = table["v(outp)"] - table["v(outn)"]
     inputs = plateau_readings(time, table["v(inp)"] - table["v(inn)"], ends)
     outputs = plateau_readings(time, output, ends)
-    first_stage = plateau_readings(time, table["v(xdut.outa)"] - table["v(xdut.outb)"], ends)
+    first_stage = plateau_readings(time, table["v(xdut.xcore.outa)"] - table["v(xdut.xcore.outb)"], ends)
     held = np.array([not plateau.released for plateau in plateaus])
     codes = np.array([plateau.code for plateau in plateaus])
     slopes, intercepts = [], []
@@ -325,7 +308,7 @@ def noise_spectrum(path, netlist):
     """Input-referred noise of the lowest-gain code, with the Gm4 pairs found in the schematic or extracted mpamp."""
     drawn = drawn_groups(netlist)
     pairs, pair_devices = (drawn[0]["gm4_pairs"], drawn[1]) if drawn else (SCHEMATIC["gm4_pairs"], 2)
-    return input_noise(read_raw(path), "xlow", pairs, pair_devices)
+    return input_noise(read_raw(path), "xlow.xcore", pairs, pair_devices)
 
 
 def startup(table):
@@ -356,26 +339,20 @@ def hold_cycles(source=ROOT / "rtl/sequencer.sv"):
 
 
 def wakeup_readings(table):
-    """Settling time from EN and final value as the wakeup bench reads them, and the first stage's ripple.
+    """Settling time from EN and final value as the wakeup bench reads them.
 
-    The ripple is read over the run's last five chopper periods, which must start long enough after the
-    integrators' release for the ripple loop to have settled.
+    The final value is the mean of the run's last chopper period, so the run must go on well past settling.
     """
     time = table["time"]
     half = signals.logic_half_level(table)
     enable = signals.crossing(time, table["v(en)"], half, "rise")
     settle, final = signals.settling_time(time, table["v(outp)"] - table["v(outn)"], enable, kolbri.CHOPPER_PERIOD,
                                           kolbri.SETTLING_TOLERANCE)
+    tail = time[-1] - enable - settle
+    if tail < SETTLED_TAIL:
+        raise MeasureError(f"the run ends {tail * 1e6:.1f} us after settling, less than {SETTLED_TAIL * 1e6:.0f} us")
     release = signals.crossing(time, table["v(xdut.lfp_rst)"], half, "fall", after=enable)
-    periods = int((time[-1] - time[0]) / kolbri.CHOPPER_PERIOD)
-    stop = time[0] + periods * kolbri.CHOPPER_PERIOD
-    start = stop - RIPPLE_PERIODS * kolbri.CHOPPER_PERIOD
-    if start < release + RIPPLE_DELAY:
-        raise MeasureError(f"the ripple window starts {(start - release) * 1e6:.1f} us after the integrators' release, "
-                           f"not {RIPPLE_DELAY * 1e6:.0f}")
-    first_stage = table["v(xdut.xcore.outa)"] - table["v(xdut.xcore.outb)"]
-    return {"settle_us": settle * 1e6, "vout_v": final, "release_us": (release - enable) * 1e6,
-            "ripple_vpp": signals.ripple(time, first_stage, start, stop, kolbri.CHOPPER_PERIOD)}
+    return {"settle_us": settle * 1e6, "vout_v": final, "release_us": (release - enable) * 1e6}
 
 
 # Model
@@ -429,10 +406,8 @@ def model_figures(parameters, record_seconds=RECORD_SECONDS, sensors=SENSORS):
     figures["transistor_release_us"] = wakeup["release_us"]
     figures["settle_agreement_pct"] = abs(settle * 1e6 - wakeup["settle_us"]) / wakeup["settle_us"] * 100
 
-    # offset and ripple, input-referred through the trial code's first-stage gain
-    first_stage = corner["first_stage_gains"][WAKEUP_CODE]
+    # input offset of the gain sweep
     figures["transistor_input_offset_uv"] = corner["input_offset"] * 1e6
-    figures["transistor_ripple_uvpp"] = wakeup["ripple_vpp"] / first_stage * 1e6
 
     # noise
     frequency, density = parameters["noise"]

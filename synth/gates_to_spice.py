@@ -7,6 +7,7 @@ from pathlib import Path
 
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 TOKEN = re.compile(r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*|\d+'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+|\d+|[()\[\];,.:{}=#]")
+SIMPLE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
 
 
 class NetlistError(Exception):
@@ -45,7 +46,11 @@ def statements(words):
 
 
 def net_name(words, start):
-    """One net of a port connection: a name, a name with a bit, or nothing. Returns the name and the next index."""
+    """One net of a port connection: a name, a name with a bit, or nothing. Returns the net and the next index.
+
+    A net is a pair of name and bit, the bit None for a whole net, so a bit select sel[3] and an escaped
+    scalar \\sel[3] stay two nets.
+    """
     if words[start] == ")":
         return None, start
     name = words[start]
@@ -55,8 +60,21 @@ def net_name(words, start):
     if start + 1 < len(words) and words[start + 1] == "[":
         if start + 3 >= len(words) or words[start + 3] != "]" or not words[start + 2].isdigit():
             raise NetlistError(f"bit select of {name} is not a single bit")
-        return f"{name}[{words[start + 2]}]", start + 4
-    return name, start + 1
+        return (name, int(words[start + 2])), start + 4
+    return (name, None), start + 1
+
+
+def label(net):
+    name, bit = net
+    if bit is not None:
+        return f"{name}[{bit}]"
+    return name if SIMPLE_NAME.fullmatch(name) else "\\" + name
+
+
+def bits(first, last):
+    """Bit indices of a declared range, left index first."""
+    step = 1 if last >= first else -1
+    return list(range(first, last + step, step))
 
 
 def parse_instance(words):
@@ -85,10 +103,14 @@ def parse_instance(words):
 
 
 def read_netlist(text):
-    """Module name, ports in order, and instances of a flat structural netlist."""
+    """Module name, port bits in order, directions of the port bits, and instances of a flat structural netlist.
+
+    A vector port gives one bit per net, from the left index of its declared range to the right.
+    """
     module = None
     ports = []
-    widths = {}
+    ranges = {}
+    directions = {}
     instances = []
     ended = False
     for words in statements(tokens(text)):
@@ -105,25 +127,64 @@ def read_netlist(text):
             raise NetlistError("a statement outside the module")
         elif words[0] in ("input", "output", "inout", "wire"):
             rest = words[1:]
-            width = 1
+            declared = None
             if rest and rest[0] == "[":
-                if len(rest) < 5 or rest[4] != "]":
+                if len(rest) < 5 or rest[2] != ":" or rest[4] != "]" or not (rest[1].isdigit() and rest[3].isdigit()):
                     raise NetlistError(f"bad range in '{' '.join(words)}'")
-                width = abs(int(rest[1]) - int(rest[3])) + 1
+                declared = (int(rest[1]), int(rest[3]))
                 rest = rest[5:]
+            if not rest or rest[-1] == ",":
+                raise NetlistError(f"no name in '{' '.join(words)}'")
             for name in rest:
-                if name != ",":
-                    widths[name.lstrip("\\")] = width
+                if name == ",":
+                    continue
+                if not re.match(r"\\|[A-Za-z_]", name):
+                    raise NetlistError(f"'{name}' in '{' '.join(words[:6])}' is not a name")
+                name = name.lstrip("\\")
+                if ranges.setdefault(name, declared) != declared:
+                    raise NetlistError(f"{name} is declared with two ranges")
+                if words[0] != "wire":
+                    if directions.setdefault(name, words[0]) != words[0]:
+                        raise NetlistError(f"{name} is declared as both {directions[name]} and {words[0]}")
         elif words[0] == "assign":
             raise NetlistError(f"assign of {words[1]}: every port needs its own driver cell")
         else:
             instances.append(parse_instance(words))
     if module is None or not ended:
         raise NetlistError("no complete module")
+
+    # port bits, vectors left index first
+    if len(set(ports)) != len(ports):
+        raise NetlistError("a port is listed twice in the module header")
+    port_bits = []
+    port_directions = {}
     for port in ports:
-        if widths.get(port) != 1:
-            raise NetlistError(f"port {port} is not one declared bit")
-    return module, ports, instances
+        if port not in directions:
+            raise NetlistError(f"port {port} has no direction")
+        if ranges[port] is None:
+            nets = [(port, None)]
+        else:
+            nets = [(port, bit) for bit in bits(*ranges[port])]
+        for net in nets:
+            port_bits.append(net)
+            port_directions[net] = directions[port]
+    undeclared = sorted(set(directions) - set(ports))
+    if undeclared:
+        raise NetlistError(f"{', '.join(undeclared)} declared as a port but not in the module header")
+
+    # every bit select inside its declared range, every vector taken one bit at a time
+    for _, name, pins in instances:
+        for pin, net in pins.items():
+            if net is None:
+                continue
+            base, bit = net
+            declared = ranges.get(base)
+            if bit is None and declared is not None:
+                width = abs(declared[0] - declared[1]) + 1
+                raise NetlistError(f"instance {name}, pin {pin}: {base} is {width} bits wide, a pin takes one")
+            if bit is not None and (declared is None or bit not in bits(*declared)):
+                raise NetlistError(f"instance {name}, pin {pin}: {label(net)} is outside the declared range of {base}")
+    return module, port_bits, port_directions, instances
 
 
 def read_subcircuit_ports(text, cells):
@@ -164,18 +225,46 @@ def read_pin_directions(text, cells):
     return directions
 
 
-def node(net):
-    name = re.sub(r"\[(\d+)\]$", r"_\1", net)
+def node(name):
+    name = re.sub(r"\[(\d+)\]$", r"_\1", name.lstrip("\\"))
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+def check_connections(ports, port_directions, instances, directions):
+    """Refuses a pin the cell lacks, a net that a cell or an output port reads but nothing drives, and a net
+    with two drivers."""
+    drivers = {}
+    readers = {}
+    for net in ports:
+        if port_directions[net] in ("input", "inout"):
+            drivers.setdefault(net, []).append(f"port {label(net)}")
+        if port_directions[net] in ("output", "inout"):
+            readers.setdefault(net, []).append(f"port {label(net)}")
+    for cell, name, pins in instances:
+        for pin, net in pins.items():
+            if pin not in directions[cell]:
+                raise NetlistError(f"instance {name}: {cell} has no pin {pin}")
+            if net is None:
+                continue
+            if directions[cell][pin] == "input":
+                readers.setdefault(net, []).append(f"{name}.{pin}")
+            else:
+                drivers.setdefault(net, []).append(f"{name}.{pin}")
+    for net, sources in drivers.items():
+        if len(sources) > 1:
+            raise NetlistError(f"net {label(net)} has more than one driver: {', '.join(sources)}")
+    for net, sinks in readers.items():
+        if net not in drivers:
+            raise NetlistError(f"net {label(net)} has no driver but reaches {', '.join(sinks)}")
 
 
 def spice(module, ports, instances, subcircuit_ports, directions, subcircuit, source):
     nodes = {}
 
     def spice_node(net):
-        name = node(net)
+        name = node(label(net))
         if nodes.setdefault(name, net) != net:
-            raise NetlistError(f"nets {nodes[name]} and {net} both become node {name}")
+            raise NetlistError(f"nets {label(nodes[name])} and {label(net)} both become node {name}")
         return name
 
     lines = [f"* {module}, gate level on sky130_fd_sc_hd, from {source}",
@@ -187,9 +276,6 @@ def spice(module, ports, instances, subcircuit_ports, directions, subcircuit, so
             raise NetlistError(f"instance {name} repeats")
         names.add(instance)
         cell_pins = directions[cell]
-        for pin in pins:
-            if pin not in cell_pins:
-                raise NetlistError(f"instance {name}: {cell} has no pin {pin}")
         connections = []
         for port in subcircuit_ports[cell]:
             if port in SUPPLIES:
@@ -199,7 +285,7 @@ def spice(module, ports, instances, subcircuit_ports, directions, subcircuit, so
             elif pins.get(port) is not None:
                 connections.append(spice_node(pins[port]))
             elif cell_pins[port] == "output":
-                connections.append(spice_node(f"{name}_{port}_open"))
+                connections.append(spice_node((f"{name}_{port}_open", None)))
             else:
                 raise NetlistError(f"instance {name}: input {port} of {cell} is left open")
         lines.append(f"{instance} {' '.join(connections)} {cell}")
@@ -208,12 +294,14 @@ def spice(module, ports, instances, subcircuit_ports, directions, subcircuit, so
 
 
 def convert(netlist, cells_spice, liberty, subcircuit, source):
-    module, ports, instances = read_netlist(netlist)
+    module, ports, port_directions, instances = read_netlist(netlist)
     if not instances:
         raise NetlistError("the module has no cells")
     used = sorted({cell for cell, _, _ in instances})
-    return spice(module, ports, instances, read_subcircuit_ports(cells_spice, used),
-                 read_pin_directions(liberty, used), subcircuit, source)
+    subcircuit_ports = read_subcircuit_ports(cells_spice, used)
+    directions = read_pin_directions(liberty, used)
+    check_connections(ports, port_directions, instances, directions)
+    return spice(module, ports, instances, subcircuit_ports, directions, subcircuit, source)
 
 
 def main():

@@ -13,8 +13,10 @@ abc -liberty $liberty {*}$dont_use
 opt_clean -purge
 
 # constants on tie cells, and a buffer wherever one net reaches two ports
+# The vector ports are left whole. Split, they would come out LSB first as escaped names, while the SPICE
+# subcircuit keeps the RTL's port order with each vector MSB first.
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
-splitnets -ports
+splitnets
 insbuf -buf sky130_fd_sc_hd__buf_2 A X
 opt_clean -purge
 

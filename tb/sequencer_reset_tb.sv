@@ -1,4 +1,4 @@
-// Reset test of the wake-up sequencer: no output may be unknown once any enable is low
+// Reset test of the sequencer: no output may be unknown once any enable is low, nor a tap select once EN is low
 `timescale 1ns / 1ps
 
 module sequencer_reset_check #(
@@ -14,9 +14,11 @@ module sequencer_reset_check #(
     localparam int READY_EDGES = 2 + HOLD_CYCLES + SETTLE_CYCLES;
 
     // Every input starts unknown, as the analog blocks do before the supply is up.
-    logic clk, en, bias_ok, clk_ok;
-    logic lfp_rst, rrl_rst, ready;
-    bit   clock_running = 1'b0;
+    logic        clk, en, bias_ok, clk_ok;
+    logic [4:0]  code;
+    logic        lfp_rst, rrl_rst, ready;
+    logic [31:0] sel, selb;
+    bit          clock_running = 1'b0;
     int   samples = 0;
     string tag;
 
@@ -25,29 +27,30 @@ module sequencer_reset_check #(
     // device under test
     if (RTL_DEFAULTS) begin : rtl
         sequencer dut (
-            .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok),
-            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .ready(ready)
+            .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok), .code(code),
+            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .ready(ready), .sel(sel), .selb(selb)
         );
     end else begin : rtl
         sequencer #(.HOLD_CYCLES(HOLD_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES)) dut (
-            .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok),
-            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .ready(ready)
+            .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok), .code(code),
+            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .ready(ready), .sel(sel), .selb(selb)
         );
     end
 
-    // Counts each unknown output bit of one sample.
+    // Counts each unknown output bit of one sample. The tap selects follow EN and CODE alone, so they are
+    // counted while EN is low, whatever CODE is, and while EN is high with a known CODE.
     task automatic sample(input string where);
         logic [2:0] outputs;
+        int         unknown;
         outputs = {lfp_rst, rrl_rst, ready};
+        unknown = $countbits(outputs, 1'bx, 1'bz);
+        if (en === 1'b0 || (en === 1'b1 && !$isunknown(code)))
+            unknown += $countbits({sel, selb}, 1'bx, 1'bz);
         samples++;
-        for (int bit_index = 0; bit_index < 3; bit_index++) begin
-            if ($isunknown(outputs[bit_index])) begin
-                unknown_outputs++;
-                if (unknown_outputs <= 10)
-                    $display("%s at %0t ns: %s, lfp_rst %b rrl_rst %b ready %b",
-                             tag, $time, where, lfp_rst, rrl_rst, ready);
-            end
-        end
+        if (unknown > 0 && unknown_outputs < 10)
+            $display("%s at %0t ns: %s, lfp_rst %b rrl_rst %b ready %b, CODE %b sel %h selb %h",
+                     tag, $time, where, lfp_rst, rrl_rst, ready, code, sel, selb);
+        unknown_outputs += unknown;
     endtask
 
     task automatic sample_cycles(input int count, input string where);
@@ -65,13 +68,19 @@ module sequencer_reset_check #(
         unknown_outputs = 0;
         done = 1'b0;
 
-        // EN low, the other enables and CLK unknown
+        // EN low, the other enables, CLK and CODE unknown
         #100 en = 1'b0;
         #10 sample("EN low, clock unknown");
         clk = 1'b0;
         sample_cycles(2, "EN low, clock stopped");
         clock_running = 1'b1;
         sample_cycles(4, "EN low, clock running");
+
+        // EN low, CODE partly known and then known
+        code = 5'b1x0z1;
+        sample_cycles(2, "EN low, CODE partly unknown");
+        code = 5'd21;
+        sample_cycles(2, "EN low, CODE known");
 
         // bias_ok low, the others unknown
         bias_ok = 1'b0;
@@ -91,8 +100,12 @@ module sequencer_reset_check #(
         bias_ok = 1'b1;
         clk_ok = 1'b1;
         sample_cycles(READY_EDGES + 4, "enabled");
+        code = 5'd3;
+        sample_cycles(2, "enabled, CODE changed");
         en = 1'b0;
         sample_cycles(4, "after EN fell");
+        code = 'x;
+        sample_cycles(2, "after EN fell, CODE unknown");
 
         // A stopped clock must not leave the outputs unknown either.
         clock_running = 1'b0;
@@ -112,28 +125,33 @@ module sequencer_reset_quiet (
 
     localparam int PERIOD_NS = 4000;
 
-    logic clk = 1'b0;
-    logic en = 1'b0;
-    logic bias_ok = 1'b0;
-    logic clk_ok = 1'b0;
-    logic lfp_rst, rrl_rst, ready;
+    // CODE is left unknown throughout.
+    logic        clk = 1'b0;
+    logic        en = 1'b0;
+    logic        bias_ok = 1'b0;
+    logic        clk_ok = 1'b0;
+    logic [4:0]  code;
+    logic        lfp_rst, rrl_rst, ready;
+    logic [31:0] sel, selb;
 
     always #(PERIOD_NS / 2) clk = ~clk;
 
     sequencer dut (
-        .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok),
-        .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .ready(ready)
+        .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok), .code(code),
+        .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .ready(ready), .sel(sel), .selb(selb)
     );
 
     initial begin
         unknown_outputs = 0;
         done = 1'b0;
+        #1 unknown_outputs += $countbits({sel, selb}, 1'bx, 1'bz);
         @(posedge clk);
         repeat (8) begin
             #(PERIOD_NS / 4);
-            unknown_outputs += $isunknown(lfp_rst) + $isunknown(rrl_rst) + $isunknown(ready);
+            unknown_outputs += $countbits({lfp_rst, rrl_rst, ready, sel, selb}, 1'bx, 1'bz);
         end
-        $display("enables low from time zero: %0d unknown outputs after the first CLK edge", unknown_outputs);
+        $display("enables low from time zero: %0d unknown outputs before and after the first CLK edge",
+                 unknown_outputs);
         done = 1'b1;
     end
 

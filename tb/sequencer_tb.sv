@@ -1,4 +1,4 @@
-// Self-checking testbench of the wake-up sequencer against its reference model
+// Self-checking testbench of the wake-up sequencer and tap decoder against their reference model
 `timescale 1ns / 1ps
 
 module sequencer_check #(
@@ -15,12 +15,16 @@ module sequencer_check #(
     localparam int RELEASE_EDGES = 2 + HOLD_CYCLES;
     localparam int READY_EDGES   = RELEASE_EDGES + SETTLE_CYCLES;
     localparam int RANDOM_STEPS  = 400;
+    localparam int CODES         = 32;
 
-    // The enables start unknown and fall at the first step, as at power-up.
-    logic clk = 1'b0;
-    logic en, bias_ok, clk_ok;
-    logic lfp_rst, rrl_rst, ready;
-    logic model_lfp_rst, model_rrl_rst, model_ready;
+    // The enables start unknown and fall at the first step, as at power-up. CODE stays unknown a little longer.
+    logic        clk = 1'b0;
+    logic        en, bias_ok, clk_ok;
+    logic [4:0]  code;
+    logic        lfp_rst, rrl_rst, ready;
+    logic [31:0] sel, selb;
+    logic        model_lfp_rst, model_rrl_rst, model_ready;
+    logic [31:0] model_sel, model_selb;
 
     string tag;
     string cases        = "";
@@ -36,32 +40,41 @@ module sequencer_check #(
     // device under test
     if (RTL_DEFAULTS) begin : rtl
         sequencer dut (
-            .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok),
-            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .ready(ready)
+            .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok), .code(code),
+            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .ready(ready), .sel(sel), .selb(selb)
         );
     end else begin : rtl
         sequencer #(.HOLD_CYCLES(HOLD_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES)) dut (
-            .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok),
-            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .ready(ready)
+            .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok), .code(code),
+            .lfp_rst(lfp_rst), .rrl_rst(rrl_rst), .ready(ready), .sel(sel), .selb(selb)
         );
     end
 
     sequencer_model #(.HOLD_CYCLES(HOLD_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES)) model (
-        .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok),
-        .lfp_rst(model_lfp_rst), .rrl_rst(model_rrl_rst), .ready(model_ready)
+        .clk(clk), .en(en), .bias_ok(bias_ok), .clk_ok(clk_ok), .code(code),
+        .lfp_rst(model_lfp_rst), .rrl_rst(model_rrl_rst), .ready(model_ready), .sel(model_sel),
+        .selb(model_selb)
     );
 
     // checks
     task automatic fail(input string what);
         failures++;
         if (failures <= 10)
-            $display("%s at %0t ns: %s (lfp_rst %b rrl_rst %b ready %b)", tag, $time, what, lfp_rst, rrl_rst, ready);
+            $display("%s at %0t ns: %s (lfp_rst %b rrl_rst %b ready %b, CODE %b sel %h selb %h)", tag, $time, what,
+                     lfp_rst, rrl_rst, ready, code, sel, selb);
     endtask
 
     task automatic compare(input string where);
         comparisons++;
         if ({lfp_rst, rrl_rst, ready} !== {model_lfp_rst, model_rrl_rst, model_ready})
             fail($sformatf("%s, model gives %b %b %b", where, model_lfp_rst, model_rrl_rst, model_ready));
+        if ({sel, selb} !== {model_sel, model_selb})
+            fail($sformatf("%s, model gives sel %h selb %h", where, model_sel, model_selb));
+    endtask
+
+    task automatic expect_taps_open(input string where);
+        if (sel !== '0 || selb !== '1)
+            fail($sformatf("%s, a tap is not open", where));
     endtask
 
     task automatic expect_reset(input string where);
@@ -110,6 +123,22 @@ module sequencer_check #(
         #1 compare("after an input change");
     endtask
 
+    // The tap selects have no clock, so they are compared 1 ns after CODE moves.
+    task automatic set_code(input logic [4:0] next_code);
+        code = next_code;
+        #1 compare($sformatf("after CODE changed to %0d", next_code));
+    endtask
+
+    task automatic every_code(input string what, input int spacing_ns = 0);
+        for (int step = 0; step < CODES; step++) begin
+            set_code(5'(step));
+            if (en === 1'b1 && (sel !== CODES'(1) << step || selb !== ~(CODES'(1) << step)))
+                fail($sformatf("%s, CODE %0d does not close tap %0d alone", what, step, step));
+            if (en === 1'b0) expect_taps_open($sformatf("%s, CODE %0d", what, step));
+            #(spacing_ns);
+        end
+    endtask
+
     task automatic drop(input int which);
         case (which)
             0: drive(1'b0, bias_ok, clk_ok);
@@ -135,8 +164,9 @@ module sequencer_check #(
         drive(1'b1, 1'b1, 1'b1);
     endtask
 
-    // Arms the sequencer from power-down and counts the rising edges to each output change.
-    task automatic wake_and_count(input string what);
+    // Arms the sequencer from power-down and counts the rising edges to each output change. With move_code
+    // set, CODE also steps at each rising edge and a quarter cycle later, and the count must not notice.
+    task automatic wake_and_count(input string what, input bit move_code = 1'b0);
         int edge_count;
         int rrl_edge;
         drive(1'b0, 1'b0, 1'b0);
@@ -152,12 +182,17 @@ module sequencer_check #(
         ready_edge   = -1;
         for (edge_count = 1; edge_count <= READY_EDGES + 4; edge_count++) begin
             @(posedge clk);
+            if (move_code) code = code + 5'd7;
             #1;
             if (release_edge < 0 && lfp_rst === 1'b0) release_edge = edge_count;
             if (rrl_edge < 0 && rrl_rst === 1'b0)     rrl_edge = edge_count;
             if (ready_edge < 0 && ready === 1'b1)      ready_edge = edge_count;
             if (ready === 1'b1 && lfp_rst !== 1'b0)
                 fail($sformatf("%s, READY high while lfp_rst is asserted", what));
+            if (move_code) begin
+                #(PERIOD_NS / 4);
+                set_code(code ^ 5'(edge_count));
+            end
         end
 
         if (release_edge != RELEASE_EDGES)
@@ -184,6 +219,8 @@ module sequencer_check #(
         start_case();
         #10 drive(1'b0, 1'b0, 1'b0);
         expect_reset("at power-up with every input low");
+        expect_taps_open("at power-up with EN low and CODE unknown");
+        set_code(5'd14);
         end_case("power-up reset");
 
         // first wake-up and the count values where outputs change
@@ -201,6 +238,36 @@ module sequencer_check #(
             if ({lfp_rst, rrl_rst, ready} !== 3'b001) fail("READY lost while enabled");
         end
         end_case("saturated count");
+
+        // every code with EN high, ready and then held in reset, and with EN low
+        start_case();
+        into_cycle();
+        every_code("EN high and READY");
+        if (ready !== 1'b1) fail("READY lost while CODE stepped");
+        into_cycle();
+        drive(1'b1, 1'b0, 1'b1);
+        every_code("EN high, bias_ok low");
+        into_cycle();
+        drive(1'b1, 1'b1, 1'b0);
+        every_code("EN high, clk_ok low");
+        into_cycle();
+        drive(1'b0, 1'b1, 1'b1);
+        every_code("EN low");
+        set_code(5'bx0x1z);
+        expect_taps_open("EN low, CODE unknown");
+        set_code(5'd31);
+        into_cycle();
+        drive(1'b1, 1'b1, 1'b1);
+        every_code("EN high while counting", PERIOD_NS / 3);
+        end_case("every code");
+
+        // CODE moving during whole wake-ups, from the first edge past READY
+        start_case();
+        wake_and_count("wake-up with CODE moving", 1'b1);
+        drive(1'b0, 1'b1, 1'b1);
+        into_cycle();
+        wake_and_count("second wake-up with CODE moving", 1'b1);
+        end_case("CODE moving while counting");
 
         // each enable falling at every count value
         start_case();
@@ -260,19 +327,20 @@ module sequencer_check #(
         if (ready !== 1'b1) fail("no READY after an EN glitch");
         end_case("short EN lows while ready");
 
-        // random toggling of the three enables
+        // random toggling of the three enables and random codes
         start_case();
         for (step = 0; step < RANDOM_STEPS; step++) begin
-            which = $unsigned($random(seed)) % 3;
+            which = $unsigned($random(seed)) % 4;
             case (which)
                 0: drive(!en, bias_ok, clk_ok);
                 1: drive(en, !bias_ok, clk_ok);
-                default: drive(en, bias_ok, !clk_ok);
+                2: drive(en, bias_ok, !clk_ok);
+                default: set_code(5'($random(seed)));
             endcase
             repeat ($unsigned($random(seed)) % (READY_EDGES + 4)) @(posedge clk);
             into_cycle();
         end
-        end_case("random toggling of the enables");
+        end_case("random toggling of the enables and CODE");
 
         $write("%s", cases);
         $display("%s: resets released on edge %0d, READY on edge %0d, %0d comparisons, %0d failures", tag,

@@ -231,8 +231,8 @@ def mismatch_table(first_stage, ripple_pp, second_stage=0.0, start=130e-6, outpu
         "time": time,
         "v(outp)": 0.9 + output / 2,
         "v(outn)": 0.9 - output / 2,
-        "v(xdut.outa)": 0.6 + first / 2,
-        "v(xdut.outb)": 0.6 - first / 2,
+        "v(xdut.xcore.outa)": 0.6 + first / 2,
+        "v(xdut.xcore.outb)": 0.6 - first / 2,
     }
 
 

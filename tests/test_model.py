@@ -290,7 +290,7 @@ def synthetic_sweep(gains, input_offset, output_offset, tau=3e-6, integrator_rat
         previous, start = target, plateau.end
     stage = output / 3
     table = {"time": time, "v(outp)": 0.9 + output / 2, "v(outn)": 0.9 - output / 2, "v(inp)": 0.6 + inputs,
-             "v(inn)": np.full_like(time, 0.6), "v(xdut.outa)": 0.6 + stage / 2, "v(xdut.outb)": 0.6 - stage / 2}
+             "v(inn)": np.full_like(time, 0.6), "v(xdut.xcore.outa)": 0.6 + stage / 2, "v(xdut.xcore.outb)": 0.6 - stage / 2}
     return plateaus, table
 
 
@@ -369,12 +369,12 @@ def test_wakeup_readings_of_a_known_wave():
     lag = 3e-6 / 4e-6 * math.expm1(4 / 3)
     assert found["settle_us"] == pytest.approx(0.5 + 3 * math.log(0.9 * lag / 0.9e-3), abs=0.05)
     assert found["release_us"] == pytest.approx(23, abs=0.02)
-    assert found["ripple_vpp"] == pytest.approx(60e-6, rel=0.02)
 
 
-def test_wakeup_readings_refuse_a_window_soon_after_the_release():
-    with pytest.raises(MeasureError):
-        bench.wakeup_readings(synthetic_wakeup(release_at=40e-6))
+def test_wakeup_readings_refuse_a_run_that_ends_soon_after_settling():
+    assert bench.wakeup_readings(synthetic_wakeup(stop=62e-6))["settle_us"] < 24
+    with pytest.raises(MeasureError, match="after settling"):
+        bench.wakeup_readings(synthetic_wakeup(stop=58e-6))
     table = synthetic_wakeup()
     table["v(xdut.lfp_rst)"] = np.full_like(table["time"], 1.8)
     with pytest.raises(MeasureError):
@@ -442,25 +442,10 @@ def test_bench_exits_without_its_corner(monkeypatch):
     assert exit.value.code != 0
 
 
-@pytest.mark.parametrize("text, value", [("129u", 129e-6), ("1.5e-4", 1.5e-4), ("2MEG", 2e6), ("40us", 40e-6)])
-def test_spice_numbers(text, value):
-    assert bench.spice_number(text) == pytest.approx(value)
-
-
-def test_wakeup_stop_time_from_the_deck(tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("* title\n.control\nsave v(out)\n  tran 20n 64u 0 50n\n.endc\n")
-    assert bench.stop_time(deck) == pytest.approx(64e-6)
-    deck.write_text("* title\n.control\ntran 20n 64u\ntran 20n 70u\n.endc\n")
-    with pytest.raises(bench.BenchError):
-        bench.stop_time(deck)
-    assert bench.stop_time(bench.WAKEUP_DECK) > 0
-
-
 def test_model_wakeup_deck_takes_the_stop_time(tmp_path, monkeypatch):
     monkeypatch.setattr(os, "environ", fake_ngspice(tmp_path, "Note: done", 0))
-    bench.run_deck("model_wakeup.sp", tmp_path / "run", "* conditions\n", {"stop": "1.29e-04"})
-    assert "\ntran 20n 1.29e-04 0 50n\n" in (tmp_path / "run" / "deck.sp").read_text()
+    bench.run_deck("model_wakeup.sp", tmp_path / "run", "* conditions\n", {"stop": f"{bench.WAKEUP_STOP:.9g}"})
+    assert "\ntran 20n 7.4e-05 0 200n\n" in (tmp_path / "run" / "deck.sp").read_text()
     with pytest.raises(bench.BenchError, match="unfilled"):
         bench.run_deck("model_wakeup.sp", tmp_path / "again", "* conditions\n")
 

@@ -1,6 +1,8 @@
 import json
-import shutil
 import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -149,10 +151,93 @@ def test_gates_refuses_bad_netlist(old, new, message):
 
 
 def test_gates_refuses_colliding_node_names():
-    netlist = good_netlist().replace("  wire \\stage[0] ;", "  wire \\stage[0] ;\n  wire stage_0;")
-    netlist = netlist.replace("    .A(a),", "    .A(stage_0),")
+    netlist = good_netlist()
+    for old, new in (("pair(clk, a,", "pair(clk, stage_0,"), ("input a;\n  wire a;", "input stage_0;\n  wire stage_0;"),
+                     ("    .A(a),", "    .A(stage_0),")):
+        assert old in netlist
+        netlist = netlist.replace(old, new)
     with pytest.raises(NetlistError, match="both become node"):
         gates(netlist)
+
+
+def taps(netlist):
+    return convert(netlist, (CASES / "gates" / "cells.spice").read_text(), (CASES / "gates" / "cells.lib").read_text(),
+                   "taps_gates", "taps.v")
+
+
+def taps_netlist():
+    return (CASES / "gates" / "taps.v").read_text()
+
+
+def subcircuit_ports(text):
+    line = next(line for line in text.splitlines() if line.startswith(".subckt "))
+    return line.split()[2:]
+
+
+def test_gates_known_vector_netlist():
+    assert taps(taps_netlist()) == (CASES / "gates" / "taps.spice").read_text()
+
+
+@pytest.mark.parametrize("code, sel, order", [
+    ("[1:0]", "[2:3]", ["en", "code_1", "code_0", "sel_2", "sel_3"]),
+    ("[0:1]", "[3:2]", ["en", "code_0", "code_1", "sel_3", "sel_2"]),
+])
+def test_gates_vector_bits_follow_the_declared_range(code, sel, order):
+    netlist = taps_netlist().replace("[1:0] code;", f"{code} code;").replace("[2:3] sel;", f"{sel} sel;")
+    assert subcircuit_ports(taps(netlist)) == order + ["VDD", "VSS"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("    .B(code[1]),", "    .B(code[2]),", "outside the declared range"),
+    ("    .B(code[1]),", "    .B(code),", "2 bits wide"),
+    ("    .A(en),", "    .A(en[0]),", "outside the declared range"),
+    ("  input [1:0] code;", "  input [1:] code;", "bad range"),
+    ("  input [1:0] code;", "  input [1:x] code;", "bad range"),
+    ("  output [2:3] sel;", "  output [2:3] sel;\n  input [1:0] sel;", "two ranges"),
+    ("  input [1:0] code;\n", "", "no direction"),
+    ("module taps(en, code, sel);", "module taps(en, sel);", "not in the module header"),
+    ("    .Y(sel[3])", "    .Y(sel[2])", "more than one driver"),
+    ("    .Y(inner[0])", "    .Y(inner[1])", "inner\\[0\\] has no driver"),
+])
+def test_gates_refuses_bad_vector_netlist(old, new, message):
+    netlist = taps_netlist()
+    assert old in netlist
+    with pytest.raises(NetlistError, match=message):
+        taps(netlist.replace(old, new))
+
+
+def test_gates_refuses_an_output_bit_without_driver():
+    netlist = taps_netlist()
+    first, rest = netlist.split("  sky130_fd_sc_hd__nand2_1 _1_ (", 1)
+    netlist = first + rest.split(");\n", 1)[1]
+    with pytest.raises(NetlistError, match="sel\\[3\\] has no driver but reaches port sel\\[3\\]"):
+        taps(netlist)
+
+
+def test_gates_refuses_a_bit_and_a_net_on_one_node():
+    netlist = taps_netlist().replace("  wire [1:0] inner;", "  wire [1:0] inner;\n  wire code_1;")
+    netlist = netlist.replace("    .Y(inner[0])", "    .Y(code_1)").replace("    .A(inner[0]),", "    .A(code_1),")
+    with pytest.raises(NetlistError, match="nets code\\[1\\] and code_1 both become node code_1"):
+        taps(netlist)
+
+
+@pytest.mark.parametrize("cut", [0.3, 0.6, 0.9])
+def test_gates_refuses_a_cut_netlist(cut):
+    netlist = taps_netlist()
+    with pytest.raises(NetlistError):
+        taps(netlist[:int(len(netlist) * cut)])
+
+
+def test_gates_command_fails_on_a_missing_netlist(tmp_path):
+    output = tmp_path / "taps.spice"
+    result = subprocess.run(
+        [sys.executable, "-m", "synth.gates_to_spice", str(tmp_path / "missing.v"),
+         "--cells", str(CASES / "gates" / "cells.spice"), "--liberty", str(CASES / "gates" / "cells.lib"),
+         "--subcircuit", "taps_gates", "--output", str(output)],
+        cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "gates_to_spice:" in result.stderr
+    assert not output.exists()
 
 
 # supply bench

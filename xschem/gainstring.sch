@@ -10,13 +10,70 @@ C {devices/iopin.sym} -400 -560 0 0 {name=p3 lab=outa}
 C {devices/iopin.sym} -400 -540 0 0 {name=p4 lab=outb}
 C {devices/opin.sym} -400 -520 0 0 {name=p5 lab=tapa}
 C {devices/opin.sym} -400 -500 0 0 {name=p6 lab=tapb}
-C {devices/ipin.sym} -400 -480 0 0 {name=p7 lab=code4}
-C {devices/ipin.sym} -400 -460 0 0 {name=p8 lab=code3}
-C {devices/ipin.sym} -400 -440 0 0 {name=p9 lab=code2}
-C {devices/ipin.sym} -400 -420 0 0 {name=p10 lab=code1}
-C {devices/ipin.sym} -400 -400 0 0 {name=p11 lab=code0}
-C {devices/ipin.sym} -400 -380 0 0 {name=p12 lab=en}
-C {devices/ipin.sym} -400 -360 0 0 {name=p13 lab=enb}
+C {devices/ipin.sym} -400 -480 0 0 {name=p7 lab=sel[31]}
+C {devices/ipin.sym} -400 -460 0 0 {name=p8 lab=sel[30]}
+C {devices/ipin.sym} -400 -440 0 0 {name=p9 lab=sel[29]}
+C {devices/ipin.sym} -400 -420 0 0 {name=p10 lab=sel[28]}
+C {devices/ipin.sym} -400 -400 0 0 {name=p11 lab=sel[27]}
+C {devices/ipin.sym} -400 -380 0 0 {name=p12 lab=sel[26]}
+C {devices/ipin.sym} -400 -360 0 0 {name=p13 lab=sel[25]}
+C {devices/ipin.sym} -400 -340 0 0 {name=p14 lab=sel[24]}
+C {devices/ipin.sym} -400 -320 0 0 {name=p15 lab=sel[23]}
+C {devices/ipin.sym} -400 -300 0 0 {name=p16 lab=sel[22]}
+C {devices/ipin.sym} -400 -280 0 0 {name=p17 lab=sel[21]}
+C {devices/ipin.sym} -400 -260 0 0 {name=p18 lab=sel[20]}
+C {devices/ipin.sym} -400 -240 0 0 {name=p19 lab=sel[19]}
+C {devices/ipin.sym} -400 -220 0 0 {name=p20 lab=sel[18]}
+C {devices/ipin.sym} -400 -200 0 0 {name=p21 lab=sel[17]}
+C {devices/ipin.sym} -400 -180 0 0 {name=p22 lab=sel[16]}
+C {devices/ipin.sym} -400 -160 0 0 {name=p23 lab=sel[15]}
+C {devices/ipin.sym} -400 -140 0 0 {name=p24 lab=sel[14]}
+C {devices/ipin.sym} -400 -120 0 0 {name=p25 lab=sel[13]}
+C {devices/ipin.sym} -400 -100 0 0 {name=p26 lab=sel[12]}
+C {devices/ipin.sym} -400 -80 0 0 {name=p27 lab=sel[11]}
+C {devices/ipin.sym} -400 -60 0 0 {name=p28 lab=sel[10]}
+C {devices/ipin.sym} -400 -40 0 0 {name=p29 lab=sel[9]}
+C {devices/ipin.sym} -400 -20 0 0 {name=p30 lab=sel[8]}
+C {devices/ipin.sym} -400 0 0 0 {name=p31 lab=sel[7]}
+C {devices/ipin.sym} -400 20 0 0 {name=p32 lab=sel[6]}
+C {devices/ipin.sym} -400 40 0 0 {name=p33 lab=sel[5]}
+C {devices/ipin.sym} -400 60 0 0 {name=p34 lab=sel[4]}
+C {devices/ipin.sym} -400 80 0 0 {name=p35 lab=sel[3]}
+C {devices/ipin.sym} -400 100 0 0 {name=p36 lab=sel[2]}
+C {devices/ipin.sym} -400 120 0 0 {name=p37 lab=sel[1]}
+C {devices/ipin.sym} -400 140 0 0 {name=p38 lab=sel[0]}
+C {devices/ipin.sym} -400 160 0 0 {name=p39 lab=selb[31]}
+C {devices/ipin.sym} -400 180 0 0 {name=p40 lab=selb[30]}
+C {devices/ipin.sym} -400 200 0 0 {name=p41 lab=selb[29]}
+C {devices/ipin.sym} -400 220 0 0 {name=p42 lab=selb[28]}
+C {devices/ipin.sym} -400 240 0 0 {name=p43 lab=selb[27]}
+C {devices/ipin.sym} -400 260 0 0 {name=p44 lab=selb[26]}
+C {devices/ipin.sym} -400 280 0 0 {name=p45 lab=selb[25]}
+C {devices/ipin.sym} -400 300 0 0 {name=p46 lab=selb[24]}
+C {devices/ipin.sym} -400 320 0 0 {name=p47 lab=selb[23]}
+C {devices/ipin.sym} -400 340 0 0 {name=p48 lab=selb[22]}
+C {devices/ipin.sym} -400 360 0 0 {name=p49 lab=selb[21]}
+C {devices/ipin.sym} -400 380 0 0 {name=p50 lab=selb[20]}
+C {devices/ipin.sym} -400 400 0 0 {name=p51 lab=selb[19]}
+C {devices/ipin.sym} -400 420 0 0 {name=p52 lab=selb[18]}
+C {devices/ipin.sym} -400 440 0 0 {name=p53 lab=selb[17]}
+C {devices/ipin.sym} -400 460 0 0 {name=p54 lab=selb[16]}
+C {devices/ipin.sym} -400 480 0 0 {name=p55 lab=selb[15]}
+C {devices/ipin.sym} -400 500 0 0 {name=p56 lab=selb[14]}
+C {devices/ipin.sym} -400 520 0 0 {name=p57 lab=selb[13]}
+C {devices/ipin.sym} -400 540 0 0 {name=p58 lab=selb[12]}
+C {devices/ipin.sym} -400 560 0 0 {name=p59 lab=selb[11]}
+C {devices/ipin.sym} -400 580 0 0 {name=p60 lab=selb[10]}
+C {devices/ipin.sym} -400 600 0 0 {name=p61 lab=selb[9]}
+C {devices/ipin.sym} -400 620 0 0 {name=p62 lab=selb[8]}
+C {devices/ipin.sym} -400 640 0 0 {name=p63 lab=selb[7]}
+C {devices/ipin.sym} -400 660 0 0 {name=p64 lab=selb[6]}
+C {devices/ipin.sym} -400 680 0 0 {name=p65 lab=selb[5]}
+C {devices/ipin.sym} -400 700 0 0 {name=p66 lab=selb[4]}
+C {devices/ipin.sym} -400 720 0 0 {name=p67 lab=selb[3]}
+C {devices/ipin.sym} -400 740 0 0 {name=p68 lab=selb[2]}
+C {devices/ipin.sym} -400 760 0 0 {name=p69 lab=selb[1]}
+C {devices/ipin.sym} -400 780 0 0 {name=p70 lab=selb[0]}
 T {R1 string, every element made of the same 1 kOhm unit} -100 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 -500 0 0 {name=RXA[109:0] L=3.135 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -530 0 1 {name=l1 lab=xa[108],xa[107],xa[106],xa[105],xa[104],xa[103],xa[102],xa[101],xa[100],xa[99],xa[98],xa[97],xa[96],xa[95],xa[94],xa[93],xa[92],xa[91],xa[90],xa[89],xa[88],xa[87],xa[86],xa[85],xa[84],xa[83],xa[82],xa[81],xa[80],xa[79],xa[78],xa[77],xa[76],xa[75],xa[74],xa[73],xa[72],xa[71],xa[70],xa[69],xa[68],xa[67],xa[66],xa[65],xa[64],xa[63],xa[62],xa[61],xa[60],xa[59],xa[58],xa[57],xa[56],xa[55],xa[54],xa[53],xa[52],xa[51],xa[50],xa[49],xa[48],xa[47],xa[46],xa[45],xa[44],xa[43],xa[42],xa[41],xa[40],xa[39],xa[38],xa[37],xa[36],xa[35],xa[34],xa[33],xa[32],xa[31],xa[30],xa[29],xa[28],xa[27],xa[26],xa[25],xa[24],xa[23],xa[22],xa[21],xa[20],xa[19],xa[18],xa[17],xa[16],xa[15],xa[14],xa[13],xa[12],xa[11],xa[10],xa[9],xa[8],xa[7],xa[6],xa[5],xa[4],xa[3],xa[2],xa[1],xa[0],outa}
@@ -365,29 +422,6 @@ C {lab_pin.sym} 620 70 0 1 {name=l208 lab=tapb}
 C {lab_pin.sym} 580 100 0 0 {name=l209 lab=selb[31:0]}
 C {lab_pin.sym} 620 130 0 1 {name=l210 lab=b[31:0]}
 C {lab_pin.sym} 620 100 0 1 {name=l211 lab=VDD}
-T {Decoder, every gate off while en is low} -100 700 0 0 0.4 0.4 {}
-C {sky130_stdcells/inv_1.sym} 0 850 0 0 {name=XI[4:0] VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -40 850 0 0 {name=l212 lab=code4,code3,code2,code1,code0}
-C {lab_pin.sym} 40 850 0 1 {name=l213 lab=cb[4:0]}
-C {sky130_stdcells/and3_1.sym} 400 850 0 0 {name=XL[3:0] VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 340 810 0 0 {name=l214 lab=code1,code1,cb[1],cb[1]}
-C {lab_pin.sym} 340 850 0 0 {name=l215 lab=code0,cb[0],code0,cb[0]}
-C {lab_pin.sym} 340 890 0 0 {name=l216 lab=en}
-C {lab_pin.sym} 460 850 0 1 {name=l217 lab=pl[3:0]}
-T {low predecode, gated by en} 480 900 0 0 0.2 0.2 {}
-C {sky130_stdcells/and3_1.sym} 800 850 0 0 {name=XH[7:0] VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 740 810 0 0 {name=l218 lab=code4,code4,code4,code4,cb[4],cb[4],cb[4],cb[4]}
-C {lab_pin.sym} 740 850 0 0 {name=l219 lab=code3,code3,cb[3],cb[3],code3,code3,cb[3],cb[3]}
-C {lab_pin.sym} 740 890 0 0 {name=l220 lab=code2,cb[2],code2,cb[2],code2,cb[2],code2,cb[2]}
-C {lab_pin.sym} 860 850 0 1 {name=l221 lab=ph[7:0]}
-T {high predecode} 880 900 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 1300 850 0 0 {name=XD[31:0] VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1240 830 0 0 {name=l222 lab=ph[7],ph[7],ph[7],ph[7],ph[6],ph[6],ph[6],ph[6],ph[5],ph[5],ph[5],ph[5],ph[4],ph[4],ph[4],ph[4],ph[3],ph[3],ph[3],ph[3],ph[2],ph[2],ph[2],ph[2],ph[1],ph[1],ph[1],ph[1],ph[0],ph[0],ph[0],ph[0]}
-C {lab_pin.sym} 1240 870 0 0 {name=l223 lab=pl[3],pl[2],pl[1],pl[0],pl[3],pl[2],pl[1],pl[0],pl[3],pl[2],pl[1],pl[0],pl[3],pl[2],pl[1],pl[0],pl[3],pl[2],pl[1],pl[0],pl[3],pl[2],pl[1],pl[0],pl[3],pl[2],pl[1],pl[0],pl[3],pl[2],pl[1],pl[0]}
-C {lab_pin.sym} 1360 850 0 1 {name=l224 lab=selb[31:0]}
-C {sky130_stdcells/inv_1.sym} 1600 850 0 0 {name=XS[31:0] VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1560 850 0 0 {name=l225 lab=selb[31:0]}
-C {lab_pin.sym} 1640 850 0 1 {name=l226 lab=sel[31:0]}
 C {devices/capa.sym} 2000 850 0 0 {name=CW1 value=20f lvs_ignore=open}
 C {lab_pin.sym} 2000 820 0 1 {name=l227 lab=outa}
 C {lab_pin.sym} 2000 880 0 1 {name=l228 lab=VSS}

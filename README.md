@@ -22,7 +22,7 @@ switch's charge at the clock edges.
             ^ inn               |                      |
             +------- tapa <-- gainstring R1            +--> stage2 --> OUTP
                               240 kOhm, 64 tap gates   |    gain 3,    OUTN
-            +------- tapb <-- CODE[4:0] picks taps     |    CMFB to VDD/2
+            +------- tapb <-- sel, selb pick taps      |    CMFB to VDD/2
             v inn               |                      |
   INN ---> A1B (mpamp) ---------+-------- outb --------+
 
@@ -31,7 +31,7 @@ switch's charge at the clock edges.
             rrl: Cc (4 pF) -> CH3 -> Gm7 with C5 -> sample-and-hold -> Gm8 into the Gm4 outputs
   bias      5 uA references to every block, bias_ok
   clkgen    CLK -> non-overlapping ph1, ph2 for CH1, CH2, CH3, clk_ok
-  sequencer EN, bias_ok, clk_ok, CLK -> lfp_rst, rrl_rst, READY
+  sequencer EN, bias_ok, clk_ok, CLK -> lfp_rst, rrl_rst, READY; CODE[4:0], EN -> sel, selb (tap decoder)
 ```
 
 ## Results
