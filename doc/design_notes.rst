@@ -1783,6 +1783,12 @@ Run time of the macro's transients
    signoff/kolbri.toml mismatch --corner tt --samples 2``). The wakeup deck also runs with a 200 ns step limit,
    162 against 207 CPU-seconds at tt, with the settling time 26.54 against 26.56 us and the energy unchanged.
    In the supply deck the same change saved only 3 % (253 against 262 CPU-seconds at tt), so it keeps 50 ns.
+   On the new netlists at tt the noise read 50.50 and 47.58 nV/rtHz and the phase margins 52.95, 85.82 and
+   91.02 deg, as in ci14 to every printed digit, and the model's gain error after trim 0.9944 % against
+   0.9945 %. The mismatch samples of A1A and A1B are the same as before (the first-stage ripple of tt samples
+   1 and 2 read 2.92 and 2.96 uVpp against 2.93 and 2.94), but the kit cells draw their mismatch in the order
+   of the deck, and the decoder's cells came before the second stage, so A2 now draws other samples and the
+   offsets moved (tt sample 1 from 20.4 to 54.7 uV, sample 2 from 64.6 to 15.6 uV).
 
 Trapezoidal integration in the mismatch deck
    Trapezoidal integration took about 40 % off a mismatch run, but it read the ripple of tt sample 9 at 2.80
@@ -1809,3 +1815,9 @@ Model wake-up deck
    the model no longer reads it, and its deck stops at 74 us. On the runs of ci14 the settling time read at 70
    us agreed with the one read at 113 us within 0.02 us at every corner, while a stop at 60 us moved it by
    0.22 us at ss_cold. The model's measure refuses a run that ends less than 36 us after settling.
+
+Enable edge in the stand-in decoder
+   In the clean-clone run ci15 (commit b5d6ad3) the model's gain deck at ff_hot stopped at EN's edge (1.0018 us)
+   with too small a time step, and a scratch copy of that deck did the same. The stand-in passed EN's edge to
+   every select line at once. It now passes EN through a 1 ns low-pass, about one gate delay, and the same
+   copy ran to its end; its operating point no longer needed gmin stepping either.

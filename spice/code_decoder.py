@@ -32,12 +32,18 @@ def decoder():
     # (min and max) has kinks where EN and the code bits sit, at the rails, and its Newton iterations chatter
     # there until the operating point or the time step fails. ngspice pastes a braced expression into a
     # behavioural source as bare text, so the divisor needs its own parentheses.
+    # EN reaches the select lines through a 1 ns low-pass, about one gate delay. Passed on at once, EN's edge
+    # stopped the model's gain deck at ff_hot with too small a time step.
+    lines.append("* enable, delayed by about one gate")
+    lines.append("benable enable VSS v=v(EN,VSS)")
+    lines.append("renable enable enable_delayed 1k")
+    lines.append("cenable enable_delayed VSS 1p")
     lines.append("* one select line per code")
     scale = "*".join(["vdd"] * BITS)
     for code in range(CODES):
         terms = [f"v(CODE{bit},VSS)" if code >> bit & 1 else f"({{vdd}}-v(CODE{bit},VSS))"
                  for bit in reversed(range(BITS))]
-        product = "*".join(["v(EN,VSS)"] + terms)
+        product = "*".join(["v(enable_delayed,VSS)"] + terms)
         lines.append(f"bsel{code} sel{code} VSS v={product}/({{{scale}}})")
         lines.append(f"bselb{code} selb{code} VSS v=v(VDD,VSS)-v(sel{code},VSS)")
     lines.append(".ends code_decoder")
