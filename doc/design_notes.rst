@@ -1821,3 +1821,10 @@ Enable edge in the stand-in decoder
    with too small a time step, and a scratch copy of that deck did the same. The stand-in passed EN's edge to
    every select line at once. It now passes EN through a 1 ns low-pass, about one gate delay, and the same
    copy ran to its end; its operating point no longer needed gmin stepping either.
+
+Earlier release in the mismatch deck
+   The mismatch deck released the integrators on the fourth CLK edge, 16.9 us after EN. Scratch copies of the
+   ci16 run decks of samples 1, 4 and 5 at each corner (the worst offset and the worst ripple of each corner among
+   them) released on the second edge, 8.9 us after EN, where the bias has settled at every corner (7.7 us at
+   ss_cold at most), and read the same offset within 0.011 uV and the same ripple within 0.2 %. The deck now
+   releases on the second edge, which shortens every run by 8 of its 109 us.

@@ -305,3 +305,58 @@ reads the mismatch window 4 us later (SETTLE_CYCLES 20 against 19), which accoun
 the difference. Where the rest comes from was not traced. From the ci7 and ci8 pair a 2-core run would take about
 107 minutes, inside CI's 120 with little room; no 2-core run was made. ``ci_time`` stays in ``signoff/pending``.
 
+
+The decoder in the logic
+------------------------
+
+A profile of a 40 us copy of the tt sample 1 mismatch deck of ci14 showed 68 of its 90 s in loading the devices.
+Four copies were timed side by side against it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy of the deck (profiling only)
+     - CPU time
+   * - As built
+     - 95 s
+   * - Gain string's 724 kit resistor units as ideal resistors
+     - 95 s
+   * - Step limit 200 ns instead of 100 ns
+     - 81 s
+   * - Gain string's 81 decoder cells replaced by fixed sources
+     - 65 s
+   * - Trapezoidal integration
+     - 57 s
+
+Trapezoidal integration read the ripple 18 % low against a tight-tolerance reference and was dropped
+(``doc/design_notes.rst``, trapezoidal integration in the mismatch deck). The other two were taken: the decoder
+moved into the synthesized logic, where the architecture allows it (D2), and the mismatch and wakeup decks run
+with a 200 ns step limit. The model's wake-up deck stops at 74 us instead of 113 us and no longer reads the
+ripple. Runs timed at one corner, before and after, with other runs beside them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before (ci14 design)
+     - After
+   * - ``mismatch``, one tt sample
+     - about 265 CPU-s
+     - about 150 CPU-s
+   * - ``wakeup`` at tt
+     - 207 CPU-s (50 ns step limit)
+     - 162 CPU-s
+   * - ``model`` at tt, four decks
+     - 412 s of wall time in ci14, eight runs side by side
+     - 203 CPU-s
+   * - ``supply`` at tt
+     - 262 CPU-s
+     - 262 CPU-s (253 with a 200 ns step limit, not taken)
+
+The clean-clone run ci15 (commit b5d6ad3, empty HOME, 8 cores, alone) stopped at the kolbri sign-off, because
+the model's gain deck at ff_hot stopped at EN's edge (``doc/design_notes.rst``, enable edge in the stand-in
+decoder). Up to that point it took 27.4 minutes and 167.6 CPU-minutes: the spec check 21.3 minutes and the faults
+5.9. The wall times of its runs, summed per bench with eight side by side, were 105.5 minutes for the 30
+mismatch runs, 12.3 for supply, 9.9 for wakeup, 7.6 for stability, 7.6 for the model (two corners and part of
+the third), 3.7 for noise and 2.8 for linearity. A mismatch run took about 211 s there, against about 150 s with
+four to six runs beside it, so the CPU time of a run grows by about 40 % when all eight cores are busy.

@@ -40,7 +40,9 @@ The table is written by `doc/results.py` from the `spec/values.csv` files of the
 table (`.ci/run` with an empty HOME). Every row shows the worst value at each corner, the worst of the ten fixed
 seeds for the mismatch rows. Transistor rows run with both multipath amplifiers as the drawn `mpamp`, extracted
 from its layout (capacitance only), and the bias, clock generator, gain string and second stage as schematics with
-estimated wire loads. Noise is a .noise estimate with the choppers held in one phase and the Gm4 pairs' 1/f terms
+estimated wire loads. The gain string's tap decoder is part of the synthesized logic, so the benches that run the
+analog core without the logic set its select lines through a behavioural stand-in of the same function
+(`spice/code_decoder.py`). Noise is a .noise estimate with the choppers held in one phase and the Gm4 pairs' 1/f terms
 removed. The model rows come from the Python model (`model/kolbri.py`), whose parameters are transistor runs of the
 same corner. `doc/datasheet.md` gives the same table with the ports, the wake-up and the trim procedure. Open items
 stand in `signoff/pending`. Every row of the specification is met, and both `signoff run signoff/kolbri.toml`
@@ -162,7 +164,7 @@ record is in `doc/attempts/ci_time.rst`.
 | Tool | Use |
 |---|---|
 | `signoff` | The project's sign-off command (required). It runs every bench at the three corners and holds each figure to `signoff/kolbri.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every miss is listed in `signoff/pending`. |
-| ngspice 45 with XSPICE d_cosim | Every transistor bench. The sequencer runs in Icarus through d_cosim, except in the supply bench. |
+| ngspice 45 with XSPICE d_cosim | Every transistor bench. The sequencer and the tap decoder run in Icarus through d_cosim, except in the supply bench, which runs their gate-level netlist. |
 | xschem | Netlists the leaf cells (`make netlists`). |
 | Icarus Verilog 13 | Builds `build/sequencer.vvp` and runs the sequencer's testbench and reset test. |
 | Yosys | Synthesizes the sequencer onto sky130_fd_sc_hd for the supply bench (`make sequencer_gates`). |
