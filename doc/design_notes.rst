@@ -1827,4 +1827,4 @@ Earlier release in the mismatch deck
    ci16 run decks of samples 1, 4 and 5 at each corner (the worst offset and the worst ripple of each corner among
    them) released on the second edge, 8.9 us after EN, where the bias has settled at every corner (7.7 us at
    ss_cold at most), and read the same offset within 0.011 uV and the same ripple within 0.2 %. The deck now
-   releases on the second edge, which shortens every run by 8 of its 109 us.
+   releases on the second edge, which shortens every run by 8 of its 117 us.

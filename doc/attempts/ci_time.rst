@@ -360,3 +360,18 @@ decoder). Up to that point it took 27.4 minutes and 167.6 CPU-minutes: the spec 
 mismatch runs, 12.3 for supply, 9.9 for wakeup, 7.6 for stability, 7.6 for the model (two corners and part of
 the third), 3.7 for noise and 2.8 for linearity. A mismatch run took about 211 s there, against about 150 s with
 four to six runs beside it, so the CPU time of a run grows by about 40 % when all eight cores are busy.
+
+ci16 (commit e50518f, the same design with the stand-in decoder's enable delayed) passed both sign-offs and the
+193 tests in 24.5 minutes and 145.4 CPU-minutes, 0.4 CPU-minutes over the budget. The kolbri spec check took 17.2
+minutes and its faults 5.6. Summed wall times with eight runs side by side: mismatch 91.5 minutes (183 s a run),
+supply 9.6, model 8.7 (three corners), wakeup 8.0, stability 4.3, noise 3.3, linearity 2.2, the logic flow 1.5.
+
+The mismatch deck then released the integrators on the second CLK edge instead of the fourth, 8 us earlier, after
+the comparison in ``doc/design_notes.rst`` (earlier release in the mismatch deck).
+
+Result
+------
+
+The clean-clone run ci17 (commit 1d94cf1, empty HOME, 8 cores, alone, ``/usr/bin/time -v``) ended SIGNOFF PASS for
+both configurations with 193 tests passed, in 22.3 minutes and 141.3 CPU-minutes (user plus system). The kolbri
+spec check took 17.0 minutes and its faults 3.9. ``ci_time`` left ``signoff/pending``.

@@ -47,27 +47,27 @@ removed. The model rows come from the Python model (`model/kolbri.py`), whose pa
 same corner. `doc/datasheet.md` gives the same table with the ports, the wake-up and the trim procedure. Open items
 stand in `signoff/pending`. Every row of the specification is met, and both `signoff run signoff/kolbri.toml`
 and `signoff run signoff/mpamp.toml` end SIGNOFF PASS. The stretch row `noise_highest_gain` is missed, the wake-up
-targets beyond the specification (READY in 60 us, 50 nJ a reading) are not met, and the CI time is over its aim
+targets beyond the specification (READY in 60 us, 50 nJ a reading) are not met, and the CI time is within its aim
 (below). The mismatch bench also reads the ripple at the macro's output, referred through the total gain, where
-the second stage has taken out what the two amplifiers share: at most 7.2 uVpp on the 30 samples of ci14.
+the second stage has taken out what the two amplifiers share: at most 7.2 uVpp on the 30 samples of ci17.
 
 <!-- figures begin: written by doc/results.py -->
-Figures of the clean-clone CI run ci14 (commit 8a27525, 8 cores, 2026-12-23); the second table from the signoff/mpamp.toml run of the same CI run.
+Figures of ci17 (commit 1d94cf1, 8 cores, 2026-12-23).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | Settled differential output at +20 mV input, nominal code, typical corner (transistors) (`function_typical`) | 0.88 to 0.92 V | 0.9088 |  |  | transistors, extracted core | met |
 | Settled differential output at +20 mV input, nominal code, every corner (transistors) (`function_corners`) | 0.88 to 0.92 V | 0.9088 | 0.9088 | 0.9033 | transistors, extracted core | met |
-| Enable to output, averaged over one chopper period, within 0.9 mV of final (transistors) (`settling`) | at most 150 us | 26.58 | 30.32 | 25.26 | transistors, extracted core | met |
+| Enable to output, averaged over one chopper period, within 0.9 mV of final (transistors) (`settling`) | at most 150 us | 26.54 | 30.3 | 25.24 | transistors, extracted core | met |
 | Active supply current (transistors) (`active_current`) | at most 800 uA | 456.1 |  |  | transistors, extracted core, gate-level sequencer | met |
-| Power-down supply current at 95 C and 1.98 V (transistors) (`powerdown_current`) | at most 2 uA |  |  | 0.4561 | transistors, extracted core, gate-level sequencer | met |
-| Gain error after trim over +-25% sensor spread (model, codes set by transistor gains) (`gain_after_trim`) | at most 1.5 % | 0.9945 | 0.983 | 1.475 | model, from transistor runs at the corner | met |
-| Model settling time against the transistor wake-up at the same corner (`model_agreement`) | at most 20 % | 2.21 | 1.764 | 0.2657 | model, from transistor runs at the corner | met |
-| Input offset before trim, lowest-gain code, worst mismatch sample (transistors, extracted core) (`offset`) | at most 300 uV | 106.2 | 100 | 97.8 | transistors, extracted core, 10 samples | met |
-| Chopper ripple, input-referred, worst mismatch sample (transistors, extracted core) (`ripple`) | at most 30 uVpp | 6.544 | 7.458 | 6.712 | transistors, extracted core, 10 samples | met |
+| Power-down supply current at 95 C and 1.98 V (transistors) (`powerdown_current`) | at most 2 uA |  |  | 0.4535 | transistors, extracted core, gate-level sequencer | met |
+| Gain error after trim over +-25% sensor spread (model, codes set by transistor gains) (`gain_after_trim`) | at most 1.5 % | 0.9944 | 0.983 | 1.475 | model, from transistor runs at the corner | met |
+| Model settling time against the transistor wake-up at the same corner (`model_agreement`) | at most 20 % | 2.136 | 1.865 | 0.1076 | model, from transistor runs at the corner | met |
+| Input offset before trim, lowest-gain code, worst mismatch sample (transistors, extracted core) (`offset`) | at most 300 uV | 99.46 | 95.51 | 104.3 | transistors, extracted core, 10 samples | met |
+| Chopper ripple, input-referred, worst mismatch sample (transistors, extracted core) (`ripple`) | at most 30 uVpp | 6.47 | 7.442 | 6.737 | transistors, extracted core, 10 samples | met |
 | Input noise over 0.5 to 50 Hz at the lowest-gain code, bridge excluded (.noise estimate, transistors) (`noise_lowest_gain`) | at most 60 nV/rtHz | 50.5 | 46.67 | 58.18 | .noise estimate, transistors, extracted core | met |
 | Input noise over 0.5 to 50 Hz at the highest-gain code, bridge excluded (.noise estimate, transistors) (`noise_highest_gain`) | at most 35 nV/rtHz | 47.58 | 43.78 | 55.42 | .noise estimate, transistors, extracted core | missed (stretch) |
-| Integral nonlinearity over +-20 mV, share of full scale (transistors) (`linearity`) | at most 0.1 % | 0.0004566 | 0.0009758 | 0.01221 | transistors, extracted core | met |
+| Integral nonlinearity over +-20 mV, share of full scale (transistors) (`linearity`) | at most 0.1 % | 0.0004566 | 0.0009754 | 0.01221 | transistors, extracted core | met |
 | Phase margin of each multipath amplifier in the first stage, worst of common and differential mode (transistors) (`stability_input_amplifier`) | at least 45 deg | 52.95 | 55.94 | 50.55 | transistors, extracted core | met |
 | Phase margin of the second stage, differential loop (transistors) (`stability_second_stage`) | at least 45 deg | 85.82 | 92.14 | 75.88 | transistors, extracted core | met |
 | Phase margin of the second stage's common-mode loop (transistors) (`stability_cmfb`) | at least 45 deg | 91.02 | 92.04 | 89.09 | transistors, extracted core | met |
@@ -75,9 +75,9 @@ Figures of the clean-clone CI run ci14 (commit 8a27525, 8 cores, 2026-12-23); th
 | Self-checking RTL bench around the reference model: failed checks (`logic_bench`) | at most 0 | 0 |  |  | RTL in Icarus | met |
 | Reset test in Icarus: outputs unknown after reset (`logic_reset`) | at most 0 | 0 |  |  | RTL in Icarus | met |
 | Stock OpenROAD flow, detailed-route violations (`logic_routing`) | at most 0 | 0 |  |  | stock OpenROAD flow, sky130hd | met |
-| Worst setup slack at the slow and fast corners with a 5% derate (`logic_setup`) | at least 0 ns | 3197 |  |  | stock OpenROAD flow, sky130hd | met |
-| Worst hold slack at the slow and fast corners with a 5% derate (`logic_hold`) | at least 0 ns | 0.1668 |  |  | stock OpenROAD flow, sky130hd | met |
-| READY time less settling time, from EN (transistors) (`ready_after_settling`) | at least 0 us | 76.42 | 72.68 | 77.74 | transistors, extracted core | met |
+| Worst setup slack at the slow and fast corners with a 5% derate (`logic_setup`) | at least 0 ns | 6.713 |  |  | stock OpenROAD flow, sky130hd | met |
+| Worst hold slack at the slow and fast corners with a 5% derate (`logic_hold`) | at least 0 ns | 0.1655 |  |  | stock OpenROAD flow, sky130hd | met |
+| READY time less settling time, from EN (transistors) (`ready_after_settling`) | at least 0 us | 76.46 | 72.7 | 77.76 | transistors, extracted core | met |
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ Figures of the clean-clone CI run ci14 (commit 8a27525, 8 cores, 2026-12-23); th
 <!-- figures end -->
 
 The drawn amplifier has its own configuration, `signoff/mpamp.toml`. The second table above is its bench; the
-checks below are from the same `signoff run signoff/mpamp.toml` in ci14 (SIGNOFF PASS):
+checks below are from the same `signoff run signoff/mpamp.toml` in ci17 (SIGNOFF PASS):
 
 | Check | Result |
 |---|---|
@@ -101,7 +101,7 @@ bench's `wakeup.txt` in the run that `make plots` makes, whose commit is in its 
 one-period mean of the output against the 0.9 mV band around its final value, and the lower panel EN and READY.
 READY rises 103 us after EN, 20 chopper cycles after the integrators are released, and the wakeup bench ends two
 cycles later. From EN to READY the macro takes 84.3 nJ from VDD at tt (`wakeup.energy_nj`, clean-clone CI run
-ci14). In that bench the sequencer runs in Icarus, so its own
+ci17). In that bench the sequencer runs in Icarus, so its own
 current is not in the figure. `doc/datasheet.md` has the model's curves: the gain of every code, the trim Monte Carlo and the noise
 spectrum.
 
@@ -136,11 +136,13 @@ make plots         # every picture of doc/plots/, from new runs in build/plots
 ```
 
 `.ci/run` checks for the tools below, installs the Python packages and then runs `make check`. Clean-clone runs
-with an empty HOME were timed with `/usr/bin/time`. ci6 to ci8 and ci14 ended in SIGNOFF PASS for
-`signoff/kolbri.toml` and `signoff/mpamp.toml`, with 140 tests passed in ci6 to ci8 and 174 in ci14. ci12 and ci13
+with an empty HOME were timed with `/usr/bin/time`. ci6 to ci8, ci14, ci16 and ci17 ended in SIGNOFF PASS for
+`signoff/kolbri.toml` and `signoff/mpamp.toml`, with 140 tests passed in ci6 to ci8, 174 in ci14 and 193 in ci16
+and ci17. ci12, ci13 and ci15
 ended SIGNOFF FAIL for `signoff/kolbri.toml` (ci12 on the `ripple` row, ci13 on the planted fault
-`stage2_miller_crossed`, which gave no figure at ss_cold), and `make check` stops at the first failed sign-off, so
-neither reached the `mpamp` sign-off or the tests.
+`stage2_miller_crossed`, which gave no figure at ss_cold, ci15 on the model's gain deck at ff_hot, which stopped at
+EN's edge), and `make check` stops at the first failed sign-off, so none of them reached the `mpamp` sign-off or
+the tests.
 
 | Run | Commit | Cores | Wall time | CPU time (user + system) |
 |---|---|---|---|---|
@@ -150,14 +152,16 @@ neither reached the `mpamp` sign-off or the tests.
 | ci12 | 6948d1f (short supply and mismatch decks, READY at 99 us) | 8, beside `make plots` for its first 18 minutes | 31.3 min to the failed kolbri sign-off | 150.2 min to the same point |
 | ci13 | ee96300 (one-speed ripple loop, READY at 103 us) | 8, alone | 38.7 min to the failed kolbri sign-off | 216.6 min to the same point |
 | ci14 | 8a27525 (ci13 with the stability bench's supply ramp) | 8, alone | 45.6 min | 240.7 min |
+| ci15 | b5d6ad3 (tap decoder in the logic, 200 ns step limits, shorter model wake-up deck) | 8, alone | 27.4 min to the failed kolbri sign-off | 167.6 min to the same point |
+| ci16 | e50518f (ci15 with the stand-in decoder's enable delayed) | 8, alone | 24.5 min | 145.4 min |
+| ci17 | 1d94cf1 (ci16 with the mismatch deck's release on the second CLK edge) | 8, alone | 22.3 min | 141.3 min |
 
-ci14 is over the specification's aim of 30 minutes and over the 145 CPU-minutes budgeted on 8 cores. Its
-kolbri spec check took 28.3 minutes, in which the wall times of the 30 mismatch runs summed to 139 minutes, and
-its faults 14.5 minutes, most of it the model bench run again at three corners for `gain_taps_exchanged`. On
-2 cores a run uses less CPU time than on 8 (ci7 and ci8, the same design, 223.3 against 252.0 minutes), so ci14
-would take about 240.7 x 223.3 / 252.0 / 2, about 107 minutes, on a 2-core machine, inside CI's 120 minutes with
-little room. That figure is an estimate, not a 2-core run. `ci_time` stays in `signoff/pending`, and the
-record is in `doc/attempts/ci_time.rst`.
+ci17 is within the specification's aim of 30 minutes and the 145 CPU-minutes budgeted on 8 cores. Its kolbri
+spec check took 17.0 minutes and its faults 3.9. The gain string's decoder now runs in the synthesized logic
+instead of as 81 kit cells in every transient, the mismatch and wakeup decks run with a 200 ns step limit, and
+the model's wake-up deck stops at 74 us. On 2 cores a run uses less CPU time than on 8 (ci7 and ci8), so ci17
+should take about 141.3 x 223.3 / 252.0 / 2, about 63 minutes, on a 2-core machine. That figure is an estimate,
+not a 2-core run. The record is in `doc/attempts/ci_time.rst`.
 
 ## Tools
 

@@ -48,7 +48,7 @@ on one 240 kOhm res_high_po string. The second stage adds a gain slightly above 
 | Output within 0.9 mV of its final value | 26.6 us at tt (settling row) |
 | READY rises, 20 cycles after the release | 103 us |
 
-One reading takes 84.3 nJ from VDD between the EN rise and the READY rise at tt (`wakeup.energy_nj`, clean-clone CI run ci14,
+One reading takes 84.3 nJ from VDD between the EN rise and the READY rise at tt (`wakeup.energy_nj`, clean-clone CI run ci17,
 extracted core). The bench runs the sequencer in Icarus, so the sequencer's own current is not in the figure.
 After READY the macro draws its active current until EN falls.
 
@@ -98,22 +98,22 @@ held-chopper .noise estimate counts the 1/f noise of the Gm4 load cascodes, 31 t
 schematic, which CH2 moves to the chopper frequency in operation (`doc/design_notes.rst`, noise by device group).
 
 <!-- figures begin: written by doc/results.py -->
-Figures of the clean-clone CI run ci14 (commit 8a27525, 8 cores, 2026-12-23); the second table from the signoff/mpamp.toml run of the same CI run.
+Figures of ci17 (commit 1d94cf1, 8 cores, 2026-12-23).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | Settled differential output at +20 mV input, nominal code, typical corner (transistors) (`function_typical`) | 0.88 to 0.92 V | 0.9088 |  |  | transistors, extracted core | met |
 | Settled differential output at +20 mV input, nominal code, every corner (transistors) (`function_corners`) | 0.88 to 0.92 V | 0.9088 | 0.9088 | 0.9033 | transistors, extracted core | met |
-| Enable to output, averaged over one chopper period, within 0.9 mV of final (transistors) (`settling`) | at most 150 us | 26.58 | 30.32 | 25.26 | transistors, extracted core | met |
+| Enable to output, averaged over one chopper period, within 0.9 mV of final (transistors) (`settling`) | at most 150 us | 26.54 | 30.3 | 25.24 | transistors, extracted core | met |
 | Active supply current (transistors) (`active_current`) | at most 800 uA | 456.1 |  |  | transistors, extracted core, gate-level sequencer | met |
-| Power-down supply current at 95 C and 1.98 V (transistors) (`powerdown_current`) | at most 2 uA |  |  | 0.4561 | transistors, extracted core, gate-level sequencer | met |
-| Gain error after trim over +-25% sensor spread (model, codes set by transistor gains) (`gain_after_trim`) | at most 1.5 % | 0.9945 | 0.983 | 1.475 | model, from transistor runs at the corner | met |
-| Model settling time against the transistor wake-up at the same corner (`model_agreement`) | at most 20 % | 2.21 | 1.764 | 0.2657 | model, from transistor runs at the corner | met |
-| Input offset before trim, lowest-gain code, worst mismatch sample (transistors, extracted core) (`offset`) | at most 300 uV | 106.2 | 100 | 97.8 | transistors, extracted core, 10 samples | met |
-| Chopper ripple, input-referred, worst mismatch sample (transistors, extracted core) (`ripple`) | at most 30 uVpp | 6.544 | 7.458 | 6.712 | transistors, extracted core, 10 samples | met |
+| Power-down supply current at 95 C and 1.98 V (transistors) (`powerdown_current`) | at most 2 uA |  |  | 0.4535 | transistors, extracted core, gate-level sequencer | met |
+| Gain error after trim over +-25% sensor spread (model, codes set by transistor gains) (`gain_after_trim`) | at most 1.5 % | 0.9944 | 0.983 | 1.475 | model, from transistor runs at the corner | met |
+| Model settling time against the transistor wake-up at the same corner (`model_agreement`) | at most 20 % | 2.136 | 1.865 | 0.1076 | model, from transistor runs at the corner | met |
+| Input offset before trim, lowest-gain code, worst mismatch sample (transistors, extracted core) (`offset`) | at most 300 uV | 99.46 | 95.51 | 104.3 | transistors, extracted core, 10 samples | met |
+| Chopper ripple, input-referred, worst mismatch sample (transistors, extracted core) (`ripple`) | at most 30 uVpp | 6.47 | 7.442 | 6.737 | transistors, extracted core, 10 samples | met |
 | Input noise over 0.5 to 50 Hz at the lowest-gain code, bridge excluded (.noise estimate, transistors) (`noise_lowest_gain`) | at most 60 nV/rtHz | 50.5 | 46.67 | 58.18 | .noise estimate, transistors, extracted core | met |
 | Input noise over 0.5 to 50 Hz at the highest-gain code, bridge excluded (.noise estimate, transistors) (`noise_highest_gain`) | at most 35 nV/rtHz | 47.58 | 43.78 | 55.42 | .noise estimate, transistors, extracted core | missed (stretch) |
-| Integral nonlinearity over +-20 mV, share of full scale (transistors) (`linearity`) | at most 0.1 % | 0.0004566 | 0.0009758 | 0.01221 | transistors, extracted core | met |
+| Integral nonlinearity over +-20 mV, share of full scale (transistors) (`linearity`) | at most 0.1 % | 0.0004566 | 0.0009754 | 0.01221 | transistors, extracted core | met |
 | Phase margin of each multipath amplifier in the first stage, worst of common and differential mode (transistors) (`stability_input_amplifier`) | at least 45 deg | 52.95 | 55.94 | 50.55 | transistors, extracted core | met |
 | Phase margin of the second stage, differential loop (transistors) (`stability_second_stage`) | at least 45 deg | 85.82 | 92.14 | 75.88 | transistors, extracted core | met |
 | Phase margin of the second stage's common-mode loop (transistors) (`stability_cmfb`) | at least 45 deg | 91.02 | 92.04 | 89.09 | transistors, extracted core | met |
@@ -121,9 +121,9 @@ Figures of the clean-clone CI run ci14 (commit 8a27525, 8 cores, 2026-12-23); th
 | Self-checking RTL bench around the reference model: failed checks (`logic_bench`) | at most 0 | 0 |  |  | RTL in Icarus | met |
 | Reset test in Icarus: outputs unknown after reset (`logic_reset`) | at most 0 | 0 |  |  | RTL in Icarus | met |
 | Stock OpenROAD flow, detailed-route violations (`logic_routing`) | at most 0 | 0 |  |  | stock OpenROAD flow, sky130hd | met |
-| Worst setup slack at the slow and fast corners with a 5% derate (`logic_setup`) | at least 0 ns | 3197 |  |  | stock OpenROAD flow, sky130hd | met |
-| Worst hold slack at the slow and fast corners with a 5% derate (`logic_hold`) | at least 0 ns | 0.1668 |  |  | stock OpenROAD flow, sky130hd | met |
-| READY time less settling time, from EN (transistors) (`ready_after_settling`) | at least 0 us | 76.42 | 72.68 | 77.74 | transistors, extracted core | met |
+| Worst setup slack at the slow and fast corners with a 5% derate (`logic_setup`) | at least 0 ns | 6.713 |  |  | stock OpenROAD flow, sky130hd | met |
+| Worst hold slack at the slow and fast corners with a 5% derate (`logic_hold`) | at least 0 ns | 0.1655 |  |  | stock OpenROAD flow, sky130hd | met |
+| READY time less settling time, from EN (transistors) (`ready_after_settling`) | at least 0 us | 76.46 | 72.7 | 77.76 | transistors, extracted core | met |
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
