@@ -192,3 +192,13 @@ The slowest case, code 31 sample 2 at ss_cold, left 11.4 us where the plan asks 
 19 to 20 (HOLD_CYCLES stays 4). READY now rises 103 us after EN, 15.4 us after that sample and 16.0 us after the
 slowest 3-sigma case. The count moves only READY, not the settling, so those margins are the runs' plus 4 us.
 The 60 us target stays open, and a reading takes more energy than before, because READY is 4 us later.
+
+After the tap decoder moved into the logic
+-------------------------------------------
+
+The second stage draws other mismatch samples since the decoder's kit cells left the deck ahead of it, so
+``signoff sim sweeps/wakeup_mismatch.toml wakeup --corner ss_cold`` was run again on commit bd1d032 (extracted
+core, the ten samples at codes 14 and 31). The slowest case is still code 31, sample 2, settling 87.4 us after EN
+(87.6 before), and READY at 103 us comes 15.6 us after it. At code 14 the slowest sample settles at 77.5 us.
+SETTLE_CYCLES stays 20. ``make wakeup_tail`` was not run again: its part has no mismatch, and its analog
+netlist did not change.
