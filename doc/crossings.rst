@@ -410,3 +410,14 @@ Margins at the crossings
    stays small. At ff, 95 C and 1.62 V the second-stage margin is 76.7 deg and settling takes 29.8 us (24.2 at
    ``ff_hot``). Every figure there keeps a margin, so no row of ``signoff/kolbri.toml`` needs an
    ``at = {vdd = 1.62}`` at ``ff_hot``.
+
+After the tap decoder moved into the logic
+-------------------------------------------
+
+``make crossings JOBS=4`` was run again on commit bd1d032, with the tap decoder in the synthesized logic and the
+benches' stand-in decoder, beside another sweep. Every row was met at every crossing. The worst figures were a
+bias start-up of 7.76 us (``ss_cold_low_passives``), phase margins of 53.59, 76.75 and 89.03 deg for the first
+stage, the second stage and its CMFB (all at ``ff_hot_low_supply``), 56.60 nV/rtHz of noise at the lowest gain
+(``ff_hot_low_supply``), settling 31.62 us after EN with READY 71.38 us later (``ff_hot_high_passives``), READY
+low 6.13 us after the clock's last edge (``ss_cold``), and a reading after the clock's restart within 0.00054 mV of
+the one before.
