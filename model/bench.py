@@ -13,7 +13,7 @@ import numpy as np
 
 from measure import signals
 from measure.model import equivalent_time_constant, input_noise, plateau_readings, time_constant
-from measure.noise import SCHEMATIC, drawn_groups
+from measure.noise import LOW_CORE, SCHEMATIC, drawn_groups
 from measure.startup import start_time
 from measure.table import MeasureError, read_raw, read_table, report
 
@@ -308,7 +308,7 @@ def noise_spectrum(path, netlist):
     """Input-referred noise of the lowest-gain code, with the Gm4 pairs found in the schematic or extracted mpamp."""
     drawn = drawn_groups(netlist)
     pairs, pair_devices = (drawn[0]["gm4_pairs"], drawn[1]) if drawn else (SCHEMATIC["gm4_pairs"], 2)
-    return input_noise(read_raw(path), "xlow.xcore", pairs, pair_devices)
+    return input_noise(read_raw(path), LOW_CORE, pairs, pair_devices)
 
 
 def startup(table):

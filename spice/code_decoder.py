@@ -24,10 +24,12 @@ def continued(words, per_line=8):
     return "\n".join("+ " + " ".join(words[start:start + per_line]) for start in range(0, len(words), per_line))
 
 
+CODE_PINS = " ".join(f"CODE{bit}" for bit in reversed(range(BITS)))
+SELECTS = continued(select_nodes("sel") + select_nodes("selb"))
+
+
 def decoder():
-    code_pins = [f"CODE{bit}" for bit in reversed(range(BITS))]
-    lines = [".subckt code_decoder VDD VSS EN " + " ".join(code_pins),
-             continued(select_nodes("sel") + select_nodes("selb"))]
+    lines = [f".subckt code_decoder VDD VSS EN {CODE_PINS}", SELECTS]
     # Each select line is a product of node voltages scaled by the corner's supply parameter. A clamped form
     # (min and max) has kinks where EN and the code bits sit, at the rails, and its Newton iterations chatter
     # there until the operating point or the time step fails. ngspice pastes a braced expression into a
@@ -51,26 +53,24 @@ def decoder():
 
 
 def wrappers():
-    code_pins = " ".join(f"CODE{bit}" for bit in reversed(range(BITS)))
-    selects = continued(select_nodes("sel") + select_nodes("selb"))
     return [
         "* analog core with the decoder, for benches that set the gain code on pins",
-        f".subckt kolbri_core_code VDD VSS INP INN OUTP OUTN CLK EN {code_pins} lfp_rst rrl_rst bias_ok clk_ok",
-        f"xdecoder VDD VSS EN {code_pins}",
-        selects,
+        f".subckt kolbri_core_code VDD VSS INP INN OUTP OUTN CLK EN {CODE_PINS} lfp_rst rrl_rst bias_ok clk_ok",
+        f"xdecoder VDD VSS EN {CODE_PINS}",
+        SELECTS,
         "+ code_decoder",
         "xcore VDD VSS INP INN OUTP OUTN CLK EN",
-        selects,
+        SELECTS,
         "+ lfp_rst rrl_rst bias_ok clk_ok kolbri_core",
         ".ends kolbri_core_code",
         "",
         "* gain string with the decoder",
-        f".subckt gainstring_code VDD VSS outa outb tapa tapb {code_pins} EN",
-        f"xdecoder VDD VSS EN {code_pins}",
-        selects,
+        f".subckt gainstring_code VDD VSS outa outb tapa tapb {CODE_PINS} EN",
+        f"xdecoder VDD VSS EN {CODE_PINS}",
+        SELECTS,
         "+ code_decoder",
         "xstring VDD VSS outa outb tapa tapb",
-        selects,
+        SELECTS,
         "+ gainstring",
         ".ends gainstring_code",
     ]
