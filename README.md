@@ -42,14 +42,19 @@ seeds for the mismatch rows. Transistor rows run with both multipath amplifiers 
 from its layout (capacitance only), and the bias, clock generator, gain string and second stage as schematics with
 estimated wire loads. The gain string's tap decoder is part of the synthesized logic, so the benches that run the
 analog core without the logic set its select lines through a behavioural stand-in of the same function
-(`spice/code_decoder.py`). Noise is a .noise estimate with the choppers held in one phase and the Gm4 pairs' 1/f terms
-removed. The model rows come from the Python model (`model/kolbri.py`), whose parameters are transistor runs of the
-same corner. `doc/datasheet.md` gives the same table with the ports, the wake-up and the trim procedure. Open items
-stand in `signoff/pending`. Every row of the specification is met, and both `signoff run signoff/kolbri.toml`
-and `signoff run signoff/mpamp.toml` end SIGNOFF PASS. The stretch row `noise_highest_gain` is missed, the wake-up
-targets beyond the specification (READY in 60 us, 50 nJ a reading) are not met, and the CI time is within its aim
-(below). The mismatch bench also reads the ripple at the macro's output, referred through the total gain, where
-the second stage has taken out what the two amplifiers share: at most 7.2 uVpp on the 30 samples of ci17.
+(`spice/code_decoder.py`). Noise is a .noise estimate with the choppers held in one phase and the Gm4 pairs' 1/f
+terms removed. The noise rows give the root of the mean input-referred power density over 0.5 to 50 Hz (the band's
+rms noise divided by the root of its width), and the density is higher at the low end of the band, because the
+estimate counts the 1/f noise of every device but the Gm4 pairs, the unchopped second stage among them: the model's
+fit to the tt estimate puts its 1/f corner at 25 Hz (model bench, `make plots` run of commit a48a44b, drawn in
+`doc/datasheet.md`). The model rows come from the Python model (`model/kolbri.py`), whose parameters are transistor
+runs of the same corner. `doc/datasheet.md` gives the same table with the ports, the wake-up and the trim
+procedure. Open items stand in `signoff/pending`. Every row of the specification is met, and both
+`signoff run signoff/kolbri.toml` and `signoff run signoff/mpamp.toml` end SIGNOFF PASS. The stretch row
+`noise_highest_gain` is missed, the wake-up targets beyond the specification (READY in 60 us, 50 nJ a reading) are
+not met, and the CI time is within its aim (below). The mismatch bench also reads the ripple at the macro's output,
+referred through the total gain, where the second stage has taken out what the two amplifiers share: at most 7.2
+uVpp on the 30 samples of ci17.
 
 <!-- figures begin: written by doc/results.py -->
 Figures of ci17 (commit 1d94cf1, 8 cores, 2026-12-23).

@@ -89,12 +89,16 @@ at ff_hot is the second stage, whose closed-loop gain falls from 3.008 at 27 C a
 ## Figures
 
 Every row of the specification, with its limit, its worst value at each corner and its source. The corners are
-tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 95 C,
-low resistors and capacitors). Mismatch rows give the worst of the ten fixed seeds. "Extracted core" means that
-both multipath amplifiers are the drawn amplifier as extracted from its layout (capacitance only), while the
-bias, clock generator, gain string and second stage are schematics with estimated wire loads. Stretch rows are
-goals beyond the specification. The one stretch row missed is the noise at the highest-gain code: the
-held-chopper .noise estimate counts the 1/f noise of the Gm4 load cascodes, 31 to 38 nV/rtHz by itself on the
+tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 95 C, low
+resistors and capacitors). Mismatch rows give the worst of the ten fixed seeds. "Extracted core" means that both
+multipath amplifiers are the drawn amplifier as extracted from its layout (capacitance only), while the bias, clock
+generator, gain string and second stage are schematics with estimated wire loads. The noise rows, a .noise estimate
+with the choppers held, give the root of the mean input-referred power density over 0.5 to 50 Hz (the band's rms
+noise divided by the root of its width), and the density is higher at the low end of the band, because the estimate
+counts the 1/f noise of every device but the Gm4 pairs, the unchopped second stage among them: the model's fit to
+the tt estimate under Curves puts its 1/f corner at 25 Hz (model bench, `make plots` run of commit a48a44b).
+Stretch rows are goals beyond the specification. The one stretch row missed is the noise at the highest-gain code:
+the held-chopper .noise estimate counts the 1/f noise of the Gm4 load cascodes, 31 to 38 nV/rtHz by itself on the
 schematic, which CH2 moves to the chopper frequency in operation (`doc/design_notes.rst`, noise by device group).
 
 <!-- figures begin: written by doc/results.py -->
