@@ -141,13 +141,12 @@ make plots         # every picture of doc/plots/, from new runs in build/plots
 ```
 
 `.ci/run` checks for the tools below, installs the Python packages and then runs `make check`. Clean-clone runs
-with an empty HOME were timed with `/usr/bin/time`. ci6 to ci8, ci14, ci16 and ci17 ended in SIGNOFF PASS for
-`signoff/kolbri.toml` and `signoff/mpamp.toml`, with 140 tests passed in ci6 to ci8, 174 in ci14 and 193 in ci16
-and ci17. ci12, ci13 and ci15
-ended SIGNOFF FAIL for `signoff/kolbri.toml` (ci12 on the `ripple` row, ci13 on the planted fault
-`stage2_miller_crossed`, which gave no figure at ss_cold, ci15 on the model's gain deck at ff_hot, which stopped at
-EN's edge), and `make check` stops at the first failed sign-off, so none of them reached the `mpamp` sign-off or
-the tests.
+with an empty HOME were timed with `/usr/bin/time`. ci6 to ci8, ci14 and ci16 to ci18 ended in SIGNOFF PASS for
+`signoff/kolbri.toml` and `signoff/mpamp.toml`, with 140 tests passed in ci6 to ci8, 174 in ci14 and 193 in ci16 to
+ci18. ci12, ci13 and ci15 ended SIGNOFF FAIL for `signoff/kolbri.toml` (ci12 on the `ripple` row, ci13 on the
+planted fault `stage2_miller_crossed`, which gave no figure at ss_cold, ci15 on the model's gain deck at ff_hot,
+which stopped at EN's edge), and `make check` stops at the first failed sign-off, so none of them reached the
+`mpamp` sign-off or the tests.
 
 | Run | Commit | Cores | Wall time | CPU time (user + system) |
 |---|---|---|---|---|
@@ -160,13 +159,16 @@ the tests.
 | ci15 | b5d6ad3 (tap decoder in the logic, 200 ns step limits, shorter model wake-up deck) | 8, alone | 27.4 min to the failed kolbri sign-off | 167.6 min to the same point |
 | ci16 | e50518f (ci15 with the stand-in decoder's enable delayed) | 8, alone | 24.5 min | 145.4 min |
 | ci17 | 1d94cf1 (ci16 with the mismatch deck's release on the second CLK edge) | 8, alone | 22.3 min | 141.3 min |
+| ci18 | cc8d33b (ci17 with the stand-in decoder's generator and the model bench refactored, the pending list and documents) | 8, alone | 22.3 min | 123.8 min |
 
 ci17 is within the specification's aim of 30 minutes and the 145 CPU-minutes budgeted on 8 cores. Its kolbri
 spec check took 17.0 minutes and its faults 3.9. The gain string's decoder now runs in the synthesized logic
 instead of as 81 kit cells in every transient, the mismatch and wakeup decks run with a 200 ns step limit, and
 the model's wake-up deck stops at 74 us. On 2 cores a run uses less CPU time than on 8 (ci7 and ci8), so ci17
 should take about 141.3 x 223.3 / 252.0 / 2, about 63 minutes, on a 2-core machine. That figure is an estimate,
-not a 2-core run. The record is in `doc/attempts/ci_time.rst`.
+not a 2-core run. The record is in `doc/attempts/ci_time.rst`. ci18, the latest clean-clone run, took
+22.3 minutes and 123.8 CPU-minutes (kolbri spec check 14.2 minutes, faults 6.1); its figures tables were not
+written into this README, which keeps those of ci17.
 
 ## Tools
 
